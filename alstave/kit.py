@@ -1,0 +1,71 @@
+import os
+from pathlib import Path
+
+from alstave import AlstaveError
+
+KITS = ("sky130",)
+PROCESSES = ("tt", "ss", "ff")
+
+# Kit Liberty whose header and index points each process starts from
+KIT_LIBERTY_CORNER = {
+    "tt": "tt_025C_1v80",
+    "ss": "ss_100C_1v60",
+    "ff": "ff_n40C_1v95",
+}
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise AlstaveError(f"unknown kit {kit!r}: alstave knows {', '.join(KITS)}")
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    if not root.is_dir():
+        raise AlstaveError(f"process kit not found at {root} (set PDK_ROOT)")
+    return root
+
+
+def combined_models():
+    return pdk_root() / "libs.tech" / "combined"
+
+
+def model_lines(process):
+    """SPICE lines that load the MOSFET models of one process corner.
+
+    These are the files that sky130.lib.spice's section for the corner
+    includes for MOSFETs, without the bipolar, diode, resistor and legacy
+    discrete models, which take most of the 8 s that the full section takes
+    to load and which no alstave cell uses.
+    """
+    if process not in PROCESSES:
+        raise AlstaveError(f"unknown process corner {process!r}")
+    base = combined_models() / "continuous"
+    files = [
+        base / f"parameters_fet_{process}.spice",
+        base / "parameters_res_nom.spice",
+        base / "parameters_cap_nom.spice",
+        base / "models_global.spice",
+        base / "models_fet.spice",
+    ]
+    for path in files:
+        if not path.is_file():
+            raise AlstaveError(f"model file missing: {path}")
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1"
+             " process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {path}" for path in files]
+    return lines
+
+
+def full_library_line(process):
+    """The kit's own .lib line for a corner, as signoff loads it."""
+    return f".lib {combined_models() / 'sky130.lib.spice'} {process}"
+
+
+def kit_liberty(process):
+    corner = KIT_LIBERTY_CORNER[process]
+    path = (pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+            / f"sky130_fd_sc_hd__{corner}.lib")
+    if not path.is_file():
+        raise AlstaveError(f"kit Liberty missing: {path}")
+    return path

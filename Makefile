@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+VENV := .venv
+BIN := $(VENV)/bin
+
+# Every test step runs even after one has failed, so that CI shows all of them
+# with their times. make still exits non-zero if any step failed.
+MAKEFLAGS += --keep-going
+.NOTPARALLEL:
+.PHONY: all test unit sample paths signoff pending
+
+# STEP TIMING
+# $(call step,NAME,COMMAND)
+step = @start=$$EPOCHREALTIME; $(2); status=$$?; \
+	LC_ALL=C awk -v start=$$start -v end=$$EPOCHREALTIME -v status=$$status \
+		'BEGIN { printf "time %-8s %8.1f s  exit %d\n", "$(1)", end - start, status }'; \
+	exit $$status
+
+# MAIN JOB
+all: $(BIN)/alstave
+	$(call step,build,$(BIN)/alstave build --jobs $(JOBS))
+
+# VIRTUAL ENVIRONMENT
+$(BIN)/alstave: pyproject.toml
+	$(call step,install,test -x $(BIN)/python || $(PYTHON) -m venv $(VENV); \
+		$(BIN)/python -m pip install --quiet --editable '.[test]' && touch $@)
+
+# TESTS
+test: unit sample paths signoff pending
+
+unit: $(BIN)/alstave
+	$(call step,unit,$(BIN)/python -m pytest -q -p no:cacheprovider)
+
+sample: $(BIN)/alstave
+	$(call step,sample,$(BIN)/alstave build --sample --jobs $(JOBS))
+
+paths: $(BIN)/alstave
+	$(call step,paths,$(BIN)/alstave check paths --jobs $(JOBS))
+
+signoff: $(BIN)/alstave
+	$(call step,signoff,signoff run -j $(JOBS) signoff/jm_cells.toml)
+
+# prints signoff/pending and fails on a row that excuses an accuracy check
+pending: $(BIN)/alstave
+	$(call step,pending,$(BIN)/alstave pending --check)

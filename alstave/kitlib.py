@@ -1,0 +1,97 @@
+import re
+from functools import lru_cache
+from pathlib import Path
+
+from alstave import AlstaveError
+
+_SIMPLE = re.compile(r"^\s*(\w+)\s*:\s*(.+?)\s*;\s*$")
+_COMPLEX = re.compile(r"^\s*(\w+)\s*\((.*)\)\s*;\s*$")
+
+
+def _numbers(text):
+    return [float(word) for word in text.replace('"', " ").replace(",", " ").split()]
+
+
+@lru_cache(maxsize=8)
+def _text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AlstaveError(f"Liberty file missing: {path}")
+    return path.read_text()
+
+
+def header_text(path):
+    text = _text(path)
+    start = text.find("cell (")
+    return text if start < 0 else text[:start]
+
+
+def header(path):
+    """Library-level simple and complex attributes, and the driver waveform, of a Liberty file."""
+    attributes = {}
+    depth = 0
+    lines = header_text(path).splitlines()
+    for line in lines:
+        if depth == 1:
+            simple = _SIMPLE.match(line)
+            complex_ = _COMPLEX.match(line)
+            if simple:
+                attributes[simple.group(1)] = simple.group(2).strip('"')
+            elif complex_:
+                attributes.setdefault(complex_.group(1), []).append(complex_.group(2))
+        depth += line.count("{") - line.count("}")
+    attributes["normalized_driver_waveform"] = driver_waveform(path)
+    attributes["templates"] = templates(path)
+    return attributes
+
+
+def _group(text, pattern):
+    match = re.search(pattern, text)
+    if not match:
+        return None
+    start = text.index("{", match.end() - 1)
+    depth = 0
+    for position in range(start, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start + 1:position]
+    raise AlstaveError(f"unbalanced group after {pattern}")
+
+
+def driver_waveform(path):
+    body = _group(header_text(path), r'normalized_driver_waveform\s*\("?(\w+)"?\)\s*\{')
+    if body is None:
+        return None
+    index_1 = _numbers(re.search(r"index_1\s*\((.*?)\)", body).group(1))
+    index_2 = _numbers(re.search(r"index_2\s*\((.*?)\)", body).group(1))
+    values = _numbers(re.search(r"values\s*\((.*?)\)\s*;", body, re.S).group(1).replace("\\", " "))
+    name = re.search(r'driver_waveform_name\s*:\s*"(\w+)"', body).group(1)
+    rows = [values[row * len(index_2):(row + 1) * len(index_2)] for row in range(len(index_1))]
+    return {"name": name, "index_1": index_1, "index_2": index_2, "values": rows}
+
+
+def templates(path):
+    found = {}
+    pattern = re.compile(r'(lu_table_template|power_lut_template)\s*\("?(\w+)"?\)\s*\{(.*?)\}', re.S)
+    for kind, name, body in pattern.findall(header_text(path)):
+        variables = dict(re.findall(r"(variable_\d)\s*:\s*\"?(\w+)\"?\s*;", body))
+        indices = {key: _numbers(value) for key, value in re.findall(r"(index_\d)\s*\((.*?)\)", body)}
+        found[name] = {"kind": kind, "variables": variables, "indices": indices}
+    return found
+
+
+def cell_index(path, cell):
+    """Slew and load index points of a cell's first delay table."""
+    text = _text(path)
+    body = _group(text, r'cell\s*\("' + re.escape(cell) + r'"\)\s*\{')
+    if body is None:
+        raise AlstaveError(f"{path}: no cell {cell}")
+    table = _group(body, r"cell_(rise|fall)\s*\(\"?\w+\"?\)\s*\{")
+    if table is None:
+        raise AlstaveError(f"{path}: cell {cell} has no delay table")
+    index_1 = _numbers(re.search(r"index_1\s*\((.*?)\)", table).group(1))
+    index_2 = _numbers(re.search(r"index_2\s*\((.*?)\)", table).group(1))
+    return index_1, index_2

@@ -1,0 +1,5 @@
+* deliberate test bug: the pull-up gate is tied to VPWR, so Y can never rise
+.subckt alstave_jm__dlinv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.93 l=0.15
+.ends

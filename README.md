@@ -1,0 +1,47 @@
+# alstave
+
+alstave characterises the cells of an on-chip clock-jitter monitor in sky130 and writes their Liberty and other views. The monitor runs the rising CK edge down two inverter chains, offset by half a stage delay. When CK falls, every tap is stored by a dynamic latch behind a transmission gate, and the stored taps are encoded as a thermometer code. The cells (library alstave_jm) are transistor netlists in sky130_fd_pr devices under cells/. Every table comes from our own ngspice runs on the device models in libs.tech/combined.
+
+## Getting started
+
+On a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
+
+| step | command |
+|---|---|
+| unit | pytest |
+| sample | `alstave build --sample`, into build/sample/ |
+| paths | `alstave check paths` |
+| signoff | `signoff run signoff/jm_cells.toml` |
+| pending | `alstave pending --check`, which prints signoff/pending |
+
+The machine must have ngspice 45, OpenSTA (`sta`), Yosys, signoff and the sky130A PDK at $PDK_ROOT. Set PYTHON to choose the Python (3.11 or newer) that makes the environment. CI runs .ci/run, which installs any missing Debian package and then runs `make test`.
+
+## Sign-off
+
+The project needs signoff, the sign-off tool of the machine (`signoff help`). signoff/jm_cells.toml holds our configuration and includes the locked specification signoff/jm_cells.limits.toml. The last line of a run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
+
+## Views
+
+| view | path | status |
+|---|---|---|
+| Liberty, one file per corner | lib/alstave_jm__CORNER.lib | built by `make` |
+| CI sample, dlinv_1 at every corner | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
+| Verilog models with specify blocks | verilog/CELL.v | not built yet |
+| SDF of the delay line | sdf/delay_line__CORNER.sdf | not built yet |
+| Datasheet | doc/datasheet.md | not built yet |
+| Delay against supply | models/scaling__CORNER.json | not built yet |
+
+The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only.
+
+## Open items
+
+signoff/pending lists every cell, corner, spec row, view, study and fault that is not built or not met yet, one row each with its reason. Rows under alstave: are our own, and the others are signoff's. A row may never excuse an accuracy check (arcs, the kit reference median, the scaling model at unseen supplies, timed paths), because those must fail CI. `alstave pending --check` enforces this.
+
+The rules for the monitor netlist and bench are in doc/monitor.md, and the design review table is in doc/design_review.rst.

@@ -45,20 +45,25 @@ def header(path):
     return attributes
 
 
+def block_end(text, start, where):
+    """Index just past the brace that closes the Liberty group opened before start."""
+    depth = 1
+    for index in range(start, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise AlstaveError(f"{where}: unbalanced braces")
+
+
 def _group(text, pattern):
     match = re.search(pattern, text)
     if not match:
         return None
-    start = text.index("{", match.end() - 1)
-    depth = 0
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start + 1:position]
-    raise AlstaveError(f"unbalanced group after {pattern}")
+    start = text.index("{", match.end() - 1) + 1
+    return text[start:block_end(text, start, pattern) - 1]
 
 
 def driver_waveform(path):

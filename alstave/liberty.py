@@ -87,24 +87,17 @@ def header(corner, sizes, command):
         '        tree_type : "balanced_tree";',
         "    }",
     ]
-    for rows, columns in sorted(sizes):
-        lines += [
-            f'    power_lut_template ("power_outputs_{rows}_{columns}") {{',
-            '        variable_1 : "input_transition_time";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1("{_placeholders(rows)}");',
-            f'        index_2("{_placeholders(columns)}");',
-            "    }",
-        ]
-    for rows, columns in sorted(sizes):
-        lines += [
-            f'    lu_table_template ("del_1_{rows}_{columns}") {{',
-            '        variable_1 : "input_net_transition";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1("{_placeholders(rows)}");',
-            f'        index_2("{_placeholders(columns)}");',
-            "    }",
-        ]
+    for group, name, slew in (("power_lut_template", "power_outputs", "input_transition_time"),
+                              ("lu_table_template", "del_1", "input_net_transition")):
+        for rows, columns in sorted(sizes):
+            lines += [
+                f'    {group} ("{name}_{rows}_{columns}") {{',
+                f'        variable_1 : "{slew}";',
+                '        variable_2 : "total_output_net_capacitance";',
+                f'        index_1("{_placeholders(rows)}");',
+                f'        index_2("{_placeholders(columns)}");',
+                "    }",
+            ]
     slews, voltages, rows = driver_waveform(corner.process)
     lines += [
         '    lu_table_template ("driver_waveform_template") {',

@@ -7,6 +7,7 @@ from collections import Counter
 from pathlib import Path
 
 from alstave import AlstaveError
+from alstave.kitlib import block_end
 from alstave.library import LIBRARY
 
 SCRIPT = Path("yosys/delay_chain.tcl")
@@ -21,19 +22,6 @@ FUNCTION = re.compile(r"\bfunction\s*:\s*\"([^\"]*)\"")
 INVERSION = re.compile(r"!\w+|\w+'")  # once parentheses and spaces are gone
 
 
-def _block_end(text, start, path):
-    """Index just past the brace that closes the block opened before start."""
-    depth = 1
-    for index in range(start, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return index + 1
-    raise AlstaveError(f"{path}: unbalanced braces")
-
-
 def liberty_cells(path, library=None):
     """Cell names of a Liberty file, each with the functions of its output pins."""
     path = Path(path)
@@ -46,11 +34,11 @@ def liberty_cells(path, library=None):
         raise AlstaveError(f"{path}: no library group")
     if library is not None and match.group(1) != library:
         raise AlstaveError(f"{path}: library is {match.group(1)}, expected {library}")
-    _block_end(text, match.end(), path)
+    block_end(text, match.end(), path)
 
     cells = {}
     for match in CELL.finditer(text):
-        end = _block_end(text, match.end(), path)
+        end = block_end(text, match.end(), path)
         cells[match.group(1)] = FUNCTION.findall(text, match.end(), end)
     if not cells:
         raise AlstaveError(f"{path}: no cells")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was reviewed for faults in ordinary operation, at limits and mode changes, and against the budgets. The figures in the findings are estimates from kit cells and hand calculations, not measurements of our cells. The table gives each finding with the fix that the plan now holds and the test or run that covers it. Where that part is not built yet, the row names the part and its row in ``signoff/pending``.
+Three readers with no part in the first plan searched it for faults in ordinary operation, at limits and mode changes, and against the budgets. The figures in the findings are estimates from kit cells and hand calculations, not measurements of our cells. The table gives each finding with the fix that the plan now holds and the test or run that covers it. Where that part is not built yet, the row names the part and its row in ``signoff/pending``.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -109,7 +109,7 @@ A second review of the plan raised six cases against the monitor run. All six ho
 Review of the first build
 -------------------------
 
-A third review took the monitor build rules in doc/monitor.md and the characterisation method as built. It worked from the requirements and the plan with hand calculations and ran no simulation, so its figures are estimates. Figures in the last column come from our own runs and name them. The severity is shown where the review gave one. The cases on parts that are not built yet (the monitor, pdinv_1, dynlatch_1 and the datasheet) are now rules in doc/monitor.md and rows in ``signoff/pending``, and none of them has been simulated. No limit of the specification was changed.
+A third review took the monitor build rules in doc/monitor.md and the characterisation method as built. It worked from the requirements and the plan with hand calculations and ran no simulation, so its figures are estimates. Figures in the last column come from our own runs and name them. The severities are the review's. The cases on parts that are not built yet (the monitor, pdinv_1, dynlatch_1 and the datasheet) are now rules in doc/monitor.md and rows in ``signoff/pending``, and none of them has been simulated. No limit of the specification was changed.
 
 .. list-table:: Cases of the review of the first build
    :header-rows: 1
@@ -137,8 +137,8 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
      - Not built yet. The stage is sized together with a sketch of the dynlatch_1 front end, and the odd to even width ratio is reported per corner (rule Joint sizing, ``alstave:cells:joint_sizing``).
    * - 5
      - The CI time of the sample rebuild was estimated from 0.5 s per transient.
-     - not given
-     - One dlinv_1 transient costs about 0.05 s of CPU, or 0.19 s with its model load, and a table entry with its refinement probes 0.17 to 0.23 s. The sample rebuild (``alstave build --sample``, dlinv_1 at four corners) took 2 min 36 s wall and 4 min 21 s of CPU with 3 workers on the development machine. The CI time on 2 cores goes in the closing note. The kit part of the sample is not built yet (``alstave:kit:sample``).
+     - high
+     - One dlinv_1 transient costs about 0.05 s of CPU, or 0.19 s with its model load, and a table entry with its refinement probes 0.17 to 0.23 s. The sample rebuild (``alstave build --sample``, dlinv_1 at four corners) took 221 s in .ci/run on a fresh clone held to 2 cores, against the 5 min budget. The ff job, which covers two corners, takes most of it. The kit part of the sample is not built yet (``alstave:kit:sample``).
    * - 6
      - The monitor rules multiply the bench cost, which was never timed. About 500 bench transients in the 2,400 core-s of the signoff step leave about 4.8 s each, while the rules double the latches to 32 and stretch a transient from about 2 ns to 12 ns or more.
      - high
@@ -149,11 +149,11 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
      - Not built yet. The transmission gate is sized for leakage with a longer channel or a high-threshold pfet, and no storage capacitance is added. The first run is the retention bench at ff, 1.98 V and 125 C (rule Gate leakage, ``alstave:cells:gate_leakage``).
    * - 8
      - The timed-path check has little margin, because the tables are made with a ramp input while the chain stages see real inverter edges.
-     - not given
+     - medium
      - Open. ``alstave check paths`` gives -9.24 percent at ss_125C_1v62 (falling output, 1.095 ns in OpenSTA against 1.206 ns in ngspice over 16 dlinv_1 stages) against the 10 percent bound, and CI runs it at every corner. Characterising with a real driver, as the review proposes, conflicts with the requirement that our normalized_driver_waveform match the kit's ramp, and with signoff's replay of arcs by that waveform. An accuracy check can't be pending, so the case has no row. The D capacitance of dynlatch_1 is to be measured with GATE_N low (rule D capacitance).
    * - 9
      - A CI rebuild could choose another grid than the committed build, because points are added where the error between them needs them.
-     - not given
+     - medium
      - Residual risk, not changed. CI runs the same ngspice build on the same inputs, so the grid should come out the same. If a refinement decision does come out differently, the ``[[rebuilt]]`` check fails on the differing tables instead of passing.
    * - 10
      - The readout rule does not say how the divide-by-two enable meets CK. An enable that switches on the CK edge into a plain AND gives runt pulses on GATE_N and the launch copy, the divider's state at t = 0 is undefined, and two read times 5 ns apart were given.
@@ -165,23 +165,23 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
      - Not built yet. A generator option places the long stage in chain A inside the bench, and the transition finder handles brackets that span several codes and reports codes of zero width. The fault run must end with a dnl of at least 0.8 LSB (rule Stage fault, ``jm_cells:faults:stage_length``).
    * - 12
      - At large loads the output is about 2 percent short of the rail at the stop time, and the full C VDD squared of the load was subtracted, so that shortfall entered the internal energy.
-     - not given
+     - medium
      - Fixed. The load's share is now C times VDD times the output at the stop time less the output at the start. ``test_internal_energy_matches_supply_integral`` in tests/test_figures.py compares the energy with a second simulation at one grid point.
    * - 13
      - The MOSFET-only subset of the kit's model sections may not give what the full sections give, nominal or with mismatch.
-     - not given
+     - medium
      - Fixed for the nominal models. ``test_mosfet_subset_gives_what_the_full_kit_section_gives`` in tests/test_models.py runs one dlinv_1 edge with each at tt 25 C, ss 125 C and ff -55 C and requires equal delay and supply charge within 1e-6. The tt_mm Monte Carlo section is not built yet, so the mismatch part stays open with the datasheet (``alstave:views:datasheet``).
    * - 14
      - Leakage may sit at the level of gmin.
-     - not given
+     - low
      - Fixed. With ngspice's default gmin of 1e-12 S the off-nfet state of dlinv_1 read 3.3 pW at tt and about 3.9 pW at each ff corner, nearly all of it gmin times the supply squared. signoff's report gave 0.0756 pW for that state at 1e-15 S. Every characterisation session now sets gmin to 1e-15, and signoff/jm_cells.toml sets the same under ``[spice]``. VPB is tied to VPWR in our decks, so its current is included. ``test_leakage_matches_operating_point`` in tests/test_figures.py compares with an operating point at the same gmin.
    * - 15
      - Grid refinement must act on the larger of 2.5 percent and 1 ps.
-     - not given
+     - low
      - Already so in the code. tests/test_grid.py now holds cases for it. 1.5 ps on 400 ps does not refine, 3 ps on 100 ps does, and the 1 ps floor decides on a 20 ps value.
    * - 16
      - A maximum load close to a kit point gives a duplicate index, and the slew axis can run past 1.5 ns.
-     - not given
+     - low
      - Already handled. Kit points within 10 percent below the maximum load are dropped, and the slew axis ends on 1.5 ns. ``test_maximum_load_near_a_kit_point_gives_no_duplicate`` and ``test_slew_axis_that_jumps_past_max_transition_ends_on_it`` in tests/test_grid.py.
    * - 17
      - The latches see the GATE_N low pulse, which differs from the CK high phase by the clock path's rise and fall skew (5 to 20 ps at 32 gates), and min_pulse_width grows with that slow edge. Shortest opening and start state shared one pending row, and dummies tied to one rail don't reproduce the alternating tap levels.
@@ -189,9 +189,9 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
      - Not built yet. The bench compares the GATE_N low pulse at the latch pins with min_pulse_width at its GATE_N slew (rule Shortest opening, ``alstave:monitor:shortest_opening``). The dummies are tied alternately to VPWR and VGND (rule GATE_N load, ``alstave:monitor:gate_load``).
    * - 18
      - The stop time must allow for the whole input ramp, not only its 20 to 80 percent time.
-     - not given
+     - low
      - Already so, because the stop time adds slew/0.6. It has no test of its own. The maximum time step is left as it is.
    * - 19
      - The ff sessions run two temperatures, and nothing showed that each record ran at its corner's temperature.
-     - not given
+     - low
      - Fixed. Each record's transient must report exactly the corner's temperature in ngspice's 'Doing analysis at TEMP' line, or the build stops and names the run folder. ``test_analysis_at_the_wrong_temperature_stops`` in tests/test_spice.py.

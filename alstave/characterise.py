@@ -304,10 +304,8 @@ class Characteriser:
                 seen[corner][load] = {request.output_edge: measured[request].transition
                                       for request in group}
             for corner in list(searching):
-                load = self._secant(corner, seen[corner])
-                if load is None:
-                    continue
-                if load in seen[corner]:
+                load, close = self._secant(corner, seen[corner])
+                if close:
                     found[corner] = load
                     del searching[corner]
                 else:
@@ -319,7 +317,7 @@ class Characteriser:
                            f"{self.run_root})")
 
     def _secant(self, corner, seen):
-        """The next load to try, or a load already seen when it is close enough."""
+        """The next load to try, or the load seen closest to max_transition when it is close enough."""
         points = sorted(seen)
         for edge in ("rise", "fall"):
             low, high = points[0], points[-1]
@@ -328,17 +326,18 @@ class Characteriser:
         worst = {load: max(values.values()) for load, values in seen.items()}
         best = min(worst, key=lambda load: abs(worst[load] - grid.MAX_TRANSITION_NS))
         if abs(worst[best] - grid.MAX_TRANSITION_NS) <= 0.01 * grid.MAX_TRANSITION_NS:
-            return best
+            return best, True
         below = [load for load in points if worst[load] < grid.MAX_TRANSITION_NS]
         above = [load for load in points if worst[load] >= grid.MAX_TRANSITION_NS]
         if below and above:
             low, high = max(below), min(above)
         else:
-            low, high = sorted(sorted(points, key=lambda load: abs(worst[load] - 1.5))[:2])
+            low, high = sorted(sorted(points,
+                                      key=lambda load: abs(worst[load] - grid.MAX_TRANSITION_NS))[:2])
         slope = (worst[high] - worst[low]) / (high - low)
         if slope <= 0:
             raise AlstaveError(f"{self.cell.name} {corner}: output slew does not grow with load")
-        return low + (grid.MAX_TRANSITION_NS - worst[low]) / slope
+        return low + (grid.MAX_TRANSITION_NS - worst[low]) / slope, False
 
     def static_figures(self, slews, loads):
         """Leakage of every input state and pin capacitance of every input, at each corner."""

@@ -66,3 +66,26 @@ def test_output_that_never_settles_stops_after_the_extensions(tmp_path):
     assert error.value.run_dir.name == f"{EXTENSIONS + 1:02d}_grid_extension{EXTENSIONS}"
     assert error.value.run_dir.is_dir()
     assert characteriser.sessions == EXTENSIONS + 1
+
+
+def secant(seen):
+    corners = select(load_corners(ROOT / "signoff" / "jm_cells.limits.toml"), ["tt_025C_1v80"])
+    characteriser = Characteriser("alstave_jm__dlinv_1", corners, Path("unused"), ROOT)
+    return characteriser._secant("tt_025C_1v80", seen)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.8, 1.5), (1.5, 1.8)])
+def test_max_load_follows_the_slower_edge_in_either_order(rise, fall):
+    seen = {0.1: {"rise": rise - 0.6, "fall": fall - 0.6}, 0.2: {"rise": rise, "fall": fall}}
+    load, close = secant(seen)
+    assert not close
+    assert load == pytest.approx(0.1 + 0.3 / 6)
+
+
+@pytest.mark.parametrize("worst, close", [(1.514, True), (1.516, False), (1.486, True),
+                                          (1.484, False)])
+def test_max_load_is_accepted_within_one_percent_only(worst, close):
+    seen = {0.1: {"rise": 0.9, "fall": 0.8}, 0.2: {"rise": worst, "fall": 1.0}}
+    load, found = secant(seen)
+    assert found is close
+    assert (load == 0.2) is close

@@ -36,7 +36,7 @@ Rise is the output rising edge and fall the output falling edge. The stage delay
 | dlinv_2 | ff_n40C_1v98 | 27.8 | 25.2 | 1.104 | 26.5 | 13.3 | 25 |
 | dlinv_2 | ff_n55C_1v98 | 27.9 | 24.7 | 1.127 | 26.3 | 13.2 | 25 |
 
-These figures were made with ngspice-45 by
+These figures were made with ngspice-45, on the code of commit 271d5de, by
 
 ```
 .venv/bin/python -m alstave.sizing

@@ -71,7 +71,7 @@ def pending(strict, path):
     from alstave import pending as open_items
 
     try:
-        code = open_items.main(path) if strict else open_items.show(path)
+        code = open_items.main(path, strict)
     except AlstaveError as error:
         _fail(error)
     sys.exit(code)

@@ -91,24 +91,15 @@ def report(problems):
     return 1 if problems else 0
 
 
-def show(path=PENDING):
-    """Print the list; a missing, unreadable or garbled list fails."""
+def main(path=PENDING, strict=True):
+    """Print the list; fail on a missing or garbled list and, when strict, on a row that
+    excuses an accuracy check."""
     try:
         rows, problems = read_pending(path)
     except AlstaveError as error:
         return report([str(error)])
     print_rows(rows)
-    return report(problems)
-
-
-def main(path=PENDING):
-    """Print the list, and fail also on a row that excuses an accuracy check."""
-    try:
-        rows, problems = read_pending(path)
-    except AlstaveError as error:
-        return report([str(error)])
-    print_rows(rows)
-    for row in rows:
+    for row in rows if strict else ():
         check = accuracy_check(row)
         if check:
             problems.append(f"{path}: line {row.line}: {row.key} excuses the accuracy check "

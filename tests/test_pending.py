@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from alstave.pending import main, show
+from alstave.pending import main
 
 CASES = Path(__file__).parent / "cases" / "pending"
 
@@ -45,10 +45,10 @@ def test_missing_or_unreadable_file_fails(case, capsys):
 
 
 def test_show_lists_without_judging_accuracy(capsys):
-    assert show(CASES / "arcs") == 0
+    assert main(CASES / "arcs", strict=False) == 0
     assert "jm_cells:arcs:alstave_jm__dlinv_1/ss_125C_1v62" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing"])
 def test_show_fails_on_garbled_or_missing_list(case):
-    assert show(CASES / case) != 0
+    assert main(CASES / case, strict=False) != 0

@@ -17,7 +17,7 @@ The product netlist (netlist/monitor.spice) has 16 stages per chain. The bench h
 | Start state | every monitor transient starts with each storage node opposite to the value it is expected to store | alstave:monitor:start_state |
 | Chain B setting | one setting per process, held over 1.62 V to 1.98 V and -55 C to 125 C, with the offset term taken from the measured drift | alstave:monitor:fixed_setting |
 | Retention | D is driven to the rail opposite the stored value from just after the hold time | alstave:monitor:retention_drive |
-| Mismatch | the DNL budget holds Monte Carlo terms for the chains at the last stage and for the samplers | alstave:monitor:mismatch_dnl |
+| Mismatch | the DNL budget holds Monte Carlo terms for the chains at the last stage and for the samplers | jm_cells:spec:chain_mismatch, alstave:monitor:mismatch_dnl |
 | Stage fault | the lengthened stage lies in chain A inside the bench, and the transition finder reports codes of zero width | jm_cells:faults:stage_length |
 
 ### GATE_N load
@@ -113,6 +113,18 @@ The DNL limit of 0.5 LSB is spent as follows.
 
 Chains A and B are never realigned after their start. The spacing of tap k of chain A from tap k of chain B therefore holds the mismatch of 2k stages, and its sigma is sqrt(2k) times the sigma of one stage, 5.7 times at stage 16. The nominal dnl row runs 8 stages without mismatch, so it can't see this term.
 
-With 0.375 LSB spent on the first three terms, 0.125 LSB (0.0625 t) remains. At 3 sigma and stage 16 this allows a stage delay sigma of about 0.37 percent of t. By a Pelgrom estimate (about 5 mV um) dlinv_1 has a threshold sigma of about 20 mV in the nfet and 13 mV in the pfet, which gives 1.5 to 2 percent of t per stage. The 3 sigma error is then about 0.6 LSB at stage 16 and 0.15 LSB even at stage 1. Each sampler adds about 1 ps of delay sigma, 0.16 LSB at 3 sigma for two samplers. The mismatch terms can't fit the budget as it stands.
+With 0.375 LSB spent on the first three terms, 0.125 LSB (0.0625 t) remains for both mismatch terms.
 
-The remedy must be chosen before more cells are sized, because each choice changes the stage and sampler sizes. The candidates are a per-chip calibration of code widths by a code-density test, stages about 20 times larger, or chain B taps interpolated from chain A. The chain term comes from a Monte Carlo run on the tt_mm models with 200 fixed seeds. It has two 16-stage dlinv_1 chains with 3 fF taps and gives the sigma of the spacing of tap k of chain A from tap k of chain B at k = 1, 8 and 16. Neither the run nor the choice is done.
+The chain term is measured by benches/chain_mismatch.sp, which the rows chain_mismatch, chain_mismatch_tap1 and chain_mismatch_tap8 of signoff/jm_cells.toml run. Two 16-stage dlinv_1 chains with 3 fF taps start from one CK edge on the tt_mm models, and each of 100 samples, on signoff's fixed seeds, prints the spacing of tap k of chain A from tap k of chain B in LSB (t/2 of the same sample). Chain B starts together with chain A, because pdinv_1 is not built yet, so the nominal spacing is zero. Each row holds the spacing to 0.5 LSB at 3 sigma about the mean. Only the tap 16 row gates, and the other two are stretch rows.
+
+| tap | mean less 3 sigma (LSB) | mean plus 3 sigma (LSB) | sigma (LSB) |
+|---|---|---|---|
+| 1 | -0.52 | 0.56 | 0.18 |
+| 8 | -1.58 | 1.69 | 0.55 |
+| 16 | -2.37 | 2.48 | 0.81 |
+
+These figures come from `signoff sim signoff/jm_cells.toml chain_mismatch` on commit 4f7b3aa (build/signoff/jm_cells.sim.chain_mismatch/spec/table.md), and each sigma is a sixth of the range that signoff printed. The tap 1 spacing has a sigma of 0.18 LSB, or 0.09 t, so one stage has a delay sigma of about 0.09 t / sqrt(2), 6.4 percent of t. That is three to four times the Pelgrom estimate of 1.5 to 2 percent that this budget first assumed.
+
+The chain term alone misses 0.5 LSB at every tap, tap 1 included, so no chain length meets it with dlinv_1. If the relative delay sigma falls as one over the square root of the gate area, tap 16 would need stages of about 25 times the area of dlinv_1 to reach 0.5 LSB and about 400 times to fit the 0.125 LSB left in the budget. Each sampler adds about 1 ps of delay sigma by estimate, 0.16 LSB at 3 sigma for two samplers, which is not measured until dynlatch_1 is built.
+
+The remedy must be chosen before more cells are sized, because each choice changes the stage and sampler sizes. The candidates are a per-chip calibration of code widths by a code-density test, much larger stages, or chain B taps interpolated from chain A. The choice changes the plan and is not made yet, so the row chain_mismatch stays in signoff/pending with its figure.

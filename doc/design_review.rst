@@ -100,7 +100,7 @@ A second review of the plan raised six cases against the monitor run. All six ho
    * - 5
      - The DNL budget has no mismatch term, though the two chains are never realigned and their spacing at stage 16 carries the mismatch of 32 stages.
      - The 3 sigma code width error at stage 16, from the Monte Carlo stage delays, is a term of the DNL budget.
-     - Still open. Row chain_mismatch of signoff/jm_cells.toml runs two 16-stage dlinv_1 chains with 3 fF taps over 100 mismatch samples at tt and gives 2.48 LSB at tap 16 (3 sigma about the mean), and 0.56 LSB even at tap 1, against 0.5 LSB. It stands in ``signoff/pending`` (``jm_cells:spec:chain_mismatch``) until a remedy is chosen. The sampler term needs dynlatch_1 (``alstave:monitor:mismatch_dnl``).
+     - Still open. Row chain_mismatch of signoff/jm_cells.toml runs two 16-stage dlinv_1 chains with 3 fF taps over 100 mismatch samples at tt and gives 2.48 LSB at tap 16 (``signoff sim signoff/jm_cells.toml chain_mismatch`` on commit 4f7b3aa) (3 sigma about the mean), and 0.56 LSB even at tap 1, against 0.5 LSB. It stands in ``signoff/pending`` (``jm_cells:spec:chain_mismatch``) until a remedy is chosen. The sampler term needs dynlatch_1 (``alstave:monitor:mismatch_dnl``).
    * - 6
      - The bench has 16 samplers on GATE_N and the product 32, so the slower GATE_N edge and longer hold of the product are not in the bench margins.
      - The bench keeps 8 stages per chain, but GATE_N and its launch copy carry 32 sampler gates and the product's clock cells.
@@ -126,7 +126,7 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
    * - 2
      - The mismatch term can't fit. A Pelgrom estimate gives 1.5 to 2 percent of t per stage against the 0.37 percent allowed, about 0.6 LSB at 3 sigma at stage 16. The samplers' own mismatch (0.16 LSB at 3 sigma) is not in the budget.
      - high
-     - Open, and worse than the estimate. The chain Monte Carlo run (row chain_mismatch, 100 samples at tt on commit 4f7b3aa) gives a stage delay sigma of about 6.4 percent of t and 2.48 LSB at 3 sigma at tap 16 (``jm_cells:spec:chain_mismatch``). The remedy is open (calibration by a code-density test, larger stages or interpolated taps). The budget has a sampler term, not measured yet (DNL budget, ``alstave:monitor:mismatch_dnl``).
+     - Open, and worse than the estimate. The chain Monte Carlo run (``signoff sim signoff/jm_cells.toml chain_mismatch``, 100 samples at tt on commit 4f7b3aa) gives a stage delay sigma of about 6.4 percent of t and 2.48 LSB at 3 sigma at tap 16 (``jm_cells:spec:chain_mismatch``). The remedy is open (calibration by a code-density test, larger stages or interpolated taps). The budget has a sampler term, not measured yet (DNL budget, ``alstave:monitor:mismatch_dnl``).
    * - 3
      - dlinv_1 misses the LSB bound. An open dynlatch_1 may load a tap with 3.5 to 5 fF instead of 3 fF, and scaled to ss_125C_1v62 the LSB is estimated at about 54 ps against 50 ps.
      - high

@@ -5,10 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 
 # Every test step runs even after one has failed, so that CI shows all of them
-# with their times. make still exits non-zero if any step failed.
+# with their times, and so does each command within a step. make still exits
+# non-zero if any of them failed.
 MAKEFLAGS += --keep-going
 .NOTPARALLEL:
-.PHONY: all test unit sample paths signoff pending
+.PHONY: all test unit sample paths mapped signoff pending
 
 # STEP TIMING
 # $(call step,NAME,COMMAND)
@@ -20,6 +21,7 @@ step = @start=$$EPOCHREALTIME; $(2); status=$$?; \
 # MAIN JOB
 all: $(BIN)/alstave
 	$(call step,build,$(BIN)/alstave build --jobs $(JOBS))
+	$(call step,kit,$(BIN)/alstave build --library kit_reference --jobs $(JOBS))
 
 # VIRTUAL ENVIRONMENT
 $(BIN)/alstave: pyproject.toml
@@ -27,19 +29,28 @@ $(BIN)/alstave: pyproject.toml
 		$(BIN)/python -m pip install --quiet --editable '.[test]' && touch $@)
 
 # TESTS
-test: unit sample paths signoff pending
+test: unit sample paths mapped signoff pending
 
 unit: $(BIN)/alstave
 	$(call step,unit,$(BIN)/python -m pytest -q -p no:cacheprovider)
 
 sample: $(BIN)/alstave
-	$(call step,sample,$(BIN)/alstave build --sample --jobs $(JOBS))
+	$(call step,sample,(status=0; \
+		$(BIN)/alstave build --sample --jobs $(JOBS) || status=1; \
+		$(BIN)/alstave build --library kit_reference --sample --jobs $(JOBS) || status=1; \
+		exit $$status))
 
 paths: $(BIN)/alstave
 	$(call step,paths,$(BIN)/alstave check paths --jobs $(JOBS))
 
+mapped: $(BIN)/alstave
+	$(call step,mapped,$(BIN)/alstave check mapped --jobs $(JOBS))
+
 signoff: $(BIN)/alstave
-	$(call step,signoff,signoff run -j $(JOBS) signoff/jm_cells.toml)
+	$(call step,signoff,(status=0; \
+		signoff run -j $(JOBS) signoff/jm_cells.toml || status=1; \
+		signoff run -j $(JOBS) signoff/kit_reference.toml || status=1; \
+		exit $$status))
 
 # prints signoff/pending and fails on a row that excuses an accuracy check
 pending: $(BIN)/alstave

@@ -1,8 +1,10 @@
 import csv
 import os
 import shutil
+import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -10,16 +12,16 @@ import click
 
 from alstave import AlstaveError
 from alstave.characterise import Characteriser
+from alstave.latch import LatchCharacteriser
 from alstave.corners import by_process, load_corners, select
-from alstave.library import LIBRARY, built_cells, get_cell, read_subckt
+from alstave.library import EXTRACTED_DIR, LIBRARY, built_cells, get_cell, get_library, read_subckt
 from alstave.liberty import render_library, write_library
-
-SAMPLE_CELLS = ("alstave_jm__dlinv_1",)
 
 
 def _job(cell, corners, run_root, root):
     started = time.monotonic()
-    characteriser = Characteriser(cell, corners, run_root, root)
+    kind = LatchCharacteriser if get_cell(cell).latch else Characteriser
+    characteriser = kind(cell, corners, run_root, root)
     results = characteriser.characterise()
     cost = {"cell": cell, "process": corners[0].process, "sessions": characteriser.sessions,
             "transients": characteriser.transients, "cpu_seconds": characteriser.cpu_seconds,
@@ -28,19 +30,69 @@ def _job(cell, corners, run_root, root):
     return results, cost
 
 
-def plan(cell_names, corner_names, limits):
-    corners = select(load_corners(limits), corner_names)
-    cells = [get_cell(name) for name in cell_names] if cell_names else built_cells()
+def extract(cells, config, run_dir, to=EXTRACTED_DIR):
+    """The kit cells' netlists from their layouts, by signoff's extraction, which signoff's own
+    checks simulate too."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise AlstaveError("signoff not found on PATH; it extracts the kit cells")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = [signoff, "extract", str(config), *[cell.name for cell in cells], "--to", str(to),
+               "--out", str(run_dir / "signoff")]
+    with open(run_dir / "extract.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise AlstaveError(f"signoff extract exited with {result.returncode} "
+                           f"(log {run_dir / 'extract.log'})")
+
+
+def written_corners(config):
+    """Corners to which a signoff configuration gives a Liberty file. A corner left out of the
+    library has no lib there and stands in signoff/pending."""
+    config = Path(config)
+    if not config.is_file():
+        raise AlstaveError(f"signoff configuration missing: {config}")
+    try:
+        entries = tomllib.loads(config.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise AlstaveError(f"{config}: {error}") from None
+    return [entry["name"] for entry in entries if entry.get("lib")]
+
+
+def plan(library, cell_names, corner_names, limits=None, run_root=Path("build/runs")):
+    library = get_library(library)
+    known = load_corners(limits or library.limits)
+    if not corner_names:
+        corner_names = written_corners(library.config_path)
+        if not corner_names:
+            raise AlstaveError(f"{library.config_path} gives no corner a Liberty file")
+    corners = select(known, corner_names)
+    cells = [get_cell(name) for name in cell_names] if cell_names else built_cells(library.name)
     for cell in cells:
         if not cell.built:
             raise AlstaveError(f"{cell.name} is not built yet")
+        if cell.library != library.name:
+            raise AlstaveError(f"{cell.name} is not a cell of {library.name}")
+    kit_cells = [cell for cell in cells if cell.kit]
+    if kit_cells:
+        extract(kit_cells, library.config_path, Path(run_root) / "extract")
+    for cell in cells:
         read_subckt(cell)
     return cells, corners
 
 
-def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path(".")):
-    """Characterise every cell at every corner, then write one Liberty per corner."""
-    tasks = [(cell.name, group) for cell in cells for group in by_process(corners).values()]
+def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path("."), library=LIBRARY,
+              only=None):
+    """Characterise every cell at every corner, then write one Liberty per corner. only maps a
+    cell to the corners it is limited to, where it has any."""
+    tasks = []
+    for cell in cells:
+        wanted = [corner for corner in corners if not (only or {}).get(cell.name)
+                  or corner.name in only[cell.name]]
+        tasks += [(cell.name, group) for group in by_process(wanted).values()]
+    # a latch takes several times as long as an inverter, so it starts first
+    tasks.sort(key=lambda task: not get_cell(task[0]).latch)
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
     results = {corner.name: [] for corner in corners}
     rows, costs = [], []
@@ -69,10 +121,14 @@ def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path(".")):
         for result in results[corner.name]:
             if not result.passed:
                 left_out.append((result, corner))
-        path = Path(out_dir) / f"{LIBRARY}__{corner.name}.lib"
+        path = get_library(library).liberty(out_dir, corner.name)
         if passed:
-            write_library(path, render_library(corner, passed, command))
+            write_library(path, render_library(corner, passed, command, library))
             written.append(path)
+        elif path.exists():
+            # an old file would pass for this build in signoff and the timed path
+            path.unlink()
+            click.echo(f"removed {path}: no cell passed at {corner.name}", err=True)
     _write_summary(Path(run_root), rows, costs)
     return written, left_out, rows, costs
 
@@ -100,7 +156,16 @@ def worst_text(result):
             f"{error / allowed:.2f} of our bound")
 
 
-def report(written, left_out, rows, costs, stream=sys.stdout):
+def empty_corners(rows):
+    """Corners at which no cell passed, so no Liberty is written."""
+    corners = dict.fromkeys(result.corner for result in rows)
+    passed = {result.corner for result in rows if result.passed}
+    return [corner for corner in corners if corner not in passed]
+
+
+def report(written, left_out, rows, costs, config="jm_cells", stream=None):
+    """Print the grids, costs, files and left-out cells; the corners left with no Liberty."""
+    stream = stream or sys.stdout
     for result in sorted(rows, key=lambda r: (r.cell, r.corner)):
         arc = result.arcs[0]
         print(f"{result.cell:24} {result.corner:14} grid {len(arc.index_1)}x{len(arc.index_2)}"
@@ -114,4 +179,9 @@ def report(written, left_out, rows, costs, stream=sys.stdout):
         print(f"wrote {path}", file=stream)
     for result, corner in left_out:
         print(f"left out: {result.cell} at {corner.name}: {'; '.join(result.misses)}", file=stream)
-        print(f"  pending row: jm_cells:liberty:{result.cell}/{corner.name}/present", file=stream)
+        print(f"  pending row: {config}:liberty:{result.cell}/{corner.name}/present", file=stream)
+    empty = empty_corners(rows)
+    for corner in empty:
+        print(f"no Liberty at {corner}: every cell was left out", file=stream)
+        print(f"  pending row: {config}:liberty:{corner}/present", file=stream)
+    return empty

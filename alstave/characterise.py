@@ -4,15 +4,16 @@ import resource
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from alstave import AlstaveError, grid, kitlib
-from alstave.kit import kit_liberty, model_lines
-from alstave.library import SUPPLY_PINS, get_cell, read_subckt
+from alstave import AlstaveError, grid, kitlib, logic, settings, waveform
+from alstave.kit import kit_liberty, kit_liberty_at, model_lines
+from alstave.library import INPUT_STAGE, get_cell, read_subckt
 from alstave.spice import SpiceError, check_temperature, number, parse, render, require, run
 
 EXTENSIONS = 3
 MAX_LOAD_STEPS = 6
 DELAY_START_NS = 0.05
 SETTLED_FRACTION = 0.02  # output within 2 % of its rail when the transient stops
+SIGNOFF_FACTOR = 2  # signoff's bound between grid points over our own refinement bound
 
 
 @dataclass(frozen=True)
@@ -27,6 +28,7 @@ class Request:
     load: float = 0.0  # pF
     stop: float = 0.0  # ns
     state: tuple = ()  # (pin, level) of every input that holds still
+    to_middle: bool = False  # input charge counted to the input's 50 % point, not to the stop
 
 
 @dataclass
@@ -44,6 +46,7 @@ class ArcTables:
     related: str
     pin: str
     sense: str
+    when: str
     index_1: list
     index_2: list
     cell_rise: list
@@ -52,6 +55,7 @@ class ArcTables:
     fall_transition: list
     rise_power: list
     fall_power: list
+    kind: str = "combinational"  # timing_type
 
 
 @dataclass
@@ -65,6 +69,8 @@ class CellCorner:
     worst_between: tuple = ()  # (error ns, allowed ns, table, slew, load) after refinement
     misses: list = field(default_factory=list)
     table_entries: int = 0
+    constraints: list = field(default_factory=list)  # setup, hold and pulse width tables
+    input_power: dict = field(default_factory=dict)  # pin: (slews, rise energy, fall energy)
 
     @property
     def passed(self):
@@ -87,6 +93,21 @@ def when_text(state):
     return " & ".join(pin if level else f"!{pin}" for pin, level in state)
 
 
+def past_signoff_bound(error, allowed):
+    return error > SIGNOFF_FACTOR * allowed
+
+
+def signoff_misses(misses):
+    """Texts of the misses past signoff's bound, the largest share of its bound first."""
+    texts = []
+    for error, allowed, name, _, _, x, y in sorted(
+            misses, key=lambda miss: (-miss[0] / miss[1], miss[2], miss[5], miss[6])):
+        if past_signoff_bound(error, allowed):
+            texts.append(f"{name} at slew {x:.4g} ns, load {y:.4g} pF: {error * 1000:.2f} ps "
+                         f"off, bound {SIGNOFF_FACTOR * allowed * 1000:.2f} ps")
+    return texts
+
+
 class Characteriser:
     """Characterises one cell at the corners of one process, one ngspice session at a time."""
 
@@ -99,6 +120,9 @@ class Characteriser:
         self.process = processes.pop()
         self.root = Path(root)
         self.ports = read_subckt(self.cell, self.root)
+        # the kit reference keeps the kit's ramp, because its tables are compared with the kit's
+        self.shape = waveform.RAMP if self.cell.kit else waveform.load(self.root / waveform.CHAIN_EDGE)
+        self.tap_slews = waveform.tap_slews(self.root / waveform.CHAIN_EDGE) if self.cell.shielded else {}
         self.run_root = Path(run_root)
         self.sessions = 0
         self.transients = 0
@@ -106,6 +130,7 @@ class Characteriser:
         self.cache = {}
         self.transition_model = {}
         self.leakage = {}
+        self.side_states = {}  # (corner, arc, input edge): chosen state where several sensitise
 
     # SESSIONS
 
@@ -128,7 +153,8 @@ class Characteriser:
             record["template"] = "leakage.sp.j2"
             return record
         start, end = (0.0, vdd) if request.input_edge == "rise" else (vdd, 0.0)
-        ramp = request.slew / 0.6
+        middle = DELAY_START_NS + self.shape.middle * request.slew
+        wave = [(0.0, start)] + self.shape.edge(middle, request.slew, start, end)
         rising = request.output_edge == "rise"
         record.update(
             template="delay.sp.j2" if request.kind == "delay" else "pincap.sp.j2",
@@ -137,7 +163,8 @@ class Characteriser:
             start=start,
             end=end,
             delay_start=DELAY_START_NS * 1e-9,
-            ramp_end=(DELAY_START_NS + ramp) * 1e-9,
+            wave=[(time * 1e-9, level) for time, level in wave],
+            charge_end=(middle if request.to_middle else request.stop) * 1e-9,
             load=request.load * 1e-12,
             stop=request.stop * 1e-9,
             step=self._step(request) * 1e-9,
@@ -149,9 +176,12 @@ class Characteriser:
         )
         return record
 
+    def _extra_lines(self, requests):
+        return []
+
     def _step(self, request):
         expected = self._expected_transition(request)
-        return min(max(min(request.slew / 0.6, expected) / 40, 0.0001), 0.01)
+        return min(max(min(request.slew * self.shape.span, expected) / 40, 0.0001), 0.01)
 
     def _session(self, purpose, requests):
         self.sessions += 1
@@ -174,6 +204,7 @@ class Characteriser:
             inputs=[pin.lower() for pin in self.cell.inputs],
             outputs=[pin.lower() for pin in self.cell.outputs],
             ports=self._nodes(),
+            extra=self._extra_lines(requests),
         )
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = run(deck, run_dir)
@@ -264,18 +295,56 @@ class Characteriser:
 
     def _stop(self, corner, output_edge, slew, load):
         probe = Request("delay", corner, output_edge=output_edge, load=load)
-        return DELAY_START_NS + slew / 0.6 + 5 * self._expected_transition(probe) + 0.05
+        return DELAY_START_NS + slew * self.shape.span + 5 * self._expected_transition(probe) + 0.05
 
-    def _side_state(self, arc):
-        # single-input cells only so far; side pins get the level their `when` gives
-        return tuple((pin, 0) for pin in self.cell.inputs if pin != arc.related)
+    def candidate_states(self, arc):
+        function = self.cell.outputs[arc.pin]
+        states = logic.sensitising_states(function, self.cell.inputs, arc.related, arc.sense,
+                                          arc.when)
+        if not states:
+            raise AlstaveError(f"{self.cell.name}: no side state lets {arc.related} through to "
+                               f"{arc.pin} as {arc.sense}" + (f" when {arc.when}" if arc.when else ""))
+        return states
 
-    def delay_request(self, corner, arc, input_edge, slew, load):
+    def _side_state(self, corner, arc, input_edge):
+        states = self.candidate_states(arc)
+        if len(states) == 1:
+            return states[0]
+        try:
+            return self.side_states[(corner, arc, input_edge)]
+        except KeyError:
+            raise AlstaveError(f"{self.cell.name} {corner}: side state of {arc.related} to "
+                               f"{arc.pin} not chosen yet") from None
+
+    def delay_request(self, corner, arc, input_edge, slew, load, state=None):
         output_edge = input_edge if arc.sense == "positive_unate" else _inverse_edge(input_edge)
+        if state is None:
+            state = self._side_state(corner, arc, input_edge)
         return Request("delay", corner, arc.related, arc.pin, input_edge, output_edge,
                        round(slew, 9), round(load, 9),
-                       round(self._stop(corner, output_edge, slew, load), 6),
-                       self._side_state(arc))
+                       round(self._stop(corner, output_edge, slew, load), 6), tuple(state))
+
+    def choose_side_states(self, slews, loads):
+        """Where several side states sensitise an arc, the slowest, at the middle of the grid."""
+        requests = {}
+        for corner in self.corners:
+            x = slews[corner][len(slews[corner]) // 2]
+            y = loads[corner][len(loads[corner]) // 2]
+            for arc in self.cell.arcs:
+                states = self.candidate_states(arc)
+                if len(states) < 2:
+                    continue
+                for edge in ("rise", "fall"):
+                    requests[(corner, arc, edge)] = {
+                        state: self.delay_request(corner, arc, edge, x, y, state)
+                        for state in states}
+        if not requests:
+            return
+        measured = self.simulate("side_states", [request for group in requests.values()
+                                                 for request in group.values()])
+        for key, group in requests.items():
+            self.side_states[key] = logic.slowest(
+                {state: measured[request].delay for state, request in group.items()})
 
     def grid_requests(self, corner, index_1, index_2, points=None):
         requests = []
@@ -291,11 +360,14 @@ class Characteriser:
     def find_max_loads(self, slews, kit_loads):
         """Load at which the slower output edge reaches max_transition at each corner, by secant steps."""
         arc = self.cell.arcs[0]
-        searching = {corner: [kit_loads[-1] / 2, kit_loads[-1]] for corner in self.corners}
+        state = self.candidate_states(arc)[0]
+        searching = {corner: [kit_loads[corner][-1] / 2, kit_loads[corner][-1]]
+                     for corner in self.corners}
         seen = {corner: {} for corner in self.corners}
         found = {}
         for step in range(MAX_LOAD_STEPS):
-            requests = {(corner, load): [self.delay_request(corner, arc, edge, slews[corner][0], load)
+            requests = {(corner, load): [self.delay_request(corner, arc, edge, slews[corner][0], load,
+                                                            state)
                                          for edge in ("rise", "fall")]
                         for corner, loads in searching.items() for load in loads}
             measured = self.simulate(f"max_load_{step}",
@@ -346,12 +418,9 @@ class Characteriser:
             for state in _states(self.cell):
                 leak_requests[(corner, state)] = Request("leakage", corner, state=state)
             for pin in self.cell.inputs:
-                arc = next(arc for arc in self.cell.arcs if arc.related == pin)
                 for edge in ("rise", "fall"):
-                    request = self.delay_request(corner, arc, edge,
-                                                 slews[corner][min(2, len(slews[corner]) - 1)],
-                                                 loads[corner][1])
-                    pin_requests[(corner, pin, edge)] = replace(request, kind="pincap")
+                    pin_requests[(corner, pin, edge)] = self.pin_request(
+                        corner, pin, edge, slews[corner], loads[corner])
         measured = self.simulate("static", list(leak_requests.values())
                                  + list(pin_requests.values()))
         for (corner, state), request in leak_requests.items():
@@ -363,15 +432,64 @@ class Characteriser:
             vdd = self.corners[corner].vdd
             for pin in self.cell.inputs:
                 result.pin_capacitance[pin] = tuple(
-                    measured[pin_requests[(corner, pin, edge)]].input_charge / vdd
+                    self.capacitance(measured[pin_requests[(corner, pin, edge)]],
+                                     pin_requests[(corner, pin, edge)])
                     for edge in ("rise", "fall"))
         return results
 
+    def pin_request(self, corner, pin, edge, slews, loads):
+        """The transient whose input charge gives a pin's capacitance for one input edge.
+
+        A pin behind a transmission gate is measured at the chain's own tap slew, with the
+        charge counted up to its 50 % point, because the stored charge that follows arrives
+        after the driving tap has crossed its delay threshold.
+        """
+        if pin in self.cell.shielded:
+            slew = self.tap_slews[corner][edge]
+        else:
+            slew = slews[min(2, len(slews) - 1)]
+        arc = next((arc for arc in self.cell.arcs if arc.related == pin), None)
+        if arc is None:
+            return self.quiet_request(corner, pin, edge, slew, loads[1])
+        request = self.delay_request(corner, arc, edge, slew, loads[1])
+        return replace(request, kind="pincap", to_middle=pin in self.cell.shielded)
+
+    def quiet_request(self, corner, pin, edge, slew, load):
+        """An edge on a pin with no arc, such as a select, with every other input low."""
+        state = tuple((other, 0) for other in self.cell.inputs if other != pin)
+        output = next(iter(self.cell.outputs))
+        level = logic.evaluate(self.cell.outputs[output], dict(state, **{pin: 0}))
+        if level != logic.evaluate(self.cell.outputs[output], dict(state, **{pin: 1})):
+            raise AlstaveError(f"{self.cell.name}: {pin} has no arc but moves {output}")
+        output_edge = "rise" if level else "fall"
+        return Request("pincap", corner, pin, output, edge, output_edge, round(slew, 9),
+                       round(load, 9), round(self._stop(corner, output_edge, slew, load), 6), state)
+
+    def capacitance(self, measurement, request):
+        """Input charge over the swing, or over half of it when counted to the 50 % point."""
+        vdd = self.corners[request.corner].vdd
+        return measurement.input_charge / (vdd / 2 if request.to_middle else vdd)
+
+    def index_points(self, corner):
+        """The kit's slew and load points for this cell at a corner."""
+        if self.cell.kit:
+            return kitlib.cell_index(kit_liberty_at(corner), self.cell.kit_twin)
+        return kitlib.cell_index(kit_liberty(self.process), self.cell.kit_twin)
+
     def characterise(self):
-        kit_slews, kit_loads = kitlib.cell_index(kit_liberty(self.process), self.cell.kit_twin)
-        slews = {corner: grid.slew_axis(kit_slews) for corner in self.corners}
-        max_loads = self.find_max_loads(slews, kit_loads)
-        loads = {corner: grid.load_axis(kit_loads, max_loads[corner]) for corner in self.corners}
+        kit_index = {corner: self.index_points(corner) for corner in self.corners}
+        start_loads = {corner: loads for corner, (_, loads) in kit_index.items()}
+        if self.cell.kit:
+            # the kit's own grid, uncapped, so that signoff compares at the kit's points
+            slews = {corner: list(kit_index[corner][0]) for corner in self.corners}
+            max_loads = self.find_max_loads(slews, start_loads)
+            loads = {corner: list(kit_index[corner][1]) for corner in self.corners}
+        else:
+            slews = {corner: grid.slew_axis(kit_index[corner][0]) for corner in self.corners}
+            max_loads = self.find_max_loads(slews, start_loads)
+            loads = {corner: grid.load_axis(kit_index[corner][1], max_loads[corner])
+                     for corner in self.corners}
+        self.choose_side_states(slews, loads)
         results = self.static_figures(slews, loads)
 
         # grid, then points between grid points until they agree
@@ -399,16 +517,15 @@ class Characteriser:
         for corner, result in results.items():
             result.arcs = [self._arc_tables(corner, arc, slews[corner], loads[corner])
                            for arc in self.cell.arcs]
-            result.max_capacitance = {pin: max_loads[corner] for pin in self.cell.outputs}
+            result.max_capacitance = {pin: min(max_loads[corner], loads[corner][-1])
+                                      for pin in self.cell.outputs}
             result.table_entries = len(slews[corner]) * len(loads[corner]) * len(self.cell.arcs) * 2
             error, allowed, name, _, _, x, y = errors[corner][0]
             result.worst_between = (error, allowed, name, x, y)
-            for error, allowed, name, _, _, x, y in grid.misses(errors[corner]):
-                # signoff's bound is twice our own
-                if error > 2 * allowed:
-                    result.misses.append(f"{name} at slew {x:.4g} ns, load {y:.4g} pF: "
-                                         f"{error * 1000:.2f} ps off, bound "
-                                         f"{2 * allowed * 1000:.2f} ps")
+            result.misses = signoff_misses(grid.misses(errors[corner]))
+            if self.cell.name == INPUT_STAGE:
+                # a setting whose delay does not grow would make two settings alike
+                result.misses += settings.falling_steps(result.arcs)
         return results
 
     def _between_errors(self, corner, index_1, index_2, probes):
@@ -465,7 +582,8 @@ class Characteriser:
             tables[f"cell_{output_edge}"] = delay
             tables[f"{output_edge}_transition"] = transition
             tables[f"{output_edge}_power"] = power
-        return ArcTables(arc.related, arc.pin, arc.sense, list(index_1), list(index_2), **tables)
+        return ArcTables(arc.related, arc.pin, arc.sense, arc.when, list(index_1), list(index_2),
+                         **tables, kind=arc.kind)
 
 
 def characterise(cell_name, corners, run_root, root=Path(".")):

@@ -4,7 +4,7 @@ from pathlib import Path
 import click
 
 from alstave import AlstaveError
-from alstave.corners import LIMITS
+from alstave.library import LIBRARIES, LIBRARY
 
 
 def _fail(error):
@@ -18,29 +18,40 @@ def main():
 
 
 @main.command()
+@click.option("--library", "library_name", default=LIBRARY, show_default=True,
+              type=click.Choice(list(LIBRARIES)))
 @click.option("--cell", "cells", multiple=True, help="Cell to characterise (default: every built cell).")
 @click.option("--corner", "corners", multiple=True, help="Corner from the limits file (default: all).")
-@click.option("--sample", is_flag=True, help="The fixed CI sample: dlinv_1 at every corner.")
+@click.option("--sample", is_flag=True, help="The library's fixed CI sample of cells and corners.")
 @click.option("--out", type=click.Path(file_okay=False), help="Folder for the Liberty files.")
 @click.option("--runs", type=click.Path(file_okay=False), help="Folder for the ngspice run folders.")
 @click.option("--jobs", type=int, help="Worker processes (default: one per core).")
-@click.option("--limits", type=click.Path(dir_okay=False), default=str(LIMITS), show_default=True)
-def build(cells, corners, sample, out, runs, jobs, limits):
-    """Characterise the library and write lib/alstave_jm__CORNER.lib."""
-    from alstave.build import SAMPLE_CELLS, plan, report, run_build
+@click.option("--limits", type=click.Path(dir_okay=False),
+              help="Limits file with the corners (default: the library's locked one).")
+def build(library_name, cells, corners, sample, out, runs, jobs, limits):
+    """Characterise a library and write lib/LIBRARY__CORNER.lib."""
+    from alstave.build import plan, report, run_build
 
-    if sample and cells:
-        _fail("--sample fixes its own cells")
-    command = "alstave build --sample" if sample else "alstave build"
+    library = LIBRARIES[library_name]
+    if sample and (cells or corners):
+        _fail("--sample fixes its own cells and corners")
+    only = None
+    if sample:
+        only = {cell: set(names) for cell, names in library.sample}
+        cells = tuple(only)
+        corners = () if not all(only.values()) else tuple(sorted(set().union(*only.values())))
+    options = "" if library_name == LIBRARY else f" --library {library_name}"
+    command = f"alstave build{options}{' --sample' if sample else ''}"
     out = Path(out or ("build/sample" if sample else "lib"))
-    runs = Path(runs or ("build/runs/sample" if sample else "build/runs/library"))
+    runs = Path(runs or f"build/runs/{'sample' if sample else 'library'}/{library_name}")
     try:
-        chosen_cells, chosen_corners = plan(SAMPLE_CELLS if sample else cells, corners, limits)
+        chosen_cells, chosen_corners = plan(library_name, cells, corners, limits, runs)
         written, left_out, rows, costs = run_build(chosen_cells, chosen_corners, out, runs, jobs,
-                                                   command)
+                                                   command, library=library_name, only=only)
     except AlstaveError as error:
         _fail(error)
-    report(written, left_out, rows, costs)
+    if report(written, left_out, rows, costs, library.config):
+        sys.exit(1)
 
 
 @main.group()
@@ -58,6 +69,22 @@ def paths(corners, lib_dir, jobs):
 
     try:
         code = timed_paths.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
+    except AlstaveError as error:
+        _fail(error)
+    sys.exit(code)
+
+
+@check.command()
+@click.option("--corner", "corners", multiple=True, help="Corner to check (default: all).")
+@click.option("--lib-dir", default="lib", show_default=True)
+@click.option("--jobs", type=int, help="Worker processes (default: one per core).")
+def mapped(corners, lib_dir, jobs):
+    """Map the thermometer encoder on the kit reference library and time it with OpenSTA and
+    ngspice."""
+    from alstave import mapped as mapped_design
+
+    try:
+        code = mapped_design.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
     except AlstaveError as error:
         _fail(error)
     sys.exit(code)

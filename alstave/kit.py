@@ -3,7 +3,7 @@ from pathlib import Path
 
 from alstave import AlstaveError
 
-KITS = ("sky130",)
+KITS = ("sky130", "sky130hd")
 PROCESSES = ("tt", "ss", "ff")
 
 # Kit Liberty whose header and index points each process starts from
@@ -35,8 +35,8 @@ def model_lines(process):
 
     These are the files that sky130.lib.spice's section for the corner
     includes for MOSFETs, without the bipolar, diode, resistor and legacy
-    discrete models, which take most of the 8 s that the full section takes
-    to load and which no alstave cell uses.
+    discrete models, which no alstave cell uses and which make the whole
+    section slow to load.
     """
     if process not in PROCESSES:
         raise AlstaveError(f"unknown process corner {process!r}")
@@ -63,7 +63,10 @@ def full_library_line(process):
 
 
 def kit_liberty(process):
-    corner = KIT_LIBERTY_CORNER[process]
+    return kit_liberty_at(KIT_LIBERTY_CORNER[process])
+
+
+def kit_liberty_at(corner):
     path = (pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib"
             / f"sky130_fd_sc_hd__{corner}.lib")
     if not path.is_file():

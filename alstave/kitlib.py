@@ -66,6 +66,20 @@ def _group(text, pattern):
     return text[start:block_end(text, start, pattern) - 1]
 
 
+def _index_pair(table, where):
+    """index_1 and index_2 of a table, each a list of plain numbers."""
+    pair = []
+    for name in ("index_1", "index_2"):
+        found = re.search(name + r"\s*\((.*?)\)", table)
+        if found is None:
+            raise AlstaveError(f"{where}: table without {name}")
+        try:
+            pair.append(_numbers(found.group(1)))
+        except ValueError:
+            raise AlstaveError(f"{where}: {name} is not a list of numbers: {found.group(1)}") from None
+    return tuple(pair)
+
+
 def driver_waveform(path):
     body = _group(header_text(path), r'normalized_driver_waveform\s*\("?(\w+)"?\)\s*\{')
     if body is None:
@@ -88,15 +102,23 @@ def templates(path):
     return found
 
 
-def cell_index(path, cell):
-    """Slew and load index points of a cell's first delay table."""
+def _first_table(path, cell, pattern, what):
     text = _text(path)
     body = _group(text, r'cell\s*\("' + re.escape(cell) + r'"\)\s*\{')
     if body is None:
         raise AlstaveError(f"{path}: no cell {cell}")
-    table = _group(body, r"cell_(rise|fall)\s*\(\"?\w+\"?\)\s*\{")
+    table = _group(body, pattern)
     if table is None:
-        raise AlstaveError(f"{path}: cell {cell} has no delay table")
-    index_1 = _numbers(re.search(r"index_1\s*\((.*?)\)", table).group(1))
-    index_2 = _numbers(re.search(r"index_2\s*\((.*?)\)", table).group(1))
-    return index_1, index_2
+        raise AlstaveError(f"{path}: cell {cell} has no {what}")
+    return _index_pair(table, f"{path}: cell {cell}")
+
+
+def cell_index(path, cell):
+    """Slew and load index points of a cell's first delay table."""
+    return _first_table(path, cell, r"cell_(rise|fall)\s*\(\"?\w+\"?\)\s*\{", "delay table")
+
+
+def constraint_index(path, cell):
+    """Related and constrained pin slews of a cell's first setup or hold table."""
+    return _first_table(path, cell, r"(rise|fall)_constraint\s*\(\"?vio_\w+\"?\)\s*\{",
+                        "setup or hold table")

@@ -1,12 +1,15 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from alstave import AlstaveError
 
 LIBRARY = "alstave_jm"
+KIT_REFERENCE = "kit_reference"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 CELL_DIR = Path("cells")
+EXTRACTED_DIR = Path("build/extracted")
 
 # one row of the sky130_fd_sc_hd placement grid: 0.46 um sites, 2.72 um rows
 SITE_UM = 0.46
@@ -20,6 +23,7 @@ class Arc:
     sense: str
     kind: str = "combinational"
     when: str = ""
+    side: tuple = ()  # (pin, level) of every other input, where the function can't choose them
 
 
 @dataclass(frozen=True)
@@ -29,9 +33,13 @@ class Cell:
     outputs: dict
     arcs: tuple
     kit_twin: str  # kit cell whose index points the grid starts from
-    sites: int  # estimated width until the cell is drawn
+    sites: int  # width in placement sites; an estimate for cells not drawn yet
     built: bool = True
     role: str = ""
+    library: str = LIBRARY
+    latch: tuple = ()  # Liberty latch group: state, inverted state, data_in, enable
+    storage: str = ""  # node that holds a dynamic latch's state
+    shielded: tuple = ()  # inputs that reach a node through a transmission gate
 
     @property
     def pins(self):
@@ -41,8 +49,30 @@ class Cell:
     def area(self):
         return round(self.sites * SITE_UM * ROW_UM, 4)
 
+    @property
+    def kit(self):
+        return self.library == KIT_REFERENCE
+
     def netlist(self, root=Path(".")):
+        if self.kit:
+            return Path(root) / EXTRACTED_DIR / f"{self.name}.spice"
         return Path(root) / CELL_DIR / f"{self.name}.spice"
+
+
+# DELAY LINE
+CHAIN_STAGE = "alstave_jm__dlinv_2"  # chosen by python -m alstave.sizing
+SAMPLER = "alstave_jm__dynlatch_1"
+INPUT_STAGE = "alstave_jm__pdinv_1"
+SELECTS = ("S2", "S1", "S0")  # the setting's bits, most significant first
+CHAIN_A_SETTING = 0
+# chain B's setting that each process keeps over 1.62 to 1.98 V and -55 to 125 C
+CHAIN_B_SETTING = {"tt": 4, "ss": 4, "ff": 4}
+
+
+def setting_when(setting):
+    """The Liberty condition of one S2 S1 S0 setting."""
+    return "&".join(("" if (setting >> (len(SELECTS) - 1 - index)) & 1 else "!") + pin
+                    for index, pin in enumerate(SELECTS))
 
 
 def _inverter(name, twin, sites, role):
@@ -57,25 +87,99 @@ CELLS = {
         _inverter("alstave_jm__dlinv_1", "sky130_fd_sc_hd__inv_1", 3, "delay-line stage, unit size"),
         _inverter("alstave_jm__dlinv_2", "sky130_fd_sc_hd__inv_2", 4,
                   "delay-line stage, twice the width"),
-        Cell("alstave_jm__pdinv_1", ("A", "S0", "S1", "S2"), {"Y": "(!A)"}, (), "", 0, False,
-             "chain input stage with programmable delay"),
-        Cell("alstave_jm__dynlatch_1", ("D", "GATE_N"), {"Q_N": ""}, (), "", 0, False,
-             "tap sampler"),
+        # no layout yet: the width is an estimate for its 23 devices with the loads folded
+        Cell("alstave_jm__pdinv_1", ("A", "S0", "S1", "S2"), {"Y": "(!A)"},
+             tuple(Arc("A", "Y", "negative_unate", when=setting_when(setting))
+                   for setting in range(2 ** len(SELECTS))),
+             "sky130_fd_sc_hd__inv_2", 14, role="chain input stage with programmable delay"),
+        # no layout yet: the width is that of its six devices in one row with a shared gate contact
+        Cell("alstave_jm__dynlatch_1", ("D", "GATE_N"), {"Q_N": "IQ_N"},
+             (Arc("D", "Q_N", "negative_unate", side=(("GATE_N", 0),)),
+              Arc("GATE_N", "Q_N", "non_unate", "falling_edge")),
+             "sky130_fd_sc_hd__dlxtn_1", 5, role="tap sampler",
+             latch=("IQ", "IQ_N", "D", "!GATE_N"), storage="store", shielded=("D",)),
         Cell("alstave_jm__thermenc_1", ("A", "P"), {"T": "(A^P)"}, (), "", 0, False,
              "thermometer bit"),
     )
 }
 
 
-def get_cell(name):
+# KIT REFERENCE SAMPLE
+# Widths in sites are those of the kit's LEF.
+
+def _kit(name, inputs, outputs, arcs, sites):
+    return Cell(name=KIT_PREFIX + name, inputs=inputs, outputs=outputs, arcs=arcs,
+                kit_twin=KIT_PREFIX + name, sites=sites, library=KIT_REFERENCE)
+
+
+def _pair(output, sense):
+    return (Arc("A", output, sense), Arc("B", output, sense))
+
+
+KIT_CELLS = {
+    cell.name: cell
+    for cell in (
+        _kit("inv_1", ("A",), {"Y": "(!A)"}, (Arc("A", "Y", "negative_unate"),), 3),
+        _kit("inv_2", ("A",), {"Y": "(!A)"}, (Arc("A", "Y", "negative_unate"),), 3),
+        _kit("clkinv_1", ("A",), {"Y": "(!A)"}, (Arc("A", "Y", "negative_unate"),), 3),
+        _kit("buf_1", ("A",), {"X": "(A)"}, (Arc("A", "X", "positive_unate"),), 3),
+        _kit("clkbuf_1", ("A",), {"X": "(A)"}, (Arc("A", "X", "positive_unate"),), 3),
+        _kit("nand2_1", ("A", "B"), {"Y": "(!A) | (!B)"}, _pair("Y", "negative_unate"), 3),
+        _kit("nor2_1", ("A", "B"), {"Y": "(!A&!B)"}, _pair("Y", "negative_unate"), 3),
+        _kit("xor2_1", ("A", "B"), {"X": "(A&!B) | (!A&B)"},
+             (Arc("A", "X", "positive_unate", when="!B"), Arc("A", "X", "negative_unate", when="B"),
+              Arc("B", "X", "positive_unate", when="!A"), Arc("B", "X", "negative_unate", when="A")),
+             7),
+    )
+}
+
+
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    config: str  # signoff configuration that judges it
+    sample: tuple  # (cell, corners) of the CI sample; no corners means all of them
+
+    @property
+    def limits(self):
+        return Path("signoff") / f"{self.config}.limits.toml"
+
+    @property
+    def config_path(self):
+        return Path("signoff") / f"{self.config}.toml"
+
+    def liberty(self, folder, corner):
+        return Path(folder) / f"{self.name}__{corner}.lib"
+
+
+LIBRARIES = {
+    LIBRARY: Library(LIBRARY, "jm_cells", (("alstave_jm__dlinv_1", ()),
+                                           ("alstave_jm__dynlatch_1", ("tt_025C_1v80",)))),
+    KIT_REFERENCE: Library(KIT_REFERENCE, "kit_reference",
+                           ((KIT_PREFIX + "inv_1", ("tt_025C_1v80",)),
+                            (KIT_PREFIX + "nand2_1", ("tt_025C_1v80",)))),
+}
+
+
+def get_library(name):
     try:
-        return CELLS[name]
+        return LIBRARIES[name]
     except KeyError:
-        raise AlstaveError(f"unknown cell {name!r}; {LIBRARY} has {', '.join(CELLS)}") from None
+        raise AlstaveError(f"unknown library {name!r}: {', '.join(LIBRARIES)}") from None
 
 
-def built_cells():
-    return [cell for cell in CELLS.values() if cell.built]
+def get_cell(name):
+    found = CELLS.get(name) or KIT_CELLS.get(name)
+    if found is None:
+        raise AlstaveError(f"unknown cell {name!r}; {LIBRARY} has {', '.join(CELLS)} and "
+                           f"{KIT_REFERENCE} has {', '.join(KIT_CELLS)}")
+    return found
+
+
+def built_cells(library=LIBRARY):
+    cells = KIT_CELLS if library == KIT_REFERENCE else CELLS
+    return [cell for cell in cells.values() if cell.built]
 
 
 def read_subckt(cell, root=Path(".")):
@@ -96,7 +200,3 @@ def read_subckt(cell, root=Path(".")):
             return ports
     raise AlstaveError(f"{path}: no .subckt {cell.name}")
 
-# Estimated D-pin load of one dynlatch_1 while transparent: the transmission
-# gate's diffusion and channel plus its storage node. It stands in for the
-# sampler on every tap until dynlatch_1 is built and characterised.
-SAMPLER_LOAD_PF = 0.003

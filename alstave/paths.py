@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -8,14 +9,18 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from alstave import AlstaveError, kit, spice
+from alstave import AlstaveError, kit, spice, waveform
 from alstave.corners import by_process, load_corners, select
-from alstave.library import LIBRARY, SAMPLER_LOAD_PF, get_cell, read_subckt
+from alstave.library import (CHAIN_B_SETTING, CHAIN_STAGE, INPUT_STAGE, LIBRARY, SAMPLER, SELECTS,
+                             get_cell, read_subckt)
 from alstave.mapping import liberty_cells, map_chain
 from alstave.pending import PENDING, read_pending
 
-STAGE_CELL = "alstave_jm__dlinv_1"
+STAGE_CELL = CHAIN_STAGE
 STAGES = 16
+PATH_STAGES = STAGES + 1  # pdinv_1 ahead of the dlinv_2 stages
+SETTINGS = range(2 ** len(SELECTS))
+SWEEP_CORNER = "tt_025C_1v80"  # pdinv_1 runs at every setting here, at chain B's elsewhere
 NETLIST = Path("netlist/delay_line.v")
 TOP = "delay_line"
 LAST_TAP = f"tap[{STAGES - 1}]"
@@ -27,13 +32,13 @@ EDGES = ("rise", "fall")
 
 # STIMULUS
 INPUT_SLEW_NS = 0.05  # 20-80 percent, as in set_input_transition
-RAMP_NS = INPUT_SLEW_NS / 0.6  # full swing of the linear ramp
 EDGE_START_NS = 0.1
 STOP_FACTOR = 2.0  # stop time over the OpenSTA path delay
 EXTENSIONS = 3  # each doubles the stop time
 STEPS_PER_STAGE = 20
 
-STA_LINE = re.compile(r"ALSTAVE path (?P<edge>rise|fall) stages=(?P<stages>\d+) "
+STA_LINE = re.compile(r"ALSTAVE path (?P<edge>rise|fall) setting=(?P<setting>\d+) "
+                      r"stages=(?P<stages>\d+) "
                       r"end=(?P<end>\S+) arrival=(?P<arrival>\S+)")
 
 
@@ -53,12 +58,24 @@ class Row:
         return abs(self.error_pct) <= LIMIT_PCT
 
 
+@dataclass(frozen=True)
+class SettingRow(Row):
+    setting: int
+
+
 def liberty_path(lib_dir, corner):
     return Path(lib_dir) / f"{LIBRARY}__{corner}.lib"
 
 
-def pending_key(corner):
-    return f"alstave:views:delay_line/{corner}"
+def pending_key(corner, cell=STAGE_CELL):
+    """The row of a chain cell left out at a corner, which never excuses the path."""
+    return f"jm_cells:liberty:{cell}/{corner}/present"
+
+
+def settings(corner):
+    if corner.name == SWEEP_CORNER:
+        return list(SETTINGS)
+    return [CHAIN_B_SETTING[corner.process]]
 
 
 def worst(rows):
@@ -70,8 +87,8 @@ def worst(rows):
 
 # OPENSTA
 
-def parse_sta(text, last_tap=LAST_TAP, stages=STAGES):
-    """Whole-path delays in ns from the report lines of sta/delay_line.tcl."""
+def parse_sta(text, setting, last_tap=LAST_TAP, stages=PATH_STAGES):
+    """Whole-path delays in ns at one setting from the report lines of sta/delay_line.tcl."""
     delays = {}
     for line in text.splitlines():
         if not line.strip():
@@ -82,6 +99,9 @@ def parse_sta(text, last_tap=LAST_TAP, stages=STAGES):
         edge = match["edge"]
         if edge in delays:
             raise AlstaveError(f"OpenSTA reported the {edge} path twice")
+        if int(match["setting"]) != setting:
+            raise AlstaveError(f"OpenSTA {edge} path is at setting {match['setting']}, "
+                               f"expected {setting}")
         if int(match["stages"]) != stages:
             raise AlstaveError(f"OpenSTA {edge} path has {match['stages']} stages, "
                                f"expected {stages}")
@@ -100,11 +120,13 @@ def parse_sta(text, last_tap=LAST_TAP, stages=STAGES):
     return delays
 
 
-def run_sta(liberty, run_dir, netlist=NETLIST, top=TOP):
+def run_script(script, variables, run_dir):
+    """Run an OpenSTA script in its own folder with Tcl variables set; its output."""
     sta = shutil.which("sta")
     if sta is None:
         raise AlstaveError("OpenSTA (sta) not found on PATH")
-    for needed in (liberty, netlist, STA_SCRIPT):
+    files = [value for value in variables.values() if isinstance(value, Path)]
+    for needed in files + [script]:
         if not Path(needed).is_file():
             raise AlstaveError(f"OpenSTA input missing: {needed}")
     run_dir = Path(run_dir)
@@ -112,84 +134,137 @@ def run_sta(liberty, run_dir, netlist=NETLIST, top=TOP):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
-    driver = [
-        f"set liberty {{{Path(liberty).resolve()}}}",
-        f"set netlist {{{Path(netlist).resolve()}}}",
-        f"set top {top}",
-        f"set input_slew {INPUT_SLEW_NS}",
-        f"set tap_load {SAMPLER_LOAD_PF}",
-        f"set last_tap {{{LAST_TAP}}}",
-        f"source {{{STA_SCRIPT.resolve()}}}",
-    ]
+    driver = [f"set {name} {{{value.resolve() if isinstance(value, Path) else value}}}"
+              for name, value in variables.items()]
+    driver.append(f"source {{{Path(script).resolve()}}}")
     (run_dir / "run.tcl").write_text("\n".join(driver) + "\n")
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=run_dir,
                             capture_output=True, text=True)
     (run_dir / "sta.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise AlstaveError(f"OpenSTA exited with {result.returncode} (run folder {run_dir})")
+    return result.stdout + result.stderr
+
+
+def run_sta(liberty, setting, run_dir, netlist=NETLIST, top=TOP):
+    variables = {"liberty": Path(liberty), "netlist": Path(netlist), "top": top,
+                 "input_slew": INPUT_SLEW_NS, "last_tap": LAST_TAP, "setting": setting}
+    output = run_script(STA_SCRIPT, variables, run_dir)
     try:
-        return parse_sta(result.stdout + result.stderr)
+        return parse_sta(output, setting)
     except AlstaveError as error:
         raise AlstaveError(f"{error} (run folder {run_dir})") from None
 
 
+def run_settings(liberty, chosen, run_dir):
+    """OpenSTA delays of each setting chosen, by setting, one run folder each."""
+    return {setting: run_sta(liberty, setting, Path(run_dir) / f"setting{setting}")
+            for setting in chosen}
+
+
 # NGSPICE
 
-def chain_stages(cell_name=STAGE_CELL, stages=STAGES):
+RAILS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+SELECT_NODES = {pin: pin.lower() for pin in SELECTS}  # each driven to a rail by its own source
+
+
+def chain_stages(cell_name=STAGE_CELL, stages=STAGES, sampler=SAMPLER, first=INPUT_STAGE):
+    """Stage and sampler instances of the delay line, every sampler transparent.
+
+    The pdinv_1 is the first stage of a monitor chain, so its output carries a sampler too.
+    """
+    ports = read_subckt(get_cell(first))
+    sampler_ports = read_subckt(get_cell(sampler))
+    nodes = {"A": "in", "Y": "start"} | SELECT_NODES | RAILS
+    instances = [{"name": "stage0", "cell": first, "output": "start",
+                  "nodes": [nodes[port] for port in ports]}]
+    nodes = {"D": "start", "GATE_N": "0", "Q_N": "start_n"} | RAILS
+    instances.append({"name": "sample_start", "cell": sampler, "output": "start_n",
+                      "nodes": [nodes[port] for port in sampler_ports]})
+
     cell = get_cell(cell_name)
     ports = read_subckt(cell)
-    instances = []
     for index in range(stages):
-        nodes = {"A": "in" if index == 0 else f"tap{index - 1}", "Y": f"tap{index}",
-                 "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-        instances.append({"name": f"stage{index}", "cell": cell.name, "output": f"tap{index}",
-                          "nodes": [nodes[port] for port in ports]})
+        nodes = {"A": "start" if index == 0 else f"tap{index - 1}", "Y": f"tap{index}"} | RAILS
+        instances.append({"name": f"stage{index + 1}", "cell": cell.name,
+                          "output": f"tap{index}", "nodes": [nodes[port] for port in ports]})
+        nodes = {"D": f"tap{index}", "GATE_N": "0", "Q_N": f"word{index}"} | RAILS
+        instances.append({"name": f"sample{index}", "cell": sampler, "output": f"word{index}",
+                          "nodes": [nodes[port] for port in sampler_ports]})
     return instances
 
 
-def edge_plan(corner, expected_ns, stages=STAGES):
-    """Stimulus and stop times of both edges at one corner, from the expected path delay."""
+def stop_times(expected_ns, shape):
+    """The first stop time of a path transient, from its expected delay, and its extensions."""
+    first_stop = EDGE_START_NS + shape.span * INPUT_SLEW_NS + STOP_FACTOR * expected_ns
+    return [first_stop * 2 ** extension for extension in range(EXTENSIONS + 1)]
+
+
+def edge_stimulus(corner, edge, shape):
+    """The input edge at one corner, shaped as the library's own driver waveform."""
+    start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    middle = EDGE_START_NS + shape.middle * INPUT_SLEW_NS
+    return {"name": edge, "start": start, "end": end,
+            "points": [(0.0, start)] + shape.edge(middle, INPUT_SLEW_NS, start, end)}
+
+
+def edge_plan(corner, setting, expected_ns, shape, stages=PATH_STAGES):
+    """Stimulus, select levels and stop times of both edges at one corner and setting."""
     even = stages % 2 == 0
-    first_stop = EDGE_START_NS + RAMP_NS + STOP_FACTOR * expected_ns
-    stops = [first_stop * 2 ** extension for extension in range(EXTENSIONS + 1)]
-    edges = []
-    for edge in EDGES:
-        rising = edge == "rise"
-        edges.append({
-            "name": edge,
-            "start": 0.0 if rising else corner.vdd,
-            "end": corner.vdd if rising else 0.0,
-            "ramp_start": EDGE_START_NS,
-            "ramp_end": EDGE_START_NS + RAMP_NS,
-            "last_high": rising == even,
-            "stops": stops,
-        })
-    return {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-            "middle": corner.vdd / 2, "expected_ns": expected_ns, "edges": edges}
+    stops = stop_times(expected_ns, shape)
+    edges = [edge_stimulus(corner, edge, shape) | {"last_high": (edge == "rise") == even,
+                                                    "stops": stops}
+             for edge in EDGES]
+    bits = f"{setting:0{len(SELECTS)}b}"
+    levels = {SELECT_NODES[pin]: corner.vdd if bit == "1" else 0.0
+              for pin, bit in zip(SELECTS, bits)}
+    return {"name": f"{corner.name}.s{setting}", "corner": corner.name, "setting": setting,
+            "vdd": corner.vdd, "temp": corner.temp, "middle": corner.vdd / 2,
+            "levels": levels, "expected_ns": expected_ns, "edges": edges}
 
 
-def render_deck(process, plans, stages=None):
+def render_deck(process, plans, stages=None, shape=None):
     stages = stages or chain_stages()
+    shape = shape or waveform.load()
     netlists = sorted({str(get_cell(stage["cell"]).netlist().resolve()) for stage in stages})
-    stage_ns = min(plan["expected_ns"] for plan in plans) / len(stages)
+    timed = [stage for stage in stages if stage["cell"] != SAMPLER]
+    stage_ns = min(plan["expected_ns"] for plan in plans) / len(timed)
     return spice.render("delay_line.sp.j2", process=process, models=kit.model_lines(process),
-                        netlists=netlists, stages=stages, load_pf=SAMPLER_LOAD_PF,
-                        last=stages[-1]["output"], corners=plans,
-                        step=min(RAMP_NS, stage_ns) / STEPS_PER_STAGE)
+                        netlists=netlists, stages=stages, last=timed[-1]["output"],
+                        selects=list(SELECT_NODES.values()), plans=plans,
+                        step=min(INPUT_SLEW_NS, stage_ns) / STEPS_PER_STAGE)
+
+
+def sessions(groups, jobs):
+    """Process and plans of each ngspice session, by name.
+
+    A session holds one process. Loading the models takes well under a transient, so a
+    process with many plans is split to keep every worker busy.
+    """
+    size = math.ceil(sum(len(plans) for plans in groups.values()) / jobs)
+    named = {}
+    for process, plans in groups.items():
+        chunks = [plans[start:start + size] for start in range(0, len(plans), size)]
+        for index, chunk in enumerate(chunks, 1):
+            named[process if len(chunks) == 1 else f"{process}_{index}"] = (process, chunk)
+    return named
 
 
 def run_spice(process, plans, run_dir):
-    """Whole-path delays in ns from one ngspice session, by (corner, edge)."""
+    """Whole-path delays in ns from one ngspice session, by (corner, setting, edge)."""
     log = spice.run(render_deck(process, plans), run_dir)
     records = spice.parse(log, run_dir)
-    keys = [f"{plan['name']}.{edge['name']}" for plan in plans for edge in plan["edges"]]
+    keys = {f"{plan['name']}.{edge['name']}": (plan, edge["name"])
+            for plan in plans for edge in plan["edges"]}
     delays = {}
-    for key, record in zip(keys, spice.require(records, keys, run_dir)):
+    for (key, (plan, edge)), record in zip(keys.items(),
+                                           spice.require(records, list(keys), run_dir)):
+        spice.check_temperature(record, plan["temp"], run_dir)
         if spice.number(record, "crossed", run_dir) != 1:
             raise spice.SpiceError(run_dir, f"{key}: the last tap did not cross within "
                                             f"{EXTENSIONS} extensions of the stop time")
-        corner, edge = key.rsplit(".", 1)
-        delays[corner, edge] = spice.number(record, "delay", run_dir) * 1e9
+        delays[plan["corner"], plan["setting"], edge] = (
+            spice.number(record, "delay", run_dir) * 1e9)
     return delays
 
 
@@ -201,37 +276,90 @@ def _timed(function, *args):
     return result, time.monotonic() - start
 
 
-def missing_stage_cell(corner, liberty, rows):
-    """Message and pass flag for a corner whose Liberty lacks the chain's cell."""
-    key = pending_key(corner)
+def missing_stage_cell(corner, liberty, rows, cell=STAGE_CELL):
+    """Failure of a corner whose Liberty lacks one of the chain's cells.
+
+    The timed path is an accuracy check, so a pending row is named but does not excuse it.
+    """
+    key = pending_key(corner, cell)
+    message = f"{corner}: {cell} not in {liberty}, no path timed"
     if any(row.key == key for row in rows):
-        return f"{corner}: {STAGE_CELL} not in {liberty}, no path built (pending {key})", True
-    reason = f"{STAGE_CELL} is not in the {corner} Liberty, so the delay line is not built"
-    return (f"{corner}: {STAGE_CELL} not in {liberty} and {PENDING} lacks its row; add:\n"
-            f"{key}  {reason}"), False
+        return f"{message} (pending {key} in {PENDING})"
+    return message
 
 
 def compare(sta_delays, spice_delays):
+    """Rows of every (corner, setting, edge) that both tools timed."""
     rows = []
-    for corner, delays in sta_delays.items():
-        for edge in EDGES:
-            if (corner, edge) in spice_delays:
-                rows.append(Row(corner, edge, delays[edge], spice_delays[corner, edge]))
+    for corner, by_setting in sta_delays.items():
+        for setting, delays in by_setting.items():
+            for edge in EDGES:
+                if (corner, setting, edge) in spice_delays:
+                    rows.append(SettingRow(corner, edge, delays[edge],
+                                           spice_delays[corner, setting, edge], setting))
     return rows
 
 
+def uncompared(rows, planned):
+    """A failure for each corner with a setting not compared at both edges."""
+    compared = {(row.corner, row.setting, row.edge) for row in rows}
+    failures = []
+    for corner, chosen in planned.items():
+        missing = [str(setting) for setting in chosen
+                   if not all((corner, setting, edge) in compared for edge in EDGES)]
+        if missing:
+            failures.append(f"{corner}: no comparison made at setting {', '.join(missing)}")
+    return failures
+
+
 def judge(rows):
-    return [f"{row.corner} {row.edge}: OpenSTA {row.sta_ns:.4f} ns against ngspice "
-            f"{row.spice_ns:.4f} ns, {row.error_pct:+.2f} %, past {LIMIT_PCT:g} %"
-            for row in rows if not row.passed]
+    return [f"{row.corner} setting {row.setting} {row.edge}: OpenSTA {row.sta_ns:.4f} ns "
+            f"against ngspice {row.spice_ns:.4f} ns, {row.error_pct:+.2f} %, "
+            f"past {LIMIT_PCT:g} %" for row in rows if not row.passed]
 
 
 def report(rows):
-    lines = [f"{'corner':<14} {'edge':<5} {'STA ns':>8} {'ngspice ns':>11} {'error %':>8}"]
+    lines = [f"{'corner':<14} {'setting':>7} {'edge':<5} {'STA ns':>8} {'ngspice ns':>11} "
+             f"{'error %':>8}"]
     for row in rows:
-        lines.append(f"{row.corner:<14} {row.edge:<5} {row.sta_ns:8.4f} {row.spice_ns:11.4f} "
-                     f"{row.error_pct:+8.2f}{'' if row.passed else '  FAIL'}")
+        lines.append(f"{row.corner:<14} {row.setting:>7} {row.edge:<5} {row.sta_ns:8.4f} "
+                     f"{row.spice_ns:11.4f} {row.error_pct:+8.2f}"
+                     f"{'' if row.passed else '  FAIL'}")
     return "\n".join(lines)
+
+
+def collect(jobs, failures, times, label):
+    """Results of the timed jobs that finished, by name; a failed job is a failure."""
+    results = {}
+    for name, job in jobs.items():
+        try:
+            results[name], seconds = job.result()
+            times.append(f"{label} {name} {seconds:.1f} s")
+        except AlstaveError as error:
+            failures.append(f"{name}: {error}")
+    return results
+
+
+def spice_results(jobs, failures, times):
+    """Delays of every finished ngspice job, merged into one dictionary."""
+    delays = {}
+    for found in collect(jobs, failures, times, "ngspice").values():
+        delays.update(found)
+    return delays
+
+
+def finish(command, rows, notes, times, failures, corners):
+    """Print the notes, times and failures; a corner without both edges compared fails."""
+    for note in notes:
+        print(note)
+    if times:
+        print("times: " + ", ".join(times))
+    compared = {(row.corner, row.edge) for row in rows}
+    failures = failures + [f"{name}: no comparison made" for name in corners
+                           if not all((name, edge) in compared for edge in EDGES)]
+    for failure in failures:
+        print(f"{command}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def main(lib_dir="lib", corners=None, jobs=None):
@@ -251,11 +379,12 @@ def main(lib_dir="lib", corners=None, jobs=None):
         liberty = liberty_path(lib_dir, corner.name)
         try:
             cells = liberty_cells(liberty, f"{LIBRARY}__{corner.name}")
-            if STAGE_CELL not in cells:
+            missing = [cell for cell in (INPUT_STAGE, STAGE_CELL) if cell not in cells]
+            if missing:
                 if pending_rows is None:
                     pending_rows, _ = read_pending(PENDING)
-                message, passed = missing_stage_cell(corner.name, liberty, pending_rows)
-                (notes if passed else failures).append(message)
+                failures += [missing_stage_cell(corner.name, liberty, pending_rows, cell)
+                             for cell in missing]
                 shutil.rmtree(RUNS / corner.name, ignore_errors=True)  # drop an earlier run
                 continue
         except AlstaveError as error:
@@ -269,25 +398,22 @@ def main(lib_dir="lib", corners=None, jobs=None):
         sta_jobs = {}
         map_jobs = {}
         for name, (corner, liberty, cells) in libraries.items():
-            sta_jobs[name] = pool.submit(_timed, run_sta, liberty, RUNS / name / "sta")
+            sta_jobs[name] = pool.submit(_timed, run_settings, liberty, settings(corner),
+                                         RUNS / name / "sta")
             map_jobs[name] = pool.submit(_timed, map_chain, liberty, cells, RUNS / name / "yosys")
 
-        sta_delays = {}
-        for name, job in sta_jobs.items():
-            try:
-                sta_delays[name], seconds = job.result()
-                times.append(f"OpenSTA {name} {seconds:.1f} s")
-            except AlstaveError as error:
-                failures.append(f"{name}: {error}")
+        sta_delays = collect(sta_jobs, failures, times, "OpenSTA")
 
-        # NGSPICE, ONE SESSION PER PROCESS
-        spice_jobs = {}
+        # NGSPICE, SESSIONS BY PROCESS
         timed = [libraries[name][0] for name in sta_delays]
-        for process, group in by_process(timed).items():
-            plans = [edge_plan(corner, max(sta_delays[corner.name].values()))
-                     for corner in group]
-            spice_jobs[process] = pool.submit(_timed, run_spice, process, plans,
-                                              RUNS / f"ngspice_{process}")
+        shape = waveform.load()
+        groups = {process: [edge_plan(corner, setting, max(delays.values()), shape)
+                            for corner in group
+                            for setting, delays in sta_delays[corner.name].items()]
+                  for process, group in by_process(timed).items()}
+        spice_jobs = {name: pool.submit(_timed, run_spice, process, plans,
+                                        RUNS / f"ngspice_{name}")
+                      for name, (process, plans) in sessions(groups, jobs).items()}
 
         for name, job in map_jobs.items():
             try:
@@ -298,29 +424,15 @@ def main(lib_dir="lib", corners=None, jobs=None):
             except AlstaveError as error:
                 failures.append(f"{name}: mapping: {error}")
 
-        spice_delays = {}
-        for process, job in spice_jobs.items():
-            try:
-                delays, seconds = job.result()
-                spice_delays.update(delays)
-                times.append(f"ngspice {process} {seconds:.1f} s")
-            except AlstaveError as error:
-                failures.append(f"{process}: {error}")
+        spice_delays = spice_results(spice_jobs, failures, times)
 
     # COMPARISON
     rows = compare(sta_delays, spice_delays)
     if rows:
         print(report(rows))
         row = worst(rows)
-        print(f"worst: {row.corner} {row.edge} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %)")
-    for note in notes:
-        print(note)
-    if times:
-        print("times: " + ", ".join(times))
-    failures += judge(rows)
-    compared = {(row.corner, row.edge) for row in rows}
-    failures += [f"{name}: no comparison made" for name in libraries
-                 if not all((name, edge) in compared for edge in EDGES)]
-    for failure in failures:
-        print(f"paths: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+        print(f"worst: {row.corner} setting {row.setting} {row.edge} {row.error_pct:+.2f} % "
+              f"(limit {LIMIT_PCT:g} %)")
+    planned = {name: settings(corner) for name, (corner, _, _) in libraries.items()}
+    return finish("paths", rows, notes, times, failures + judge(rows) + uncompared(rows, planned),
+                  {})

@@ -2,6 +2,7 @@ import re
 import sys
 from dataclasses import dataclass
 from fnmatch import fnmatchcase
+from functools import cache
 from pathlib import Path
 
 from alstave import AlstaveError
@@ -10,10 +11,22 @@ PENDING = Path("signoff/pending")
 OWN_NAME = "alstave"
 MIN_REASON_WORDS = 3  # signoff refuses a shorter reason on its own keys
 
-# Accuracy checks fail CI and are never pending
-SIGNOFF_ACCURACY = ("arcs", "reference")
-OWN_ACCURACY = ("paths", "scaling", "psn")
-ACCURACY_ITEMS = ("kit_median",)  # goals on the kit reference median
+# ACCURACY FIGURES
+# Full keys of the figures that must fail CI and are never pending. A '*' stands for any
+# name or item, so the signoff checks are refused in every configuration.
+ACCURACY = (
+    "*:arcs:*",
+    "*:reference:*",
+    "*:goals:kit_median_error_*",  # goals on the kit reference median
+    f"{OWN_NAME}:paths:*",
+    f"{OWN_NAME}:mapped:*",
+    f"{OWN_NAME}:views:delay_line*",  # timed path per corner
+    f"{OWN_NAME}:views:*path*",
+    f"{OWN_NAME}:views:*playback*",  # a model played back against ngspice
+    f"{OWN_NAME}:scaling:*",
+    f"{OWN_NAME}:psn:*",
+    f"{OWN_NAME}:studies:*prediction*",
+)
 
 KEY = re.compile(r"(?P<name>[A-Za-z0-9_.*-]+):(?P<check>[A-Za-z0-9_]+)(?::(?P<item>\S+))?")
 
@@ -44,14 +57,41 @@ def parse_row(number, text):
     return Row(number, words[0], match["name"], match["check"], match["item"] or "", reason)
 
 
-def accuracy_check(row):
-    """The accuracy check that a row would excuse, or None."""
-    if row.check.startswith(SIGNOFF_ACCURACY):
-        return row.check
-    if row.own and row.check.startswith(OWN_ACCURACY):
-        return f"{OWN_NAME}:{row.check}"
-    if row.item.startswith(ACCURACY_ITEMS):
-        return row.item
+# KEY MATCHING
+
+def glob_tokens(pattern):
+    """A '?' or a bracket set is taken as any one character, which can only widen a match."""
+    return tuple("?" if len(token) > 1 else token
+                 for token in re.findall(r"\*|\[!?\]?[^\]]*\]|.", pattern))
+
+
+def overlap(first, second):
+    """True when some string matches both glob patterns."""
+    a, b = glob_tokens(first), glob_tokens(second)
+
+    @cache
+    def common(i, j):
+        if i == len(a) and j == len(b):
+            return True
+        if i < len(a) and a[i] == "*":
+            return common(i + 1, j) or (j < len(b) and common(i, j + 1))
+        if j < len(b) and b[j] == "*":
+            return common(i, j + 1) or (i < len(a) and common(i + 1, j))
+        if i == len(a) or j == len(b):
+            return False
+        return (a[i] == b[j] or "?" in (a[i], b[j])) and common(i + 1, j + 1)
+
+    return common(0, 0)
+
+
+def accuracy_figure(row):
+    """The first accuracy figure that the row could excuse, or None. A row with no item
+    covers every item of its check."""
+    for figure in ACCURACY:
+        name, check, item = figure.split(":", 2)
+        if (check == row.check and overlap(name, row.name)
+                and overlap(item, row.item or "*")):
+            return figure
     return None
 
 
@@ -100,8 +140,8 @@ def main(path=PENDING, strict=True):
         return report([str(error)])
     print_rows(rows)
     for row in rows if strict else ():
-        check = accuracy_check(row)
-        if check:
-            problems.append(f"{path}: line {row.line}: {row.key} excuses the accuracy check "
-                            f"{check}, which must fail CI instead")
+        figure = accuracy_figure(row)
+        if figure:
+            problems.append(f"{path}: line {row.line}: {row.key} could excuse the accuracy check "
+                            f"{figure}, which must fail CI instead")
     return report(problems)

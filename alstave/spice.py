@@ -184,3 +184,66 @@ def require(records, keys, run_dir):
         raise SpiceError(run_dir, f"no output for {', '.join(missing[:3])}"
                          + (f" and {len(missing) - 3} more" if len(missing) > 3 else ""))
     return [records[key] for key in keys]
+
+
+def read_wrdata(path, strict=False):
+    """Names and columns of a file that wrdata wrote with wr_vecnames and wr_singlescale.
+
+    The first column is time. It may hold still at a breakpoint, unless strict, and never
+    runs backwards.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise AlstaveError(f"{path}: no waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise AlstaveError(f"{path}: no samples")
+    names = lines[0]
+    if names[0] != "time":
+        raise AlstaveError(f"{path}: first column is {names[0]}, not time")
+
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise AlstaveError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise AlstaveError(f"{path}:{number}: not a number in {words}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise AlstaveError(f"{path}:{number}: value not finite")
+        if rows and values[0] < rows[-1][0]:
+            raise AlstaveError(f"{path}:{number}: time runs backwards")
+        if strict and rows and values[0] == rows[-1][0]:
+            raise AlstaveError(f"{path}:{number}: time does not rise")
+        rows.append(values)
+    return names, [list(column) for column in zip(*rows)]
+
+
+PRINTED = re.compile(r"^\s*(?P<name>\w+)\s*=\s*(?P<value>\S+)")
+
+
+def printed_figures(log, wanted):
+    """Figures that a bench run's log printed as 'name = number', each once, by name.
+
+    wanted(name) picks the figures; a garbled, repeated or infinite one stops the reading.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise AlstaveError(f"{log}: missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if not match or not wanted(match["name"]):
+            continue
+        name, text = match["name"], match["value"]
+        if name in found:
+            raise AlstaveError(f"{log}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise AlstaveError(f"{log}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise AlstaveError(f"{log}: {name} is {text}")
+        found[name] = value
+    return found

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readers with no part in the first plan searched it for faults in ordinary operation, at limits and mode changes, and against the budgets. The figures in the findings are estimates from kit cells and hand calculations, not measurements of our cells. The table gives each finding with the fix that the plan now holds and the test or run that covers it. Where that part is not built yet, the row names the part and its row in ``signoff/pending``.
+The first review searched the plan for faults in ordinary operation, at limits and mode changes, and against the budgets, in three parts written apart from the plan. The figures in the findings are estimates from kit cells and calculations, not simulations of our cells. The table gives each finding with the fix that the plan now holds and the test or run that covers it. Where that part is not built yet, the row names the part and its row in ``signoff/pending``.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -36,7 +36,7 @@ Three readers with no part in the first plan searched it for faults in ordinary 
      - A retention of 100 ns fails at 125 C, and it was never run at ff and 125 C, where leakage is highest.
      - high
      - The need follows from the readout: 20 ns, two CK cycles at 100 MHz, run at 125 C at every corner.
-     - Not built yet. Spec row retention needs dynlatch_1 and its bench (``jm_cells:spec:retention``). The hand calculation of I t / C in case 7 of the review of the first build gives 4 to 7 ns at ff, 1.98 V and 125 C.
+     - Spec row retention on benches/retention.sp at 125 C at every corner: 978.5 ns at tt, 3984.7 ns at ss and 310.9 ns at both ff corners (`signoff sim signoff/jm_cells.toml retention` on commit 5e3ac21). The estimate of 4 to 7 ns in case 7 of the review of the first build took 70 to 120 nA of leakage, five to eight times what the minimum-size gate shows (35.5 ns at ff, about 14 nA).
    * - 6
      - A monitor sweep in LSB/10 steps takes about 1,280 transients of 600 devices over four corners, which does not fit CI.
      - high
@@ -46,7 +46,7 @@ Three readers with no part in the first plan searched it for faults in ordinary 
      - Full characterisation of the kit sample and of alstave_jm does not fit 20 minutes of CI on 2 cores.
      - high
      - CI rebuilds a fixed sample into its own files, committed under lib/sample/, and the full build runs outside CI.
-     - The ``[[rebuilt]]`` entry of signoff/jm_cells.toml holds lib/sample/\*.lib to build/sample/\*.lib in ``make test``, which prints the wall time of every step for the closing note. The kit part of the sample is not built yet (``alstave:kit:sample``).
+     - The ``[[rebuilt]]`` entries of signoff/jm_cells.toml and signoff/kit_reference.toml hold lib/sample/ to build/sample/ in ``make test``, which prints the wall time of every step. On commit bdd29c3, .ci/run on a fresh clone held to 2 cores took 18 s to install, 48 s for the unit tests, 274 s for both samples, 8 s for the two timed-path checks and 162 s for both signoff runs.
    * - 8
      - At ss, in the cold and at 0.90 V a stage hardly switches, so a transient stops before its output crosses and one failed measure stops the whole build. A 50 percent droop at ss_125C_1v62 leaves the scaling model's range.
      - high
@@ -55,8 +55,8 @@ Three readers with no part in the first plan searched it for faults in ordinary 
    * - 9
      - A cell left out of one corner's library breaks that corner's delay-line netlist, SDF, specify triplet and Yosys mapping, and the timed-path check then fails CI.
      - medium
-     - Each corner's views are built from the cells present, and a view that needs a missing cell gets its own pending row.
-     - tests/test_paths.py, with a corner whose Liberty lacks dlinv_1, which must give a pending row for that corner's timed path and no broken view.
+     - Each corner's views are built from the cells present. The missing cell stands in ``signoff/pending`` as ``jm_cells:liberty:CELL/CORNER/present`` with its measured error, and the timed path of that corner, an accuracy check that can't run, fails CI whatever the pending list holds.
+     - ``test_missing_stage_cell_with_pending_row_fails``, ``test_missing_stage_cell_without_pending_row_fails`` and ``test_missing_stage_cell_leaves_other_corners_checked`` in tests/test_paths.py. ``alstave pending --check`` refuses a row for a timed path (``test_row_covering_an_accuracy_figure_fails`` in tests/test_pending.py).
    * - 10
      - The setup and hold bisection takes a failed capture as a pass, because Q_N that stays at its old rail is also at a final rail.
      - medium
@@ -66,7 +66,7 @@ Three readers with no part in the first plan searched it for faults in ordinary 
      - The kit's ss tables reach 5 ns of slew and 0.41 pF, beyond our max_transition cap, so half the kit points would be extrapolated.
      - low
      - Kit reference cells use the kit's own index points, and only the alstave_jm grids are capped.
-     - Not built yet. signoff's reference check on signoff/kit_reference.toml (``alstave:kit:sample``, ``alstave:kit:signoff``).
+     - signoff's reference check on signoff/kit_reference.toml, which compares at our points that lie inside the kit's range. The ss_100C_1v60 tables run to 5 ns and 0.41 pF (``signoff run -j 6 signoff/kit_reference.toml`` on commit 872d846, median 8.87 percent over 9304 entries). The ff_n40C_1v95 corner misses the 10 percent median and is left out (``kit_reference:liberty:ff_n40C_1v95/present``).
 
 Second review
 -------------
@@ -96,7 +96,7 @@ A second review of the plan raised six cases against the monitor run. All six ho
    * - 4
      - The retention row does not set D, so a bench can hold D at the stored value and see almost no leakage across the closed gate.
      - D is driven to the opposite rail from just after the hold time, for a stored 0 and a stored 1, and the shorter time is reported.
-     - Not built yet (``alstave:monitor:retention_drive``).
+     - Met. benches/retention.sp drives D to the opposite rail 200 ps after GATE_N reaches its rail and keeps it there, for a stored 0 and a stored 1, and the shorter time is the figure (`signoff sim signoff/jm_cells.toml retention` on commit 5e3ac21).
    * - 5
      - The DNL budget has no mismatch term, though the two chains are never realigned and their spacing at stage 16 carries the mismatch of 32 stages.
      - The 3 sigma code width error at stage 16, from the Monte Carlo stage delays, is a term of the DNL budget.
@@ -109,7 +109,7 @@ A second review of the plan raised six cases against the monitor run. All six ho
 Review of the first build
 -------------------------
 
-A third review took the monitor build rules in doc/monitor.md and the characterisation method as built. It worked from the requirements and the plan with hand calculations and ran no simulation, so its figures are estimates. Figures in the last column come from our own runs and name them. The severities are the review's. The cases on parts that are not built yet (the monitor, pdinv_1, dynlatch_1 and the datasheet) are now rules in doc/monitor.md and rows in ``signoff/pending``, and none of them has been simulated. No limit of the specification was changed.
+A third review took the build rules of the monitor notes (Monitor, section Build rules) and the characterisation method as built. It worked from the requirements and the plan with calculations and ran no simulation, so its figures are estimates. Figures in the last column come from our own runs and name them. The severities are the review's. The cases on parts that are not built yet (the monitor, pdinv_1, dynlatch_1 and the datasheet) are now rules in the monitor notes and rows in ``signoff/pending``, and none of them has been simulated. No limit of the specification was changed.
 
 .. list-table:: Cases of the review of the first build
    :header-rows: 1
@@ -130,27 +130,27 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
    * - 3
      - dlinv_1 misses the LSB bound. An open dynlatch_1 may load a tap with 3.5 to 5 fF instead of 3 fF, and scaled to ss_125C_1v62 the LSB is estimated at about 54 ps against 50 ps.
      - high
-     - Not built yet. With 3 fF taps the sizing run in doc/cells.md gives dlinv_1 t/2 = 25.9 ps at tt against 25 ps and 38.5 ps at ss_125C_1v62, and dlinv_2 t/2 = 17.8 ps at tt. The stage choice is open (rule Chain stage, ``alstave:cells:chain_stage``).
+     - Met. With a real dynlatch_1 on every tap and the diffusion terms, dlinv_1 gives t/2 = 24.7 ps at tt, 1.1 percent below the bound, and dlinv_2 18.2 ps at tt and 26.2 ps at ss_125C_1v62, 27.1 percent below the bound at worst. The chain stage is dlinv_2 (Delay-line cells, section Chain stage, from ``python -m alstave.sizing --jobs 2`` on commit 7133e8a).
    * - 4
      - Sizing for equal 50 percent delays leaves finding 2 of the first review open. By estimate alternate code widths move by about 0.43 LSB at tt, and the measured rise/fall ratios add 0.17 to 0.19 LSB, two to three times the 0.2 LSB share.
      - high
-     - Not built yet. The stage is sized together with a sketch of the dynlatch_1 front end, and the odd to even width ratio is reported per corner (rule Joint sizing, ``alstave:cells:joint_sizing``).
+     - Met at the taps. The stage pfet is sized in a chain of real dynlatch_1 for equal code widths at the sampler's trip point, against five output inverter widths, and the odd to even ratio of dlinv_2 is 0.953 to 1.026 over the corners, at most 0.048 LSB (Delay-line cells, section Sizing). Read at the storage nodes the ratio is 0.584 to 1.183, which stays open (Chain build, case 14).
    * - 5
      - The CI time of the sample rebuild was estimated from 0.5 s per transient.
      - high
-     - One dlinv_1 transient costs about 0.05 s of CPU, or 0.19 s with its model load, and a table entry with its refinement probes 0.17 to 0.23 s. The sample rebuild (``alstave build --sample``, dlinv_1 at four corners) took 221 s in .ci/run on a fresh clone held to 2 cores, against the 5 min budget. The ff job, which covers two corners, takes most of it. The kit part of the sample is not built yet (``alstave:kit:sample``).
+     - One dlinv_1 transient costs about 0.05 s of CPU, or 0.19 s with its model load, and a table entry with its refinement probes 0.17 to 0.23 s. The sample rebuild (``alstave build --sample``, dlinv_1 at four corners, then ``alstave build --library kit_reference --sample``, inv_1 and nand2_1 at tt_025C_1v80) took 274, 306 and 359 s in .ci/run on fresh clones of commits bdd29c3, f304587 and 4970753 held to 2 cores, against the 5 min budget. With dynlatch_1 at tt_025C_1v80 added to the sample it took 452 s on a fresh clone of commit 6e01eff. The kit part alone took 140 s with 2 workers on 2 cores, on the sources of commit 4ecf159. On fresh clones of commits 58b9ed3 and 8ca08e4, which rebuild the same sample with the chain-edge waveform, it took 288.8 s and 387.6 s, so it stays listed (``alstave:ci:sample_budget``).
    * - 6
      - The monitor rules multiply the bench cost, which was never timed. About 500 bench transients in the 2,400 core-s of the signoff step leave about 4.8 s each, while the rules double the latches to 32 and stretch a transient from about 2 ns to 12 ns or more.
      - high
      - Not built yet. One bench transient is timed on the CI machine before the rules are fixed, sweep and bisection transients read the word about 1 ns after capture, and the dummy latches keep only their GATE_N devices (rules Bench time and GATE_N load, ``alstave:monitor:bench_time``).
    * - 7
-     - Retention with D at the opposite rail likely fails at ff and 125 C. By hand calculation 70 to 120 nA into 2.6 fF loses 10 percent of 1.98 V in 4 to 7 ns, against 20 ns.
+     - Retention with D at the opposite rail likely fails at ff and 125 C. An estimate of 70 to 120 nA into 2.6 fF, not a simulation, loses 10 percent of 1.98 V in 4 to 7 ns, against 20 ns.
      - high
-     - Not built yet. The transmission gate is sized for leakage with a longer channel or a high-threshold pfet, and no storage capacitance is added. The first run is the retention bench at ff, 1.98 V and 125 C (rule Gate leakage, ``alstave:cells:gate_leakage``).
+     - Met. The retention bench, with D at the opposite rail for a stored 0 and a stored 1, gives 35.5 ns at ff and 125 C with every gate device at minimum size and 311 ns with the gate's pfet at 0.42/0.20 um, the chosen design (`signoff sim signoff/jm_cells.toml retention` on commit 5e3ac21). No storage capacitance is added.
    * - 8
      - The timed-path check has little margin, because the tables are made with a ramp input while the chain stages see real inverter edges.
      - medium
-     - Open. ``alstave check paths`` gives -9.24 percent at ss_125C_1v62 (falling output, 1.095 ns in OpenSTA against 1.206 ns in ngspice over 16 dlinv_1 stages) against the 10 percent bound, and CI runs it at every corner. Characterising with a real driver, as the review proposes, conflicts with the requirement that our normalized_driver_waveform match the kit's ramp, and with signoff's replay of arcs by that waveform. An accuracy check can't be pending, so the case has no row. The D capacitance of dynlatch_1 is to be measured with GATE_N low (rule D capacitance).
+     - Fixed. ``alstave check paths`` gave -9.24 percent at ss_125C_1v62 on commit 872d846 and -7.79 percent on commit 4ecf159 (16 dlinv_1 with 3 fF taps). alstave_jm is now characterised with an edge taken from the chain, written as our normalized_driver_waveform and given to signoff as ``[models] waveform``, and the D capacitance of dynlatch_1 is the charge to the 50 percent point of a tap edge. The delay line of 16 dlinv_2 with a dynlatch_1 on every tap now agrees within +2.4 to +3.8 percent at every corner (Characterisation, sections Driver waveform, Pin capacitance and Timed path, and Chain build below).
    * - 9
      - A CI rebuild could choose another grid than the committed build, because points are added where the error between them needs them.
      - medium
@@ -162,7 +162,7 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
    * - 11
      - The stage-length fault can miss or stop the bench. A patch on the 16-stage netlist may land on stages 9 to 16, which the bench doesn't run, or be lost when the netlist is regenerated. Where it lands, code widths pair near 0 and 2 LSB, and a bisection that expects one code per bracket stops instead of giving dnl.
      - medium
-     - Not built yet. A generator option places the long stage in chain A inside the bench, and the transition finder handles brackets that span several codes and reports codes of zero width. The fault run must end with a dnl of at least 0.8 LSB (rule Stage fault, ``jm_cells:faults:stage_length``).
+     - Not built yet. The patch edits the device lines of one chain A stage inside the bench in the netlist template, in signoff's copy of the project, and the product gets no option for it. The transition finder handles brackets that span several codes and reports codes of zero width. The fault run must end with a dnl of at least 0.8 LSB (rule Stage fault in the monitor notes, ``jm_cells:faults:stage_length``).
    * - 12
      - At large loads the output is about 2 percent short of the rail at the stop time, and the full C VDD squared of the load was subtracted, so that shortfall entered the internal energy.
      - medium
@@ -174,7 +174,7 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
    * - 14
      - Leakage may sit at the level of gmin.
      - low
-     - Fixed. With ngspice's default gmin of 1e-12 S the off-nfet state of dlinv_1 read 3.3 pW at tt and about 3.9 pW at each ff corner, nearly all of it gmin times the supply squared. signoff's report gave 0.0756 pW for that state at 1e-15 S. Every characterisation session now sets gmin to 1e-15, and signoff/jm_cells.toml sets the same under ``[spice]``. VPB is tied to VPWR in our decks, so its current is included. ``test_leakage_matches_operating_point`` in tests/test_figures.py compares with an operating point at the same gmin.
+     - Fixed. ngspice's default gmin of 1e-12 S passes gmin times the supply squared from each junction at the supply, 3.2 pW at 1.8 V, while the off-nfet state of dlinv_1 leaks 0.0756 pW at tt at 1e-15 S (lib/alstave_jm__tt_025C_1v80.lib from ``alstave build --jobs 4`` on commit 271d5de). Every characterisation session and every signoff bench deck now sets gmin to 1e-15. signoff/jm_cells.toml set the same under ``[spice]`` until dynlatch_1 was built, and no longer does, because signoff's leakage check finds a floating node that drifts to mid-rail by comparing the configured gmin with 1e-15 S, and compares at both (Characterisation, section Method). VPB is tied to VPWR in our decks, so its current is included. ``test_leakage_matches_operating_point`` in tests/test_figures.py compares with an operating point at the same gmin.
    * - 15
      - Grid refinement must act on the larger of 2.5 percent and 1 ps.
      - low
@@ -195,3 +195,259 @@ A third review took the monitor build rules in doc/monitor.md and the characteri
      - The ff sessions run two temperatures, and nothing showed that each record ran at its corner's temperature.
      - low
      - Fixed. Each record's transient must report exactly the corner's temperature in ngspice's 'Doing analysis at TEMP' line, or the build stops and names the run folder. ``test_analysis_at_the_wrong_temperature_stops`` in tests/test_spice.py.
+
+Kit reference build
+-------------------
+
+Two failing cases came out of the first kit reference build. They are findings of the runs, not of a review.
+
+.. list-table:: Cases of the kit reference build
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ff_n40C_1v95 our tables are 19.7 percent from the kit's at the median, against the locked 10 percent. Rising outputs are 26 percent slower than the kit's tables, and one inv_1 edge run with the kit's whole ff section agrees with our table, not with the kit's.
+     - high
+     - None within the project. The corner's Liberty is left out of the written library and listed as ``kit_reference:liberty:ff_n40C_1v95/present`` with its figures. The mapped-design timed path at that corner can't run without it, so ``alstave check mapped`` fails there and CI fails. The bound and the corner are locked, so the decision lies with the specification.
+     - ``signoff run -j 6 signoff/kit_reference.toml`` with the ff Liberty of the build on commit 872d846, and the inv_1 edge in Characterisation, section Kit reference.
+   * - 2
+     - The worst OpenSTA path of a ones counter, first tried as the mapped design, is a false path. No input word carries an edge through its 15 cells with static side inputs, so ngspice can't time the path that OpenSTA reports.
+     - medium
+     - The mapped design is the readout that marks the top of the thermometer code and ORs its position, whose paths do not reconverge. The check refuses a path that no word sensitises, rather than timing another one.
+     - ``test_corner_whose_worst_path_is_false_fails`` in tests/test_mapped.py, on tests/cases/mapped/ones_counter.v.
+
+Latch build
+-----------
+
+Five failing cases came out of building and checking the latch method for dynlatch_1. They are findings of the runs and of the unit tests written with it, not of a review.
+
+.. list-table:: Cases of the latch build
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - signoff compared the held state ``!D&GATE_N&Q_N`` of dynlatch_1 at tt at 0.66 uW against our 29.6 pW. Its operating point lets the floating store drift to mid-rail, where the output inverter conducts, and its test for such a drift compares the configured gmin with 1e-15 S, which were the same because signoff/jm_cells.toml set gmin under ``[spice]``.
+     - medium
+     - ``[spice]`` no longer sets gmin, so signoff's checks run at ngspice's default and its leakage check compares both figures. The three bench decks set gmin to 1e-15 themselves.
+     - ``signoff run --only liberty,logic,arcs`` on a configuration of dynlatch_1 alone, with a tt Liberty built by ``alstave build --cell alstave_jm__dynlatch_1 --corner tt_025C_1v80`` from the latch code before commit 6e01eff, with and without the gmin setting, and ``signoff sim signoff/jm_cells.toml retention`` on 6e01eff's benches, which gives the same retention as before.
+   * - 2
+     - Held-state leakage averaged over 3 to 5 ns of a transient in which the store floats was off by up to a factor of 2.1 from an operating point with the store held at its rail. Trapezoidal integration rings on the floating store by about 87 nA around a mean of tens of picoamperes, so the mean depends on the time step (scratch copies of the engine's session deck, not committed).
+     - medium
+     - The held states are taken from an operating point in which a source holds the store at its rail (Characterisation, section Latch). The store right after closing sits about 0.2 V past its rail from charge injection, which this figure leaves out.
+     - ``test_held_leakage_matches_operating_point`` in tests/test_latch_figures.py, within 1 percent, on a deck of its own. The transient figures (0.0159 to 0.0610 nW) came from the same tt build as case 1, and the held-store figures (0.0289 to 0.0506 nW) from that test's deck.
+   * - 3
+     - A GATE_N low pulse exactly as wide as its ramp gave two ramps that share a time point, and the sequence stopped as stepping back in time.
+     - low
+     - A pulse up to its ramp's width was drawn as a triangle whose 50 percent points were still the width apart. Since the chain-edge waveform, such a pulse is the sum of its two edges (Chain build, case 7).
+     - ``test_pulse_reaches_the_rail_only_when_as_long_as_its_edges`` and ``test_every_sequence_moves_forward_in_time`` in tests/test_latch.py.
+   * - 4
+     - A kit Liberty table with a missing or garbled index raised a Python error without the file's name.
+     - low
+     - The index readers of alstave/kitlib.py raise with the file, the cell and the index named.
+     - ``test_constraint_index_with_a_garbled_index_fails_with_a_message`` in tests/test_latch.py, on tests/cases/latch/garbled.lib.
+   * - 5
+     - The first build stopped at ff_n40C_1v98 because both ends of the setup bracket at a GATE_N slew of 0.01 ns and a D slew of 1.5 ns (D rising) failed. At ff and -40 C the output inverter switches well below half the supply, so Q_N crosses its 50 percent point before the slow D does, the reference delay is negative, and a delay compared as more than 1.1 times a negative number read as degraded by itself.
+     - high
+     - The push-out is taken as the delay less the reference, against 10 percent of the reference's size. For a positive reference nothing changes, and every bracket at tt and ss had one.
+     - ``test_degradation_of_a_negative_reference`` in tests/test_latch.py, and the ff sessions of the rebuild.
+
+Chain build
+-----------
+
+The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform and the D capacitance of dynlatch_1 raised the cases below. Cases 1 to 12 come from a review of the waveform change made before it was built, and cases 16 to 26 from a review of the D capacitance change, each by a reviewer who saw only the plan, the requirements and the change, and ran no simulation. The others are findings of the runs.
+
+.. list-table:: Cases of the chain build
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One shape taken at tt_025C_1v80 is used at every corner, though the path misses worst at ss_125C_1v62 and the ff edges are never checked.
+     - high
+     - The shape is the mean of the falling and rising tap edges at all four corners, and each edge's largest difference from it is stored with it and given in Characterisation, section Driver waveform (up to 0.60 of the 20 to 80 percent time, above 90 percent of the swing). signoff takes one shape, so per-corner shapes were not built.
+     - ``alstave check paths`` at all four corners (Characterisation, section Timed path).
+   * - 2
+     - Nothing showed that the ramp's shape causes the path error. The D load and table interpolation could grow towards ss too, and the change would then cost a rebuild and leave the error.
+     - high
+     - A probe before the change split the -7.79 percent at ss per stage: -10.0 percent from the edge shape, +2.2 percent from the pin capacitance standing in for the next stage, and no measurable share from interpolation.
+     - Scratch decks and OpenSTA runs on commit 2b72fd1, not committed (Characterisation, section Driver waveform).
+   * - 3
+     - Averaging the rising and the mirrored falling edge fits neither, and the whole path hides stages that err in opposite directions.
+     - medium
+     - The difference of each edge from the mean is stored and given. One shape is what signoff's ``[models] waveform`` takes.
+     - lib/chain_edge.json, and the rise and fall rows of ``alstave check paths``.
+   * - 4
+     - Taking the 1 and 99 percent crossings as the ends gives repeated times, and the kick of a tap against its edge can be taken for a crossing.
+     - medium
+     - The ends carry the outermost slopes on to the rails, shares below 50 percent take the last crossing before the middle and those above the first one after it, and a shape whose times or shares do not rise strictly is refused.
+     - tests/test_chain_edge.py (a synthetic edge with a kick and a ring) and tests/test_waveform.py.
+   * - 5
+     - The header check against the kit is exact, and the shape would live in three places with nothing holding them equal.
+     - medium
+     - Thresholds, units and templates are still held exactly to the kit's header. The waveform group is compared with lib/chain_edge.json at the kit's slews, and so is ``[models] waveform``. Both are written from that file.
+     - ``test_driver_waveform_is_the_chain_edge_at_the_kit_slews``, ``test_signoff_replays_the_committed_shape`` and ``test_every_cell_names_the_library_waveform`` in tests/test_liberty.py.
+   * - 6
+     - GATE_N of dynlatch_1 is driven by kit clock cells in the monitor, not by a chain tap, and still gets the chain shape, so its setup, hold and pulse width assume the wrong edge.
+     - medium
+     - Not fixed. One shape serves every pin because signoff takes one list. The error on GATE_N is not measured.
+     - None yet; named in the closing note of the change.
+   * - 7
+     - The chain edge lasts about 4.4 times its slew against 1.67 for the ramp, so windows, stop times, brackets and pulses placed from the ramp's length would cut charge or overlap edges.
+     - medium
+     - Every window, stop time, bracket and floor takes the shape's own length before and after its middle. A pulse narrower than its edges is the sum of its two edges held between the rails, as signoff builds it, and min_pulse_width is never less than one whole edge.
+     - ``test_every_sequence_moves_forward_in_time`` and ``test_pulse_reaches_the_rail_only_when_as_long_as_its_edges`` in tests/test_latch.py, at slews up to 1.5 ns.
+   * - 8
+     - The shape depends on the stage and sampler netlists and goes stale without notice when they change.
+     - medium
+     - lib/chain_edge.json holds the hashes of both netlists.
+     - ``test_committed_shape_loads_and_is_current`` and ``test_changed_netlist_makes_shape_stale`` in tests/test_chain_edge.py.
+   * - 9
+     - Slower tables everywhere could turn tt or ff from fast to slow by more than 10 percent.
+     - low
+     - None needed if the path holds.
+     - ``alstave check paths`` at all four corners.
+   * - 10
+     - A path that crosses from kit cells into alstave_jm cells mixes the two edge assumptions, as the monitor's launch into pdinv_1 will.
+     - low
+     - Not built. No such path exists until the monitor netlist does.
+     - None yet; named in the closing note of the change.
+   * - 11
+     - 17 points per edge and longer stop times could push the CI steps over budget.
+     - low
+     - None needed if the steps fit.
+     - CI step times in the closing note of the change.
+   * - 12
+     - The new PWL code is not covered by the kit comparison, because the kit reference keeps the ramp.
+     - low
+     - The kit reference goes through the same code with the ramp as its shape.
+     - The kit sample rebuilt on this change is identical to the committed one, and ``[[rebuilt]]`` holds it in CI. ``test_kit_reference_keeps_the_kit_ramp`` in tests/test_liberty.py.
+   * - 13
+     - dlinv_1 gives t/2 = 24.7 ps at tt_025C_1v80 with a real dynlatch_1 on every tap, only 1.1 percent below the bound against the 15 percent required.
+     - high
+     - The chain stage is dlinv_2 (27.1 percent at tt, its worst corner).
+     - ``python -m alstave.sizing --jobs 2`` on commit 7133e8a, and ``test_candidate_just_inside_15_percent_is_refused`` in tests/test_sizing.py.
+   * - 14
+     - Read at the samplers' storage nodes, odd to even code widths of dlinv_2 are 0.584 to 1.183 across corners, while the sizing reads them at the taps (0.953 to 1.026). The transmission gate passes rising and falling taps with different delay, and the difference moves with the corner.
+     - medium
+     - Not fixed. The monitor bench's capture must show which reading the codes follow (``alstave:cells:capture_width``).
+     - The same sizing run, column store odd/even.
+   * - 15
+     - The mismatch term at tap 16 is 1.79 LSB at 3 sigma with the samplers, and the samplers carry most of it: stages of twice the area give 1.46 LSB, and a chain of 4 stages 1.22 LSB.
+     - high
+     - Not fixed. The remedy (calibration, a larger transmission gate or interpolated taps) changes the plan (``jm_cells:spec:chain_mismatch``).
+     - Rows chain_mismatch to chain_mismatch_wide_tap8 of signoff/jm_cells.toml (Monitor, section DNL budget).
+   * - 16
+     - The D capacitance taken at one slew at every corner comes out low at ss_125C_1v62, where the transmission gate is slower, and high at ff.
+     - high
+     - D is measured at each corner's own rising and falling tap slews, stored in lib/chain_edge.json.
+     - ``alstave check paths`` at all four corners.
+   * - 17
+     - One D figure covers every slew. A D driven by a slow net receives nearly all its 2.93 fF before the 50 percent point, so setup and delay there are timed optimistic.
+     - high
+     - Not fixed. The limit is stated in Characterisation, section Pin capacitance, and no pin max_transition marks it.
+     - None yet; named in the closing note of the change.
+   * - 18
+     - The whole-path bound hides stage errors of opposite sign on rising and falling taps, and tap slews that come out fast.
+     - medium
+     - Not built. ``alstave check paths`` compares only the whole path.
+     - None yet; named in the closing note of the change.
+   * - 19
+     - With GATE_N high the gate is off and D is about 0.6 fF, so a figure taken in the wrong state would time the chain fast.
+     - medium
+     - D is taken with GATE_N low, the larger load.
+     - The D charge with GATE_N low and high in Delay-line cells, section D capacitance (2.93 and 0.57 fF at tt).
+   * - 20
+     - Gate-only pins such as GATE_N, A of dlinv and later the select and encoder pins would lose their late Miller charge with no gain, and the 32-pin GATE_N net would come out lighter.
+     - medium
+     - Only pins behind a transmission gate (``shielded`` in alstave/library.py, D of dynlatch_1) take the new figure. Every other pin keeps the charge until the output settles.
+     - ``test_shielded_pin_counts_charge_to_the_middle_of_its_tap_edge`` in tests/test_characterise.py, both cases.
+   * - 21
+     - ``[models] differs`` switches signoff's capacitance comparison off for every pin of alstave_jm, although only D needs it.
+     - medium
+     - signoff takes the setting only for a whole configuration. Decks of our own hold the A capacitance of dlinv_1 and the GATE_N capacitance of dynlatch_1 at tt.
+     - ``test_pin_capacitance_matches_series_ammeter`` in tests/test_figures.py and ``test_gate_capacitance_matches_series_ammeter`` in tests/test_latch_figures.py.
+   * - 22
+     - A test that repeats the engine's integral, or runs a plain capacitor, can't fail on the window.
+     - medium
+     - The engine measures a pin of 0.5 fF with 2 fF behind 10 kohm, whose charge at the 50 percent point (1.46 fF) differs from the whole 2.5 fF, against a step-by-step integration of the network in the test.
+     - ``test_shielded_pin_counts_charge_to_the_middle_of_its_tap_edge`` in tests/test_characterise.py.
+   * - 23
+     - OpenSTA's switching power of a tap net uses the pin figures, so it comes out about 1.4 fF per tap light.
+     - medium
+     - Not fixed. Monitor power is to be taken from ngspice.
+     - None yet; named in the closing note of the change.
+   * - 24
+     - A capacitance point tied to a grid position moves when the grid gains a point, and the ``[[rebuilt]]`` check would then trip.
+     - low
+     - D is taken at the stated tap slews. The other pins keep the third index slew, which refinement never changes, because refinement adds points only after the static figures are taken.
+     - ``[[rebuilt]]`` on the CI sample.
+   * - 25
+     - The kit reference keeps the charge until settled, so nets that mix kit and alstave_jm pins mix two conventions, and the kit's dlxtn_1 D pin has the same physics.
+     - low
+     - Not done. dlxtn_1 is not characterised yet (``kit_reference:liberty:sky130_fd_sc_hd__dlxtn_1/*/present``).
+     - None yet; named in the closing note of the change.
+   * - 26
+     - A reader takes a Liberty capacitance as the whole charge.
+     - low
+     - The definition is stated in Characterisation, section Pin capacitance, and in the comment of signoff/jm_cells.toml. The Liberty file carries no comment on it.
+     - None yet; named in the closing note of the change.
+
+Input stage build
+-----------------
+
+Building pdinv_1 and choosing chain B's setting raised the cases below. They are findings of the runs and of the tests written with them, not of a review.
+
+.. list-table:: Cases of the input stage build
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Loads sized for steps of t/8 at the pdinv_1 output gave steps of about 2.4 t/8 at the taps, because a slower pdinv_1 edge also slows the next stage. No setting then held chain B within 0.125 LSB (setting 2 reached 0.27 LSB at ss, 1.98 V and 125 C).
+     - high
+     - The loads are sized on the bench that reads a downstream tap, and the stage is one and a half times dlinv_2 with 0.42 um units, which gives 1.04 to 1.06 t/8 and holds setting 4 within 0.113 LSB at every process.
+     - Rows offset_tt, offset_ss and offset_ff of signoff/jm_cells.toml.
+   * - 2
+     - A load whose transmission gate is off would leave its inverter's gate floating, so its leakage and an operating point would depend on where the node drifts.
+     - medium
+     - An nfet driven by the select's inverted phase holds the load gate at VGND while the gate is off.
+     - signoff's logic and arcs checks of pdinv_1, including its leakage states.
+   * - 3
+     - A select pin has no arc, and the engine took a pin's capacitance from its arc, so it stopped on S0.
+     - medium
+     - A pin without an arc is measured with every other input low and the output still, and the engine stops if such a pin would move the output.
+     - ``test_select_capacitance_matches_series_ammeter`` in tests/test_pdinv.py against a deck of its own.
+   * - 4
+     - Two settings with the same delay at one table point would let the choice fall on either, and a deck whose select sources were swapped would characterise the wrong arc.
+     - medium
+     - The build refuses pdinv_1 at a corner where a delay does not grow with the setting, and each arc's side sources are read back from the deck.
+     - tests/test_settings.py, and ``test_each_arc_simulates_the_state_its_when_names`` and ``test_a_deck_with_s1_and_s0_swapped_fails`` in tests/test_pdinv.py.
+   * - 5
+     - Yosys could map a plain inverter of a design onto pdinv_1, whose function is the same, and leave its selects open.
+     - low
+     - Not fixed. Yosys picks dlinv_1 for the delay chain today, and pdinv_1 carries no dont_use.
+     - The Yosys mapping of ``alstave check paths``; named in the closing note.
+   * - 6
+     - OpenSTA sees a setting step of about 2.4 ps at tt where ngspice sees 5.6 ps, because a higher setting gives pdinv_1's output a longer tail than the chain edge of the tables and the next stage runs slower than its table. An offset taken from OpenSTA or the SDF would be less than half the real one.
+     - medium
+     - Not fixed. The chain B offset is taken from ngspice (rows offset_tt, offset_ss and offset_ff), and the whole path stays within +2.6 to +6.5 percent.
+     - ``alstave check paths`` at every setting at tt; named in the closing note.
+

@@ -1,7 +1,10 @@
-foreach name {liberty netlist top input_slew tap_load last_tap} {
+foreach name {liberty netlist top input_slew last_tap setting} {
   if {![info exists $name]} {
     error "delay_line.tcl: variable $name not set"
   }
+}
+if {![string is integer -strict $setting] || $setting < 0 || $setting > 7} {
+  error "delay_line.tcl: setting $setting is not 0 to 7"
 }
 
 # DESIGN
@@ -10,11 +13,18 @@ read_verilog $netlist
 link_design $top
 
 # CONSTRAINTS
-# No wire load model is set, so every net carries only its pin and tap loads,
-# which is what the ngspice chain has.
+# No wire load model and no port load are set, so every tap carries only the
+# next stage and its sampler's D pin, and the pdinv_1 output only stage1, which
+# is what the ngspice chain has.
 set_input_transition $input_slew [get_ports in]
-set_load $tap_load [get_ports -filter "direction == output" *]
 set_cmd_units -time ns -digits 6
+
+# PDINV_1 SETTING
+# Each A to Y arc of pdinv_1 has a when condition on S2 S1 S0, and the constants
+# disable every arc but the one of this setting.
+foreach bit {2 1 0} {
+  set_case_analysis [expr {($setting >> $bit) & 1}] [get_ports "s\[$bit\]"]
+}
 
 # WHOLE PATH
 foreach edge {rise fall} {
@@ -33,5 +43,5 @@ foreach edge {rise fall} {
     set end $pin
     set arrival [get_property $point arrival]
   }
-  puts "ALSTAVE path $edge stages=$stages end=[get_full_name $end] arrival=$arrival"
+  puts "ALSTAVE path $edge setting=$setting stages=$stages end=[get_full_name $end] arrival=$arrival"
 }

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy
 import pytest
 
-from alstave import AlstaveError, characterise, grid, kitlib, liberty
+from alstave import AlstaveError, characterise, grid, kitlib, liberty, waveform
 from alstave.corners import load_corners
 from alstave.kit import kit_liberty, model_lines
 from alstave.library import get_cell
+from alstave.spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = Path(__file__).resolve().parent / "cases" / "figures"
@@ -17,14 +18,13 @@ CELL = "alstave_jm__dlinv_1"
 CORNER = "tt_025C_1v80"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]  # order the hand decks connect
 START = 50e-12
-RAMP_SHARE = 0.6  # 20-80 % time of a linear ramp over its full swing
 WINDOW = 1e-9  # energy integration window, the edge settles well inside it
 
 # Tolerances. Each is at most 2 % of the figure, so a factor of 2 lands far
 # outside. A swapped edge or input state is caught only where the two edges
 # differ by more than both tolerances together, which
 # test_edges_differ_by_more_than_the_tolerances asserts for each figure.
-PIN_TOLERANCE = 0.01  # same charge, other deck, ammeter and integrator
+PIN_TOLERANCE = 0.005  # same charge, other deck, ammeter and integrator
 ENERGY_TOLERANCE = 0.02  # supply energy is about twice the internal energy
 LEAKAGE_TOLERANCE = 0.01  # operating point against a settled transient
 
@@ -174,22 +174,24 @@ def reported(runs):
 
 # SECOND SIMULATION
 
-def subckt_ports(netlist):
+def subckt_ports(netlist, cell=CELL):
     for line in netlist.read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", CELL]:
+        if words[:2] == [".subckt", cell]:
             return words[2:]
-    raise AlstaveError(f"{netlist}: no .subckt {CELL}")
+    raise AlstaveError(f"{netlist}: no .subckt {cell}")
 
 
-def run_deck(name, corner, runs, **parameters):
-    """Run one hand deck from tests/cases/figures in its own folder and return the folder and log."""
+def run_deck(name, corner, runs, cell=CELL, ports=PORTS, decks=DECKS, sources=(), **parameters):
+    """Run one hand deck from a folder of test decks in its own run folder and return the folder
+    and log. sources are lines added to its setup, such as shaped input sources."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise AlstaveError("ngspice not found on PATH")
-    netlist = get_cell(CELL).netlist(ROOT)
-    if subckt_ports(netlist) != PORTS:
-        raise AlstaveError(f"{netlist}: ports {subckt_ports(netlist)}, the hand decks expect {PORTS}")
+    netlist = get_cell(cell).netlist(ROOT)
+    if subckt_ports(netlist, cell) != ports:
+        raise AlstaveError(f"{netlist}: ports {subckt_ports(netlist, cell)}, the hand decks "
+                           f"expect {ports}")
     run_dir = runs / name
     run_dir.mkdir(parents=True)
     values = dict(vdd=corner.vdd, start=START, **parameters)
@@ -199,9 +201,11 @@ def run_deck(name, corner, runs, **parameters):
         # the gmin of the engine's decks, below the off nfet's own leakage
         ".option gmin=1e-15",
         ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()),
+        *sources,
     ]
     (run_dir / "setup.spice").write_text("\n".join(setup) + "\n")
-    shutil.copy(DECKS / f"{name}.sp", run_dir / "deck.sp")
+    shutil.copy(decks / f"{name}.sp", run_dir / "deck.sp")
+    (run_dir / ".spiceinit").write_text(SPICEINIT)  # the engine's and signoff's mode
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
@@ -269,28 +273,41 @@ def second(runs):
     vdd = corner.vdd
     slew, load = grid_point()
     slew, load = slew * 1e-9, load * 1e-12
-    ramp = slew / RAMP_SHARE
+    shape = waveform.load(ROOT / waveform.CHAIN_EDGE)
+    ramp = slew * shape.span  # the whole input edge
+    middle = START + shape.middle * slew
     figures = {"ramp": ramp}
+
+    def source(name, node, start, end):
+        points = [(0.0, start)] + shape.edge(middle, slew, start, end)
+        return f"{name} {node} 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}"
+                                                   for time, level in points) + ")"
 
     # leakage from VPWR at the operating point
     _, log = run_deck("leakage", corner, runs)
     figures["leakage"] = {"!A": -printed(log, "i(vpwr_low)") * vdd * 1e9,
                           "A": -printed(log, "i(vpwr_high)") * vdd * 1e9}
 
-    # input charge over the ramp on a series ammeter
-    run_dir, _ = run_deck("input_charge", corner, runs, slew=slew, load=load)
+    # input charge on a series ammeter
+    run_dir, _ = run_deck("input_charge", corner, runs, slew=slew, load=load,
+                          sources=[source("Vin_rise", "drive_rise", 0, vdd),
+                                   source("Vin_fall", "drive_fall", vdd, 0)])
     waves = waveforms(run_dir / "input_charge.txt")
     time = waves["time"]
-    charge = {edge: integral(time, waves[f"i(vsense_{edge})"], START, START + ramp)
+    charge = {edge: integral(time, waves[f"i(vsense_{edge})"], START, START + WINDOW)
               for edge in ("rise", "fall")}
+    during_edge = {edge: integral(time, waves[f"i(vsense_{edge})"], START, START + ramp)
+                   for edge in ("rise", "fall")}
     if charge["rise"] <= 0 or charge["fall"] >= 0:
         raise AlstaveError(f"{run_dir}: input charge has the wrong sign: {charge}")
     figures["capacitance"] = {"rise": charge["rise"] / vdd * 1e12,
                               "fall": -charge["fall"] / vdd * 1e12}
+    figures["capacitance_during_edge"] = {"rise": during_edge["rise"] / vdd * 1e12,
+                                          "fall": -during_edge["fall"] / vdd * 1e12}
+    mean_settled = (charge["rise"] - charge["fall"]) / 2
 
     # constant-current charge, set to take about twice and half the ramp time
-    mean = (charge["rise"] - charge["fall"]) / 2
-    currents = {"slow": mean / (2 * ramp), "fast": 2 * mean / ramp}
+    currents = {"slow": mean_settled / (2 * ramp), "fast": 2 * mean_settled / ramp}
     run_dir, _ = run_deck("input_current", corner, runs, load=load, islow=currents["slow"],
                           ifast=currents["fast"])
     waves = waveforms(run_dir / "input_current.txt")
@@ -302,7 +319,9 @@ def second(runs):
             figures["current_drive"][(edge, speed)] = (duration, current * duration / vdd * 1e12)
 
     # supply energy and load charge over one edge each way
-    run_dir, _ = run_deck("energy", corner, runs, slew=slew, load=load)
+    run_dir, _ = run_deck("energy", corner, runs, slew=slew, load=load,
+                          sources=[source("Vin_fall", "a_fall", 0, vdd),
+                                   source("Vin_rise", "a_rise", vdd, 0)])
     waves = waveforms(run_dir / "energy.txt")
     time = waves["time"]
     figures["energy"] = {}
@@ -326,9 +345,10 @@ def second(runs):
 
 # PIN CAPACITANCE
 
-# The ammeter deck repeats the engine's definition (charge over the ramp,
-# divided by VDD) with its own netlist, source and integrator. It catches a
-# wrong sign, scale, window or edge, but not a flaw in the definition itself.
+# The ammeter deck repeats the engine's definition (charge from the start of
+# the input edge until the output has settled, divided by VDD) with its own
+# netlist, source and integrator, over a 1 ns window. It catches a wrong sign,
+# scale, window or edge, but not a flaw in the definition itself.
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_pin_capacitance_matches_series_ammeter(reported, second, edge):
     engine = reported["capacitance"][edge]
@@ -337,10 +357,27 @@ def test_pin_capacitance_matches_series_ammeter(reported, second, edge):
         f"{edge}_capacitance {engine:.6g} pF, ammeter {other:.6g} pF")
 
 
+# The Miller charge that flows after the input edge must be more than the
+# tolerance above at this point, or a window that stops with the edge would pass.
+# The chain edge's tail lasts until the output has settled, so here the two
+# windows agree within 0.04 percent and the case is a listed miss.
+@pytest.mark.xfail(reason="the chain edge ends after the output has settled, so a window that "
+                          "stops with the edge gives the settled charge")
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_after_the_edge_exceeds_the_tolerance(second, edge):
+    settled = second["capacitance"][edge]
+    edge_only = second["capacitance_during_edge"][edge]
+    assert not agrees(edge_only, settled, PIN_TOLERANCE), (
+        f"{edge}: {edge_only:.6g} pF during the edge, {settled:.6g} pF settled")
+
+
 # A constant current reaches the rail with the output further along the slower
 # it is, and so draws more gate-drain charge. Drives taking twice and half the
-# ramp time therefore bracket the ramp's charge. The bracket is several percent
-# wide, which catches a factor of 2 but not a swapped edge.
+# input edge's time therefore bracket the charge drawn over the edge. The engine
+# integrates until the output has settled, past the point where these drives
+# stop counting, so the bracket no longer holds and the case is a listed miss.
+@pytest.mark.xfail(reason="the drives count charge only until the input reaches its rail, and "
+                          "the engine counts until the output has settled")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_pin_capacitance_lies_between_constant_current_charges(reported, second, edge):
     slow_time, slow = second["current_drive"][(edge, "slow")]
@@ -383,7 +420,9 @@ def test_leakage_matches_operating_point(reported, second, state):
 # SWAPPED EDGES
 
 @pytest.mark.parametrize("figure, first, other, tolerance", [
-    ("capacitance", "rise", "fall", PIN_TOLERANCE),
+    pytest.param("capacitance", "rise", "fall", PIN_TOLERANCE, marks=pytest.mark.xfail(
+        reason="charge until the output settles is the same for both edges within 0.05 "
+               "percent, so a swapped edge changes the figure by less than the tolerance")),
     ("energy", "rise", "fall", ENERGY_TOLERANCE),
     ("leakage", "A", "!A", LEAKAGE_TOLERANCE),
 ])

@@ -22,7 +22,8 @@ def cells():
 # LIBERTY
 
 def test_liberty_cells_and_functions(cells):
-    assert cells == {"alstave_jm__dlinv_1": ["(!A)"], "alstave_jm__dlinv_2": ["(!A)"]}
+    assert cells == {"alstave_jm__dlinv_1": ["(!A)"], "alstave_jm__dlinv_2": ["(!A)"],
+                     "alstave_jm__dynlatch_1": ["IQ_N"], "alstave_jm__pdinv_1": ["(!A)"]}
 
 
 @pytest.mark.parametrize("functions, inverter", [

@@ -11,14 +11,31 @@ def test_clean_list_passes(capsys):
     assert main(CASES / "clean") == 0
     out = capsys.readouterr().out
     assert "jm_cells:faults:stage_length" in out
-    assert "pending: 8 rows, 3 of them under alstave:" in out
+    assert "pending: 14 rows, 8 of them under alstave:" in out
 
 
-@pytest.mark.parametrize("case", ["arcs", "reference", "kit_median", "paths", "scaling", "psn",
-                                  "wildcard"])
+@pytest.mark.parametrize("case", ["arcs", "reference", "kit_median", "paths", "mapped",
+                                  "scaling", "psn", "wildcard"])
 def test_accuracy_row_fails(case, capsys):
     assert main(CASES / case) != 0
     assert "accuracy check" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, key, figure", [
+    ("goals", "kit_reference:goals", "*:goals:kit_median_error_*"),
+    ("goals_any", "kit_reference:goals:*", "*:goals:kit_median_error_*"),
+    ("goals_kit", "kit_reference:goals:kit_*", "*:goals:kit_median_error_*"),
+    ("goals_name_wildcard", "kit_*:goals", "*:goals:kit_median_error_*"),
+    ("views", "alstave:views", "alstave:views:delay_line*"),
+    ("delay_line", "alstave:views:delay_line/ss_125C_1v62", "alstave:views:delay_line*"),
+    ("delay_line_bracket", "alstave:views:[d]elay_line/*", "alstave:views:delay_line*"),
+    ("sdf", "alstave:views:sdf_timed_path", "alstave:views:*path*"),
+    ("views_scaling", "alstave:views:scaling_playback", "alstave:views:*playback*"),
+    ("power_noise", "alstave:studies:power_noise_prediction", "alstave:studies:*prediction*"),
+])
+def test_row_covering_an_accuracy_figure_fails(case, key, figure, capsys):
+    assert main(CASES / case) != 0
+    assert f"line 1: {key} could excuse the accuracy check {figure}," in capsys.readouterr().err
 
 
 def test_accuracy_row_among_clean_rows_is_named(capsys):

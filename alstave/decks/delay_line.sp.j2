@@ -1,4 +1,4 @@
-* alstave delay line, {{ stages | length }} stages, process {{ process }}
+* alstave delay line with its samplers, process {{ process }}
 {% for line in models %}
 {{ line }}
 {% endfor %}
@@ -6,10 +6,17 @@
 .include {{ path }}
 {% endfor %}
 
-.param supply={{ corners[0].vdd | si }}
+.param supply={{ plans[0].vdd | si }}
 
 * SUPPLIES
 Vvpwr vpwr 0 {supply}
+
+* PDINV_1 SELECTS
+* Each transient sets these to 0 or to the supply of its corner, which ties the
+* S pins to the rails while several settings share one session.
+{% for node in selects %}
+V{{ node }} {{ node }} 0 0
+{% endfor %}
 
 * INPUT EDGE
 Vin in 0 pwl(0 0 1n 0)
@@ -17,36 +24,38 @@ Vin in 0 pwl(0 0 1n 0)
 * CHAIN
 {% for stage in stages %}
 X{{ stage.name }} {{ stage.nodes | join(" ") }} {{ stage.cell }}
-C{{ stage.name }} {{ stage.output }} 0 {{ load_pf | si }}p
 {% endfor %}
 
 .control
-{% for corner in corners %}
-alterparam supply={{ corner.vdd | si }}
+{% for plan in plans %}
+alterparam supply={{ plan.vdd | si }}
 reset
-option temp={{ corner.temp | si }}
+option temp={{ plan.temp | si }}
+{% for node, level in plan.levels.items() %}
+alter @v{{ node }}[dc] = {{ level | si }}
+{% endfor %}
 
-{% for edge in corner.edges %}
-echo "ALSTAVE begin {{ corner.name }}.{{ edge.name }}"
-alter @vin[pwl] = [ 0 {{ edge.start | si }} {{ edge.ramp_start | si }}n {{ edge.start | si }} {{ edge.ramp_end | si }}n {{ edge.end | si }} ]
+{% for edge in plan.edges %}
+echo "ALSTAVE begin {{ plan.name }}.{{ edge.name }}"
+alter @vin[pwl] = [ {% for time, level in edge.points %}{{ time | si }}n {{ level | si }} {% endfor %}]
 set crossed = 0
 {% for stop in edge.stops %}
 if $crossed = 0
   tran {{ step | si }}n {{ stop | si }}n 0 {{ step | si }}n
   let last = v({{ last }})[length(time)-1]
-  if last {{ ">" if edge.last_high else "<" }} {{ corner.middle | si }}
+  if last {{ ">" if edge.last_high else "<" }} {{ plan.middle | si }}
     set crossed = 1
     echo "ALSTAVE value stop_ns={{ stop | si }}"
   end
 end
 {% endfor %}
 if $crossed = 1
-  meas tran delay trig v(in) val={{ corner.middle | si }} cross=1 targ v({{ last }}) val={{ corner.middle | si }} cross=1
+  meas tran delay trig v(in) val={{ plan.middle | si }} cross=1 targ v({{ last }}) val={{ plan.middle | si }} cross=1
   echo "ALSTAVE value crossed=1 delay=$&delay"
 else
   echo "ALSTAVE value crossed=0"
 end
-echo "ALSTAVE end {{ corner.name }}.{{ edge.name }}"
+echo "ALSTAVE end {{ plan.name }}.{{ edge.name }}"
 destroy all
 
 {% endfor %}

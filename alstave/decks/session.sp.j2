@@ -17,6 +17,9 @@ Vvgnd vgnd 0 0
 V{{ pin }} {{ pin }} 0 pwl(0 0 1n 0 2n 0)
 {% endfor %}
 Xdut {{ ports | join(" ") }} {{ cell }}
+{% for line in extra %}
+{{ line }}
+{% endfor %}
 {% for pin in outputs %}
 Cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}

@@ -1,19 +1,17 @@
 * alstave_jm__dlinv_1 supply energy and load charge of one output edge each way
 .include setup.spice
-.param ramp={slew/0.6}
+* the input sources Vin_fall and Vin_rise, shaped as the engine's edge, are in setup.spice
 
 Vgnd vgnd 0 0
 
 * OUTPUT FALLS
 Vpwr_fall vpwr_fall 0 {vdd}
-Vin_fall a_fall 0 pulse(0 {vdd} {start} {ramp} {ramp} 10n 20n)
 Xfall a_fall vgnd vgnd vpwr_fall vpwr_fall y_fall alstave_jm__dlinv_1
 Vload_fall y_fall load_fall 0
 Cload_fall load_fall 0 {load}
 
 * OUTPUT RISES
 Vpwr_rise vpwr_rise 0 {vdd}
-Vin_rise a_rise 0 pulse({vdd} 0 {start} {ramp} {ramp} 10n 20n)
 Xrise a_rise vgnd vgnd vpwr_rise vpwr_rise y_rise alstave_jm__dlinv_1
 Vload_rise y_rise load_rise 0
 Cload_rise load_rise 0 {load}

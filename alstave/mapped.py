@@ -1,0 +1,730 @@
+import json
+import math
+import os
+import re
+import sys
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from alstave import AlstaveError, kit, logic, spice
+from alstave.corners import by_process, load_corners, select
+from alstave.library import KIT_CELLS, KIT_PREFIX, KIT_REFERENCE, get_library, read_subckt
+from alstave.mapping import liberty_cells, run_yosys
+from alstave.pending import PENDING, read_pending
+from alstave.build import extract
+from alstave.waveform import RAMP
+from alstave.paths import (EDGES, EXTENSIONS, INPUT_SLEW_NS, LIMIT_PCT, STEPS_PER_STAGE, _timed,
+                           collect, edge_stimulus, finish, run_script, spice_results, stop_times,
+                           worst)
+from alstave.paths import Row as PathRow
+
+LIBRARY = get_library(KIT_REFERENCE)
+CONFIG = Path("signoff/kit_reference.toml")
+SCRIPT = Path("yosys/therm_encoder.tcl")
+RTL = Path("rtl/therm_encoder.v")
+TOP = "therm_encoder"
+STA_SCRIPT = Path("sta/therm_encoder.tcl")
+RUNS = Path("build/runs/mapped")
+
+MAX_SIDE_INPUTS = 20  # the search visits every side vector
+
+OUTPUT_LOAD_PF = 0.005  # on every output, in OpenSTA and in ngspice
+
+PATH_LINE = re.compile(r"ALSTAVE path start=(?P<edge>rise|fall) points=(?P<points>\d+)")
+POINT_LINE = re.compile(r"ALSTAVE point pin=(?P<pin>\S+) cell=(?P<cell>\S+) "
+                        r"edge=(?P<edge>rise|fall) arrival=(?P<arrival>\S+)")
+PORT_CELL = "port"
+
+
+@dataclass(frozen=True)
+class Row(PathRow):
+    cells: int
+    vector: str
+
+
+def short(cell):
+    return cell.removeprefix(KIT_PREFIX)
+
+
+# MAPPED NETLIST
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: dict  # pin to net
+
+
+@dataclass(frozen=True)
+class Design:
+    inputs: dict  # port bit to net, in port order
+    outputs: dict
+    instances: dict  # name to Instance, each after the drivers of its inputs
+
+
+def _port_bits(name, port, where):
+    bits = port.get("bits")
+    if not isinstance(bits, list) or not bits:
+        raise AlstaveError(f"{where}: port {name} has no bits")
+    if port.get("upto"):
+        raise AlstaveError(f"{where}: port {name} is declared low to high")
+    if len(bits) == 1 and "offset" not in port:
+        return [(name, bits[0])]
+    offset = int(port.get("offset", 0))
+    return [(f"{name}[{offset + index}]", bit) for index, bit in enumerate(bits)]
+
+
+def _net(bit, where):
+    if isinstance(bit, int) or bit in ("0", "1"):
+        return bit
+    raise AlstaveError(f"{where}: undriven or unknown bit {bit!r}")
+
+
+def _ordered(instances, drivers, primary, where):
+    """Instances in an order where every input's driver comes first."""
+    placed = set(primary) | {"0", "1"}
+    waiting = dict(instances)
+    ordered = {}
+    for _ in range(len(instances) + 1):
+        ready = [instance for instance in waiting.values()
+                 if all(instance.pins[pin] in placed for pin in KIT_CELLS[instance.cell].inputs)]
+        if not ready:
+            break
+        for instance in ready:
+            ordered[instance.name] = instance
+            del waiting[instance.name]
+            placed.update(instance.pins[pin] for pin in KIT_CELLS[instance.cell].outputs)
+    if waiting:
+        stuck = sorted(waiting)[0]
+        undriven = [pin for pin in KIT_CELLS[waiting[stuck].cell].inputs
+                    if waiting[stuck].pins[pin] not in drivers | placed]
+        reason = f"input {undriven[0]} is undriven" if undriven else "it sits in a loop"
+        raise AlstaveError(f"{where}: instance {stuck} cannot be ordered, {reason}")
+    return ordered
+
+
+def read_design(mapped, library_cells, top=TOP):
+    """The mapped netlist, checked to use only kit reference cells of the corner's Liberty."""
+    mapped = Path(mapped)
+    try:
+        module = json.loads(mapped.read_text())["modules"][top]
+        ports = module["ports"]
+        cells = module["cells"]
+        types = {name: cell["type"] for name, cell in cells.items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise AlstaveError(f"{mapped}: not a Yosys netlist with module {top}: {error!r}") from None
+
+    if not cells:
+        raise AlstaveError(f"{mapped}: the mapped netlist has no cells")
+    foreign = sorted({cell for cell in types.values()
+                      if cell not in library_cells or cell not in KIT_CELLS})
+    if foreign:
+        raise AlstaveError(f"{mapped}: cells outside the library: {', '.join(foreign)}")
+
+    # PORTS
+    inputs, outputs = {}, {}
+    for name, port in ports.items():
+        direction = port.get("direction")
+        if direction not in ("input", "output"):
+            raise AlstaveError(f"{mapped}: port {name} has direction {direction!r}")
+        for bit_name, bit in _port_bits(name, port, mapped):
+            (inputs if direction == "input" else outputs)[bit_name] = _net(bit, mapped)
+    if not inputs or not outputs:
+        raise AlstaveError(f"{mapped}: the design needs inputs and outputs")
+
+    # INSTANCES
+    instances = {}
+    drivers = {}
+    for name, entry in cells.items():
+        cell = KIT_CELLS[entry["type"]]
+        connections = entry.get("connections", {})
+        if set(connections) != set(cell.pins):
+            raise AlstaveError(f"{mapped}: instance {name} connects {sorted(connections)}, "
+                               f"not the pins of {cell.name}")
+        pins = {}
+        for pin, bits in connections.items():
+            if len(bits) != 1:
+                raise AlstaveError(f"{mapped}: pin {name}/{pin} has {len(bits)} bits")
+            pins[pin] = _net(bits[0], mapped)
+        for pin in cell.outputs:
+            if pins[pin] in drivers or pins[pin] in inputs.values() or pins[pin] in ("0", "1"):
+                raise AlstaveError(f"{mapped}: net of {name}/{pin} has another driver")
+            drivers[pins[pin]] = name
+        instances[name] = Instance(name, cell.name, pins)
+
+    primary = set(inputs.values())
+    for name, net in outputs.items():
+        if net not in drivers and net not in primary and net not in ("0", "1"):
+            raise AlstaveError(f"{mapped}: output {name} is undriven")
+    ordered = _ordered(instances, set(drivers), primary, mapped)
+    return Design(inputs, outputs, ordered)
+
+
+def cell_counts(design):
+    return dict(sorted(Counter(instance.cell for instance in design.instances.values()).items()))
+
+
+def map_design(liberty, library_cells, run_dir):
+    return read_design(run_yosys(liberty, run_dir, SCRIPT, RTL), library_cells)
+
+
+# OPENSTA
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    cell: str
+    edge: str
+    arrival: float
+
+
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    pin_edge: str
+    output_edge: str
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.pin_edge == self.output_edge else "negative_unate"
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    edge: str  # of the start input
+    points: tuple
+
+    @property
+    def start(self):
+        return self.points[0].pin
+
+    @property
+    def end(self):
+        return self.points[-1].pin
+
+    @property
+    def delay_ns(self):
+        return self.points[-1].arrival
+
+    @property
+    def stages(self):
+        return [Stage(enter.pin.rsplit("/", 1)[0], enter.cell, enter.pin.rsplit("/", 1)[1],
+                      leave.pin.rsplit("/", 1)[1], enter.edge, leave.edge)
+                for enter, leave in zip(self.points[1:-1:2], self.points[2:-1:2])]
+
+    def route(self):
+        through = " ".join(stage.instance for stage in self.stages)
+        return f"from {self.start} to {self.end} through {through}"
+
+    def describe(self):
+        return f"{self.edge} path {self.route()}"
+
+
+def _check_path(path, where):
+    points = path.points
+    if points[0].edge != path.edge:
+        raise AlstaveError(f"{where}: {path.edge} path starts with a {points[0].edge}")
+    if points[0].cell != PORT_CELL or points[-1].cell != PORT_CELL:
+        raise AlstaveError(f"{where}: {path.edge} path does not run from a port to a port")
+    if len(points) < 4 or len(points) % 2:
+        raise AlstaveError(f"{where}: {path.edge} path has {len(points)} points")
+    for enter, leave in zip(points[1:-1:2], points[2:-1:2]):
+        enter_instance, _, enter_pin = enter.pin.rpartition("/")
+        leave_instance, _, leave_pin = leave.pin.rpartition("/")
+        if (not enter_instance or enter_instance != leave_instance or enter.cell != leave.cell
+                or enter.cell == PORT_CELL or not enter_pin or not leave_pin):
+            raise AlstaveError(f"{where}: {path.edge} path points {enter.pin} and {leave.pin} "
+                               f"are not the input and output of one instance")
+    if not path.delay_ns > 0:
+        raise AlstaveError(f"{where}: {path.edge} path ends at {path.delay_ns}")
+
+
+def parse_sta(text, where="OpenSTA"):
+    """The worst path and the same pins from the other start edge, by start edge."""
+    paths = []
+    declared = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        header = PATH_LINE.fullmatch(line)
+        point = POINT_LINE.fullmatch(line)
+        if header:
+            paths.append((header["edge"], []))
+            declared.append(int(header["points"]))
+        elif point and paths:
+            try:
+                arrival = float(point["arrival"])
+            except ValueError:
+                raise AlstaveError(f"{where}: arrival is not a number: {line}") from None
+            if not (math.isfinite(arrival) and arrival >= 0):
+                raise AlstaveError(f"{where}: arrival is {point['arrival']}: {line}")
+            paths[-1][1].append(Point(point["pin"], point["cell"], point["edge"], arrival))
+        else:
+            raise AlstaveError(f"{where}: line not understood: {line}")
+
+    if len(paths) != 2:
+        raise AlstaveError(f"{where}: {len(paths)} paths reported, expected the worst path "
+                           f"and its other start edge")
+    for (edge, points), count in zip(paths, declared):
+        if len(points) != count:
+            raise AlstaveError(f"{where}: {edge} path has {len(points)} of its {count} points")
+    timed = [TimedPath(edge, tuple(points)) for edge, points in paths]
+    for path in timed:
+        _check_path(path, where)
+    first, second = timed
+    if first.edge == second.edge:
+        raise AlstaveError(f"{where}: both paths start with a {first.edge}")
+    if [point.pin for point in first.points] != [point.pin for point in second.points]:
+        raise AlstaveError(f"{where}: the {second.edge} path leaves the pins of the worst path")
+    return {path.edge: path for path in timed}
+
+
+def run_sta(liberty, netlist, run_dir):
+    variables = {"liberty": Path(liberty), "netlist": Path(netlist), "top": TOP,
+                 "input_slew": INPUT_SLEW_NS, "output_load": OUTPUT_LOAD_PF}
+    output = run_script(STA_SCRIPT, variables, run_dir)
+    return parse_sta(output, f"OpenSTA (run folder {run_dir})")
+
+
+# SENSITISATION
+# Levels are packed 64 side vectors to a word. A net's level under a switching
+# start input is held on two rails, whether it can be 0 and whether it can be 1,
+# so a net that can glitch shows both.
+
+def _pack(bits):
+    bits = np.asarray(bits, dtype=bool)
+    padded = np.zeros(-(-len(bits) // 64) * 64, dtype=bool)
+    padded[:len(bits)] = bits
+    return np.packbits(padded, bitorder="little").view("<u8")
+
+
+def _unpack(words, count):
+    return np.unpackbits(words.view(np.uint8), bitorder="little")[:count].astype(bool)
+
+
+def _rails(tree, levels, ones):
+    kind = tree[0]
+    if kind == "pin":
+        return levels[tree[1]]
+    if kind == "const":
+        return (~ones & ones, ones) if tree[1] else (ones, ~ones & ones)
+    if kind == "not":
+        low, high = _rails(tree[1], levels, ones)
+        return high, low
+    (left_low, left_high), (right_low, right_high) = (_rails(tree[1], levels, ones),
+                                                      _rails(tree[2], levels, ones))
+    if kind == "and":
+        return left_low | right_low, left_high & right_high
+    if kind == "or":
+        return left_low & right_low, left_high | right_high
+    return ((left_low & right_low) | (left_high & right_high),
+            (left_low & right_high) | (left_high & right_low))
+
+
+def _level(tree, levels, ones):
+    """Packed value of a function whose inputs are all settled."""
+    return _rails(tree, {pin: (~level, level) for pin, level in levels.items()}, ones)[1]
+
+
+def simulate(design, inputs, ones):
+    """Two-rail levels of every net from those of the inputs."""
+    zeros = ~ones & ones
+    rails = dict(inputs) | {"0": (ones, zeros), "1": (zeros, ones)}
+    for instance in design.instances.values():
+        cell = KIT_CELLS[instance.cell]
+        pins = {pin: rails[instance.pins[pin]] for pin in cell.inputs}
+        for pin, function in cell.outputs.items():
+            rails[instance.pins[pin]] = _rails(logic.parse(function), pins, ones)
+    return rails
+
+
+def side_inputs(design, path):
+    if path.start not in design.inputs:
+        raise AlstaveError(f"path start {path.start} is not an input of the design")
+    sides = [name for name in design.inputs if name != path.start]
+    if len(sides) > MAX_SIDE_INPUTS:
+        raise AlstaveError(f"{len(sides)} side inputs are too many to search")
+    return sides
+
+
+def path_stages(design, path):
+    """The path's stages, checked against the connections of the mapped netlist."""
+    net = design.inputs.get(path.start)
+    if net is None:
+        raise AlstaveError(f"path start {path.start} is not an input of the design")
+    stages = path.stages
+    for stage in stages:
+        instance = design.instances.get(stage.instance)
+        if instance is None or instance.cell != stage.cell:
+            raise AlstaveError(f"path instance {stage.instance} ({stage.cell}) is not in the "
+                               f"mapped netlist")
+        cell = KIT_CELLS[instance.cell]
+        if stage.pin not in cell.inputs or stage.output not in cell.outputs:
+            raise AlstaveError(f"path runs {stage.instance} from {stage.pin} to {stage.output}, "
+                               f"which {cell.name} lacks")
+        if instance.pins[stage.pin] != net:
+            raise AlstaveError(f"path enters {stage.instance}/{stage.pin} from another net")
+        net = instance.pins[stage.output]
+    if design.outputs.get(path.end) != net:
+        raise AlstaveError(f"path ends at {path.end}, which {stages[-1].instance} does not drive")
+    return stages
+
+
+def check_vectors(design, path, vectors):
+    """Every reason to refuse each of the side vectors for the path, as (reason, packed mask)
+    in path order. Bit k of a vector is the level of the k-th side input."""
+    stages = path_stages(design, path)
+    sides = side_inputs(design, path)
+    vectors = np.asarray(vectors, dtype=np.int64).reshape(-1)
+    if len(vectors) == 0 or vectors.min() < 0 or vectors.max() >= 2 ** len(sides):
+        raise AlstaveError(f"side vectors must lie in 0 to {2 ** len(sides) - 1}")
+
+    ones = _pack(np.ones(len(vectors), dtype=bool))
+    zeros = ~ones & ones
+    levels = {design.inputs[name]: _pack((vectors >> index) & 1)
+              for index, name in enumerate(sides)}
+    settled = {net: (~level & ones, level) for net, level in levels.items()}
+    start = design.inputs[path.start]
+    rising = path.edge == "rise"
+    before = simulate(design, settled | {start: (ones, zeros) if rising else (zeros, ones)}, ones)
+    after = simulate(design, settled | {start: (zeros, ones) if rising else (ones, zeros)}, ones)
+    switching = simulate(design, settled | {start: (ones, ones)}, ones)
+
+    found = []
+    for stage in stages:
+        instance = design.instances[stage.instance]
+        cell = KIT_CELLS[instance.cell]
+        where = f"{stage.instance} ({short(cell.name)})"
+        others = [pin for pin in cell.inputs if pin != stage.pin]
+
+        # SIDE INPUTS STATIC
+        for pin in others:
+            low, high = switching[instance.pins[pin]]
+            found.append((f"side input {pin} of {where} is not static while "
+                          f"{path.start} switches", low & high))
+
+        # ARC THROUGH THE GATE
+        held = {pin: before[instance.pins[pin]][1] for pin in others}
+        tree = logic.parse(cell.outputs[stage.output])
+        low = _level(tree, held | {stage.pin: zeros}, ones)
+        high = _level(tree, held | {stage.pin: ones}, ones)
+        if others:
+            found.append((f"side input {' and '.join(others)} of {where} holds a controlling "
+                          f"value", ~(low ^ high) & ones))
+        positive = stage.sense == "positive_unate"
+        found.append((f"{where} passes {stage.pin} to {stage.output} "
+                      f"{'inverted' if positive else 'unchanged'}, against the {stage.sense} "
+                      f"arc that OpenSTA timed", (low & ~high) if positive else (high & ~low)))
+        arcs = [arc for arc in cell.arcs
+                if (arc.related, arc.pin, arc.sense) == (stage.pin, stage.output, stage.sense)]
+        allowed = zeros
+        for arc in arcs:
+            allowed = allowed | (_level(logic.parse(arc.when), held, ones) if arc.when else ones)
+        found.append((f"side levels of {where} meet the when of no {stage.sense} arc from "
+                      f"{stage.pin} to {stage.output}", ~allowed & ones))
+
+    # EDGES AS TIMED
+    for point in path.points:
+        net = _point_net(design, point)
+        rise = point.edge == "rise"
+        wrong_before = before[net][1] if rise else before[net][0]
+        wrong_after = after[net][0] if rise else after[net][1]
+        found.append((f"{point.pin} does not {point.edge}", (wrong_before | wrong_after) & ones))
+    return found
+
+
+def _point_net(design, point):
+    if point.cell == PORT_CELL:
+        return design.inputs.get(point.pin, design.outputs.get(point.pin))
+    instance, _, pin = point.pin.rpartition("/")
+    return design.instances[instance].pins[pin]
+
+
+def check_vector(design, path, vector):
+    """Refuse a side vector that does not carry the path's edges through its pins."""
+    for reason, mask in check_vectors(design, path, [vector]):
+        if _unpack(mask, 1)[0]:
+            raise AlstaveError(f"{path.describe()}: side vector "
+                               f"{vector_text(design, path, vector)} refused: {reason}")
+
+
+def search(design, path):
+    """The lowest-numbered side vector that sensitises the path."""
+    count = 2 ** len(side_inputs(design, path))
+    left = np.ones(count, dtype=bool)
+    for reason, mask in check_vectors(design, path, np.arange(count)):
+        left &= ~_unpack(mask, count)
+        if not left.any():
+            raise AlstaveError(f"no side vector sensitises the {path.describe()} "
+                               f"({path.delay_ns:.4f} ns in OpenSTA), so it is not timed; the "
+                               f"last vectors were refused because {reason}")
+    vector = int(np.argmax(left))
+    check_vector(design, path, vector)
+    return vector
+
+
+def side_levels(design, path, vector):
+    return {name: (vector >> index) & 1 for index, name in enumerate(side_inputs(design, path))}
+
+
+def vector_text(design, path, vector):
+    """Input levels, last input first, with x at the start input."""
+    levels = side_levels(design, path, vector)
+    return "".join("x" if name == path.start else str(levels[name])
+                   for name in reversed(list(design.inputs)))
+
+
+# NGSPICE
+
+def _node(name):
+    return re.sub(r"\W", "_", name).strip("_")
+
+
+def spice_nodes(design, prefix):
+    """ngspice node of every net."""
+    nodes = {"0": "0", "1": "vpwr"}
+    for name, net in list(design.inputs.items()) + list(design.outputs.items()):
+        nodes.setdefault(net, f"{prefix}{_node(name)}")
+    for instance in design.instances.values():
+        for net in instance.pins.values():
+            nodes.setdefault(net, f"{prefix}n{net}")
+    return nodes
+
+
+def spice_instances(design, prefix, nodes, root=Path(".")):
+    supplies = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+    lines = []
+    for instance in design.instances.values():
+        cell = KIT_CELLS[instance.cell]
+        ports = read_subckt(cell, root)
+        connected = {pin: nodes[net] for pin, net in instance.pins.items()} | supplies
+        unknown = [port for port in ports if port not in connected]
+        if unknown:
+            raise AlstaveError(f"{cell.netlist(root)}: port {unknown[0]} of {cell.name} is not "
+                               f"a pin or supply")
+        lines.append({"name": f"{prefix}{_node(instance.name)}", "cell": cell.name,
+                      "nodes": [connected[port] for port in ports]})
+    return lines
+
+
+def corner_plan(index, corner, design, paths, vectors, root=Path(".")):
+    """Netlist, stimulus and stop times of one corner's design in a process session."""
+    prefix = f"c{index}_"
+    nodes = spice_nodes(design, prefix)
+    start = next(iter(paths.values())).start
+    end = next(iter(paths.values())).end
+    expected_ns = max(path.delay_ns for path in paths.values())
+    cells = max(len(path.stages) for path in paths.values())
+    stops = stop_times(expected_ns, RAMP)
+    sides = [name for name in design.inputs if name != start]
+    edges = []
+    for edge in EDGES:
+        path = paths[edge]
+        levels = side_levels(design, path, vectors[edge])
+        edges.append(edge_stimulus(corner, edge, RAMP) | {
+            "levels": [{"param": f"level_{nodes[design.inputs[name]]}", "value": levels[name]}
+                       for name in sides],
+            "end_edge": path.points[-1].edge,
+            "stops": stops,
+            "watch": [{"node": nodes[_point_net(design, point)],
+                       "high": point.edge == "rise"} for point in path.points[::2]],
+        })
+    return {
+        "name": corner.name, "vdd": corner.vdd, "temp": corner.temp, "middle": corner.vdd / 2,
+        "expected_ns": expected_ns, "cells": cells,
+        "instances": spice_instances(design, prefix, nodes, root),
+        "start": nodes[design.inputs[start]], "source": f"{prefix}start",
+        "end": nodes[design.outputs[end]],
+        "sides": [{"param": f"level_{nodes[design.inputs[name]]}",
+                   "node": nodes[design.inputs[name]]} for name in sides],
+        "outputs": [nodes[net] for net in dict.fromkeys(design.outputs.values())
+                    if net not in ("0", "1")],
+        "edges": edges,
+    }
+
+
+def render_deck(process, plans):
+    netlists = sorted({str(KIT_CELLS[instance["cell"]].netlist().resolve())
+                       for plan in plans for instance in plan["instances"]})
+    stage_ns = min(plan["expected_ns"] / plan["cells"] for plan in plans)
+    return spice.render("therm_encoder.sp.j2", process=process, models=kit.model_lines(process),
+                        netlists=netlists, corners=plans, load_pf=OUTPUT_LOAD_PF,
+                        step=min(RAMP.span * INPUT_SLEW_NS, stage_ns) / STEPS_PER_STAGE)
+
+
+def _check_levels(record, edge, middle, run_dir):
+    """Every node of the path starts and ends on the side of the middle that its edge needs."""
+    for index, watch in enumerate(edge["watch"]):
+        first = spice.number(record, f"first{index}", run_dir)
+        last = spice.number(record, f"last{index}", run_dir)
+        if (first < middle) != watch["high"] or (last > middle) != watch["high"]:
+            direction = "rise" if watch["high"] else "fall"
+            raise spice.SpiceError(run_dir, f"{record.key}: node {watch['node']} did not "
+                                            f"{direction} ({first:.3f} V to {last:.3f} V)")
+
+
+def run_spice(process, plans, run_dir):
+    """Whole-path delays in ns from one ngspice session, by (corner, edge)."""
+    log = spice.run(render_deck(process, plans), run_dir)
+    records = spice.parse(log, run_dir)
+    keys = [f"{plan['name']}.{edge['name']}" for plan in plans for edge in plan["edges"]]
+    found = dict(zip(keys, spice.require(records, keys, run_dir)))
+    delays = {}
+    for plan in plans:
+        for edge in plan["edges"]:
+            key = f"{plan['name']}.{edge['name']}"
+            record = found[key]
+            spice.check_temperature(record, plan["temp"], run_dir)
+            if spice.number(record, "crossed", run_dir) != 1:
+                raise spice.SpiceError(run_dir, f"{key}: the endpoint did not cross within "
+                                                f"{EXTENSIONS} extensions of the stop time")
+            _check_levels(record, edge, plan["middle"], run_dir)
+            delay = spice.number(record, "delay", run_dir)
+            if not delay > 0:
+                raise spice.SpiceError(run_dir, f"{key}: delay is {delay}")
+            delays[plan["name"], edge["name"]] = delay * 1e9
+    return delays
+
+
+def ensure_netlists(designs, run_dir):
+    """Extract the netlists of the used kit cells that build/extracted lacks."""
+    used = {instance.cell for design in designs for instance in design.instances.values()}
+    missing = [KIT_CELLS[name] for name in sorted(used) if not KIT_CELLS[name].netlist().is_file()]
+    if missing:
+        extract(missing, CONFIG, run_dir)
+    for name in sorted(used):
+        read_subckt(KIT_CELLS[name])
+
+
+# CHECK
+
+def time_corner(corner, liberty, library_cells, run_dir):
+    """Map, time and sensitise the design at one corner."""
+    run_dir = Path(run_dir)
+    design = map_design(liberty, library_cells, run_dir / "yosys")
+    paths = run_sta(liberty, run_dir / "yosys" / "mapped.v", run_dir / "sta")
+    vectors = {}
+    refused = []
+    for edge, path in paths.items():
+        try:
+            vectors[edge] = search(design, path)
+        except AlstaveError as error:
+            refused.append(str(error))
+    if refused:
+        raise AlstaveError("; ".join(refused))
+    return design, paths, vectors
+
+
+def compare(timed, spice_delays):
+    rows = []
+    for name, (design, paths, vectors) in timed.items():
+        for edge in EDGES:
+            if (name, edge) in spice_delays:
+                path = paths[edge]
+                rows.append(Row(name, edge, path.delay_ns, spice_delays[name, edge],
+                                len(path.stages), vector_text(design, path, vectors[edge])))
+    return rows
+
+
+def judge(rows):
+    return [f"{row.corner} {row.edge}: OpenSTA {row.sta_ns:.4f} ns against ngspice "
+            f"{row.spice_ns:.4f} ns over {row.cells} cells is {row.error_pct:+.2f} %, "
+            f"past {LIMIT_PCT:g} %" for row in rows if not row.passed]
+
+
+def report(rows, inputs="inputs"):
+    lines = [f"{'corner':<14} {'edge':<5} {'STA ns':>8} {'ngspice ns':>11} {'error %':>8} "
+             f"{'cells':>5}  {inputs}"]
+    for row in rows:
+        lines.append(f"{row.corner:<14} {row.edge:<5} {row.sta_ns:8.4f} {row.spice_ns:11.4f} "
+                     f"{row.error_pct:+8.2f} {row.cells:5d}  {row.vector}"
+                     f"{'' if row.passed else '  FAIL'}")
+    return "\n".join(lines)
+
+
+def left_out(corner):
+    """Why a corner has no Liberty, where the pending list says; the path still fails there."""
+    key = f"{LIBRARY.config}:liberty:{corner}/present"
+    try:
+        rows, _ = read_pending(PENDING)
+    except AlstaveError:
+        return ""
+    if any(row.key == key for row in rows):
+        return f" (the corner is left out, {key} in {PENDING}, so its path can't be timed)"
+    return ""
+
+
+def main(lib_dir="lib", corners=None, jobs=None):
+    try:
+        chosen = select(load_corners(LIBRARY.limits), corners)
+    except AlstaveError as error:
+        print(f"mapped: {error}", file=sys.stderr)
+        return 1
+    jobs = max(1, jobs or os.cpu_count() or 1)
+    failures = []
+    notes = []
+    times = []
+
+    # LIBERTY PER CORNER
+    libraries = {}
+    for corner in chosen:
+        liberty = LIBRARY.liberty(lib_dir, corner.name)
+        try:
+            cells = liberty_cells(liberty, f"{LIBRARY.name}__{corner.name}")
+        except AlstaveError as error:
+            failures.append(f"{corner.name}: {error}{left_out(corner.name)}")
+            continue
+        libraries[corner.name] = (corner, liberty, cells)
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        # YOSYS, OPENSTA AND SENSITISATION
+        corner_jobs = {name: pool.submit(_timed, time_corner, corner, liberty, cells, RUNS / name)
+                       for name, (corner, liberty, cells) in libraries.items()}
+        timed = collect(corner_jobs, failures, times, "map and time")
+        for name, (design, paths, vectors) in timed.items():
+            summary = ", ".join(f"{count} {short(cell)}"
+                                for cell, count in cell_counts(design).items())
+            notes.append(f"{name}: Yosys mapped {summary}")
+            notes.append(f"{name}: path {paths['rise'].route()}")
+
+        # NGSPICE, ONE SESSION PER PROCESS
+        spice_jobs = {}
+        try:
+            ensure_netlists([design for design, _, _ in timed.values()], RUNS / "extract")
+            groups = by_process([libraries[name][0] for name in timed])
+        except AlstaveError as error:
+            failures.append(f"netlists: {error}")
+            groups = {}
+        for process, group in groups.items():
+            try:
+                plans = [corner_plan(index, corner, *timed[corner.name])
+                         for index, corner in enumerate(group)]
+            except AlstaveError as error:
+                failures.append(f"{process}: {error}")
+                continue
+            spice_jobs[process] = pool.submit(_timed, run_spice, process, plans,
+                                              RUNS / f"ngspice_{process}")
+        spice_delays = spice_results(spice_jobs, failures, times)
+
+    # COMPARISON
+    rows = compare(timed, spice_delays)
+    if rows:
+        design = next(iter(timed.values()))[0]
+        print(report(rows, _inputs_heading(design)))
+        row = worst(rows)
+        print(f"worst: {row.corner} {row.edge} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %, "
+              f"load {OUTPUT_LOAD_PF:g} pF on every output, input slew {INPUT_SLEW_NS:g} ns)")
+    return finish("mapped", rows, notes, times, failures + judge(rows), libraries)
+
+
+def _inputs_heading(design):
+    names = list(design.inputs)
+    return f"{names[-1]}..{names[0]}" if len(names) > 1 else names[0]

@@ -1,0 +1,247 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alstave import AlstaveError, logic, mapped
+from alstave.library import KIT_CELLS
+from alstave.mapping import liberty_cells
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "mapped"))
+import synthetic_lib  # noqa: E402
+
+REPO = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "mapped"
+SYNTHETIC = CASES / "kit_reference__tt_025C_1v80.lib"
+SMALL_PATH = (CASES / "small_path.txt").read_text()
+
+
+@pytest.fixture(autouse=True)
+def repo_root(monkeypatch):
+    monkeypatch.chdir(REPO)
+
+
+@pytest.fixture
+def cells():
+    return liberty_cells(SYNTHETIC, "kit_reference__tt_025C_1v80")
+
+
+@pytest.fixture
+def small(cells):
+    return mapped.read_design(CASES / "small.json", cells)
+
+
+def row(error_pct, corner="tt_025C_1v80"):
+    return mapped.Row(corner, "rise", 1 + error_pct / 100, 1.0, 15, "x")
+
+
+# LIMIT AND WORST CASE
+
+@pytest.mark.parametrize("error_pct, passed", [(10.01, False), (9.99, True), (-10.01, False),
+                                               (-9.99, True)])
+def test_limit_at_ten_percent(error_pct, passed):
+    assert row(error_pct).passed is passed
+    assert bool(mapped.judge([row(error_pct)])) is not passed
+
+
+@pytest.mark.parametrize("errors, expected", [((-12, 11), -12), ((12, -11), 12),
+                                              ((3, -9.5), -9.5)])
+def test_worst_is_the_same_in_both_orders(errors, expected):
+    rows = [row(error, f"c{index}") for index, error in enumerate(errors)]
+    for order in (rows, rows[::-1]):
+        assert mapped.worst(order).error_pct == pytest.approx(expected)
+
+
+# MAPPED NETLIST
+
+def test_small_design_is_read_in_order(small):
+    assert list(small.inputs) == ["a", "b", "c"]
+    assert list(small.instances).index("g3") < list(small.instances).index("g4")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("foreign_cell.json", "outside the library: sky130_fd_sc_hd__and2_1"),
+    ("empty.json", "no cells"),
+    ("no_such_file.json", "not a Yosys netlist"),
+])
+def test_bad_mapped_netlist_fails(cells, case, message):
+    with pytest.raises(AlstaveError, match=message):
+        mapped.read_design(CASES / case, cells)
+
+
+def test_kit_cell_missing_from_the_liberty_fails(cells):
+    del cells["sky130_fd_sc_hd__xor2_1"]
+    with pytest.raises(AlstaveError, match="outside the library: sky130_fd_sc_hd__xor2_1"):
+        mapped.read_design(CASES / "small.json", cells)
+
+
+# SENSITISATION
+# Side vector bit 0 is b and bit 1 is c.
+
+def test_nand_side_input_at_zero_is_refused(small):
+    path = mapped.parse_sta(SMALL_PATH)["rise"]
+    with pytest.raises(AlstaveError, match="side input B of g1 .* controlling value"):
+        mapped.check_vector(small, path, 0b10)
+
+
+def test_xor_side_input_against_the_timed_arc_is_refused(small):
+    path = mapped.parse_sta(SMALL_PATH)["rise"]
+    with pytest.raises(AlstaveError, match="g2 .* against the negative_unate arc"):
+        mapped.check_vector(small, path, 0b01)
+
+
+def test_correct_vector_is_accepted_and_found(small):
+    for path in mapped.parse_sta(SMALL_PATH).values():
+        mapped.check_vector(small, path, 0b11)
+        assert mapped.search(small, path) == 0b11
+        assert mapped.vector_text(small, path, 0b11) == "11x"
+
+
+def test_path_that_no_vector_sensitises_is_refused(small):
+    path = mapped.parse_sta((CASES / "false_path.txt").read_text())["rise"]
+    with pytest.raises(AlstaveError, match="no side vector sensitises the rise path from a to z"):
+        mapped.search(small, path)
+    with pytest.raises(AlstaveError, match="side input B of g4 .* not static"):
+        mapped.check_vector(small, path, 0)
+
+
+def test_path_off_the_netlist_is_refused(small):
+    text = SMALL_PATH.replace("g1/Y", "g3/Y").replace("sky130_fd_sc_hd__nand2_1",
+                                                      "sky130_fd_sc_hd__inv_1")
+    text = text.replace("g1/A", "g3/A")
+    with pytest.raises(AlstaveError, match="path enters g2/A from another net"):
+        mapped.search(small, mapped.parse_sta(text)["rise"])
+
+
+# OPENSTA
+
+def test_sta_report_is_read():
+    paths = mapped.parse_sta(SMALL_PATH)
+    assert paths["rise"].delay_ns == pytest.approx(0.11)
+    assert paths["fall"].delay_ns == pytest.approx(0.10)
+    assert [stage.sense for stage in paths["rise"].stages] == ["negative_unate"] * 2
+
+
+LINES = SMALL_PATH.splitlines()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\n".join(LINES[:7]), "1 paths reported"),
+    ("", "0 paths reported"),
+    ("\n".join(LINES[:3] + LINES[4:]), "has 5 of its 6 points"),
+    (SMALL_PATH + "Warning: something\n", "not understood"),
+    (SMALL_PATH.replace("arrival=0.110000", "arrival=0.1l"), "not a number"),
+    (SMALL_PATH.replace("arrival=0.100000", "arrival=nan"), "arrival is nan"),
+    (SMALL_PATH.replace("start=fall", "start=rise"), "rise path starts with a fall"),
+    ("\n".join(LINES[:7] * 2), "both paths start with a rise"),
+    ("\n".join(LINES[:8] + [LINES[8].replace("pin=a", "pin=b")] + LINES[9:]), "leaves the pins"),
+])
+def test_missing_or_garbled_sta_report_fails(text, message):
+    with pytest.raises(AlstaveError, match=message):
+        mapped.parse_sta(text)
+
+
+def test_sta_times_the_small_netlist(tmp_path, small):
+    paths = mapped.run_sta(SYNTHETIC, CASES / "small.v", tmp_path / "sta")
+    # nand2_1 fall 0.04 ns and xor2_1 negative arc rise 0.08 ns, or rise 0.03 ns and 0.07 ns
+    assert paths["rise"].delay_ns == pytest.approx(0.12, abs=1e-6)
+    assert paths["fall"].delay_ns == pytest.approx(0.10, abs=1e-6)
+    assert paths["rise"].end == "y" and paths["rise"].start in ("a", "b")
+    assert mapped.search(small, paths["rise"]) == 0b11
+    mapped.search(small, paths["fall"])
+
+
+def test_sta_without_the_mapped_cells_fails(tmp_path):
+    liberty = REPO / "tests" / "cases" / "paths" / "alstave_jm__tt_025C_1v80.lib"
+    with pytest.raises(AlstaveError, match="OpenSTA exited"):
+        mapped.run_sta(liberty, CASES / "small.v", tmp_path / "sta")
+
+
+# CHECK
+
+def test_missing_liberty_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
+    assert mapped.main(lib_dir=tmp_path, corners=["tt_025C_1v80"], jobs=1) != 0
+    assert "Liberty missing" in capsys.readouterr().err
+
+
+def test_corner_whose_worst_path_is_false_fails(tmp_path, monkeypatch, capsys):
+    # a ones counter's worst path runs through reconverging carry logic
+    monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(mapped, "RTL", CASES / "ones_counter.v")
+    assert mapped.main(lib_dir=CASES, corners=["tt_025C_1v80"], jobs=1) != 0
+    err = capsys.readouterr().err
+    assert "tt_025C_1v80: no side vector sensitises the fall path from t[1]" in err
+    assert "tt_025C_1v80: no comparison made" in err
+    assert not (tmp_path / "runs" / "ngspice_tt").exists()
+
+
+def test_unknown_corner_fails(capsys):
+    assert mapped.main(corners=["nokit_025C_1v80"], jobs=1) != 0
+    assert "corner not in the limits file" in capsys.readouterr().err
+
+
+def test_missing_netlists_fail(tmp_path, small):
+    with pytest.raises(AlstaveError, match="OpenSTA input missing"):
+        mapped.run_sta(SYNTHETIC, tmp_path / "mapped.v", tmp_path / "sta")
+    with pytest.raises(AlstaveError, match="netlist missing"):
+        mapped.spice_instances(small, "c0_", mapped.spice_nodes(small, "c0_"), root=tmp_path)
+
+
+# YOSYS AND OPENSTA ON THE SYNTHETIC LIBRARY
+
+def test_synthetic_library_is_its_generator_output():
+    assert SYNTHETIC.read_text() == synthetic_lib.text()
+
+
+def scalar_levels(design, levels):
+    """Net levels by logic.evaluate, one vector at a time."""
+    nets = {design.inputs[name]: level for name, level in levels.items()} | {"0": 0, "1": 1}
+    for instance in design.instances.values():
+        cell = KIT_CELLS[instance.cell]
+        pins = {pin: nets[instance.pins[pin]] for pin in cell.inputs}
+        for pin, function in cell.outputs.items():
+            nets[instance.pins[pin]] = logic.evaluate(function, pins)
+    return nets
+
+
+def test_mapped_design_and_its_paths(tmp_path, cells):
+    design = mapped.map_design(SYNTHETIC, cells, tmp_path / "yosys")
+    assert len(design.inputs) == 16 and len(design.outputs) == 5
+    assert set(mapped.cell_counts(design)) <= set(KIT_CELLS) - {
+        "sky130_fd_sc_hd__clkinv_1", "sky130_fd_sc_hd__clkbuf_1"}
+
+    # the bit-parallel levels agree with logic.evaluate, and the netlist gives the position of
+    # the top one of a thermometer code, or the OR of the positions of every top in other words
+    words = list(range(0, 2 ** 16, 653)) + [0xFFFF] + [2 ** taps - 1 for taps in range(17)]
+    ones = mapped._pack(np.ones(len(words), dtype=bool))
+    packed = {}
+    for bit in range(16):
+        level = mapped._pack([word >> bit & 1 for word in words])
+        packed[design.inputs[f"t[{bit}]"]] = (~level & ones, level)
+    rails = mapped.simulate(design, packed, ones)
+    for index, word in enumerate(words):
+        nets = scalar_levels(design, {f"t[{bit}]": word >> bit & 1 for bit in range(16)})
+        for net, level in nets.items():
+            low, high = (mapped._unpack(rail, len(words))[index] for rail in rails[net])
+            assert (low, high) == (not level, bool(level))
+        tops = [tap for tap in range(1, 17) if word >> (tap - 1) & 1 and not word >> tap & 1]
+        expected = 0
+        for tap in tops:
+            expected |= tap
+        assert sum(nets[design.outputs[f"count[{bit}]"]] << bit for bit in range(5)) == expected
+
+    paths = mapped.run_sta(SYNTHETIC, tmp_path / "yosys" / "mapped.v", tmp_path / "sta")
+    assert set(paths) == {"rise", "fall"}
+    for path in paths.values():
+        assert len(mapped.path_stages(design, path)) == len(path.stages) > 1
+
+
+def test_corner_left_out_of_the_library_still_fails(tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("kit_reference:liberty:tt_025C_1v80/present   left out for this test\n")
+    monkeypatch.setattr(mapped, "PENDING", pending)
+    monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
+    assert mapped.main(lib_dir=tmp_path, corners=["tt_025C_1v80"], jobs=1) != 0
+    assert "the corner is left out" in capsys.readouterr().err

@@ -11,37 +11,41 @@ make
 make test
 ```
 
-`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
+`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner, and then `alstave build --library kit_reference`, which characterises the kit reference sample. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
 
 | step | command |
 |---|---|
 | unit | pytest |
-| sample | `alstave build --sample`, into build/sample/ |
+| sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/ |
 | paths | `alstave check paths` |
-| signoff | `signoff run signoff/jm_cells.toml` |
+| mapped | `alstave check mapped` |
+| signoff | `signoff run signoff/jm_cells.toml` and `signoff run signoff/kit_reference.toml` |
 | pending | `alstave pending --check`, which prints signoff/pending |
 
 The machine must have ngspice 45, OpenSTA (`sta`), Yosys, signoff and the sky130A PDK at $PDK_ROOT. Set PYTHON to choose the Python (3.11 or newer) that makes the environment. CI runs .ci/run, which installs any missing Debian package and then runs `make test`.
 
 ## Sign-off
 
-The project needs signoff, the sign-off tool of the machine (`signoff help`). signoff/jm_cells.toml holds our configuration and includes the locked specification signoff/jm_cells.limits.toml. The last line of a run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
+The project needs signoff, the sign-off tool of the machine (`signoff help`). signoff/jm_cells.toml holds our configuration of alstave_jm and includes the locked specification signoff/jm_cells.limits.toml. signoff/kit_reference.toml does the same for the kit reference with signoff/kit_reference.limits.toml. We simulate the kit cells from the netlists that `signoff extract` writes from the kit's layouts into build/extracted/, and signoff's checks of that configuration simulate the same extraction (`parasitics = "c"` in the locked file). The last line of a run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Views
 
 | view | path | status |
 |---|---|---|
 | Liberty, one file per corner | lib/alstave_jm__CORNER.lib | built by `make` |
-| CI sample, dlinv_1 at every corner | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
+| Input edge of the alstave_jm tables, a tap edge of the dlinv_2 chain | lib/chain_edge.json | built by `.venv/bin/python -m alstave.chain_edge`, before `make` when a chain cell changes |
+| CI sample, dlinv_1 at every corner and dynlatch_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
+| Kit reference Liberty, one file per kit corner | lib/kit_reference__CORNER.lib | built by `make` |
+| CI sample of the kit reference, inv_1 and nand2_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
 | Verilog models with specify blocks | verilog/CELL.v | not built yet |
 | SDF of the delay line | sdf/delay_line__CORNER.sdf | not built yet |
 | Datasheet | doc/datasheet.md | not built yet |
 | Delay against supply | models/scaling__CORNER.json | not built yet |
 
-The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only.
+The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only. The kit reference uses the kit's own corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the characterisation notes (Characterisation, section Kit reference) give its agreement with the kit's tables.
 
 ## Open items
 
-signoff/pending lists every cell, corner, spec row, view, study and fault that is not built or not met yet, one row each with its reason. Rows under alstave: are our own, and the others are signoff's. A row may never excuse an accuracy check (arcs, the kit reference median, the scaling model at unseen supplies, timed paths), because those must fail CI. `alstave pending --check` enforces this.
+signoff/pending lists every cell, corner, spec row, view, study and fault that is not built or not met yet, one row each with its reason. Rows under alstave: are our own, and the others are signoff's. A row may never excuse an accuracy check (arcs, the kit reference median, the scaling model at unseen supplies, timed paths, the power-noise prediction), because those must fail CI. `alstave pending --check` enforces this.
 
-The rules for the monitor netlist and bench are in doc/monitor.md, and the design review table is in doc/design_review.rst.
+The rules for the monitor netlist and bench are in the monitor notes (Monitor, under doc/), and the review table is in Design review.

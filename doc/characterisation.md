@@ -7,72 +7,197 @@
 A cell at one process (tt, ss or ff) is characterised in a handful of sessions, one per step below. Each session loops over every supply and temperature point of its process with `alterparam`, `reset` and `option temp`, so ff_n40C_1v98 and ff_n55C_1v98 share the ff sessions. Every analysis must report the corner's own temperature in its log, or the build stops.
 
 1. The load at which the slower output edge reaches max_transition (1.5 ns) is found by secant steps on the load, at the smallest slew, to within 1 percent. It becomes the last load point and `max_capacitance`.
-2. Leakage is taken from an operating point with the inputs held, for every input state, as the power of all sources. Pin capacitance is the charge drawn from the ideal input source while the input ramps, divided by VDD, at the third slew and second load point.
+2. Leakage is taken from an operating point with the inputs held, for every input state, as the power of all sources. Pin capacitance is the charge drawn from the ideal input source from the start of the input edge until the output has settled (the transient's stop time), divided by VDD, at the third slew and second load point. Stopping at the end of a ramp would miss the Miller charge that flows while the output is still moving. D of dynlatch_1 is the exception of section Pin capacitance.
 3. The grid starts from the kit's index points for the kit cell of the same drive (sky130_fd_sc_hd inv_1 for dlinv_1, inv_2 for dlinv_2) at the matching kit corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95). Slews stop at 1.5 ns and loads at the max_transition load.
 4. Every edge midpoint and rectangle centre of the grid is simulated and compared with the bilinear interpolation that OpenSTA does. Where a delay or transition misses by more than 2.5 percent or 1 ps, whichever is larger (half of signoff's bound), a midpoint is added to that interval. At most three rounds are run. A cell that still misses signoff's bound of 5 percent or 2 ps afterwards is left out of that corner's Liberty and listed by name with its error.
 
-The input is a linear ramp whose 20 to 80 percent time is the index slew, the same ramp as the `normalized_driver_waveform` of the header, and one input edge is simulated per transient. The stop time is the ramp plus five expected output transitions (from the load search) plus 50 ps, and the maximum step is a fortieth of the shorter of the ramp and the expected transition. A transient whose output is not within 2 percent of its rail at the stop time is rerun with twice the span, at most three times, and then the build stops with the run folder named. A failed measure, an ngspice error or a missing output line also stops the build with the run folder. No value is ever filled in.
+The input edge of alstave_jm is the chain edge of section Driver waveform, stretched so that its 20 to 80 percent time is the index slew, and the same shape is the `normalized_driver_waveform` of the header. The kit reference keeps the kit's linear ramp. One input edge is simulated per transient. The stop time is the whole input edge plus five expected output transitions (from the load search) plus 50 ps, and the maximum step is a fortieth of the shorter of the input edge and the expected transition. A transient whose output is not within 2 percent of its rail at the stop time is rerun with twice the span, at most three times, and then the build stops with the run folder named. A failed measure, an ngspice error or a missing output line also stops the build with the run folder. No value is ever filled in.
 
 Internal energy is the VPWR energy from the start of the ramp to the stop time, less the leakage of the final state over that window, and less the charge that VPWR gave the load times VDD for a rising output.
 
-Note that the decks load only the MOSFET part of each corner section of libs.tech/combined/sky130.lib.spice (the corner's FET parameters and models_global and models_fet, with the section's own parameters). This takes 0.3 s per session against about 8 s for the whole section, which also loads bipolar, diode, resistor and legacy models that no cell uses. tests/test_models.py runs one dlinv_1 edge both ways at tt 25 C, ss 125 C and ff -55 C and requires the same delay and supply charge within one part per million.
+Note that the decks load only the MOSFET part of each corner section of libs.tech/combined/sky130.lib.spice (the corner's FET parameters and models_global and models_fet, with the section's own parameters). The whole section also loads bipolar, diode, resistor and legacy models that no cell uses. tests/test_models.py runs one dlinv_1 edge both ways at tt 25 C, ss 125 C and ff -55 C and requires the same delay and supply charge within one part per million.
 
-Every deck sets `.option gmin=1e-15`, and signoff/jm_cells.toml sets the same for signoff's runs. With ngspice's default gmin of 1e-12 S the off-nfet state of dlinv_1 read 3.3 pW at tt, which is gmin times the supply, against 0.076 pW at 1e-15.
+Every deck sets `.option gmin=1e-15`, and so do our signoff benches. ngspice's default gmin of 1e-12 S across a junction at 1.8 V passes 1.8 pA, or 3.2 pW from the supply, while the off-nfet state of dlinv_1 leaks 0.076 pW at tt at 1e-15 S (lib/alstave_jm__tt_025C_1v80.lib of the build below). signoff's own checks of jm_cells run at ngspice's default gmin. Its leakage check takes an operating point of each state at that gmin and at 1e-15 S and accepts either figure, and it recognises a dynamic node that drifts to mid-rail by the difference between the two. With 1e-15 S set for the whole configuration both points were equal, and the held state `!D&GATE_N&Q_N` of dynlatch_1 was compared at 0.66 uW, the crowbar current of the output inverter with its floating input at mid-rail (`signoff run --only liberty,logic,arcs` on a configuration of dynlatch_1 alone, with a tt Liberty built from the latch code before commit 6e01eff).
+
+### Programmable stage
+
+pdinv_1 has one A to Y arc for each setting of S2 S1 S0, and each arc is characterised with the selects held at its own `when`, on one grid that all eight share. Its Liberty gives each arc a `sdf_cond` as well, the same condition in Verilog, which the kit reference leaves out as the kit does. A select pin has no arc, so its capacitance is taken from an edge on it with A and the other selects low, with Y still. The build refuses pdinv_1 at a corner where any cell_rise or cell_fall entry is not longer at the next setting than at the one before, and lists every such entry.
+
+### Latch
+
+dynlatch_1 goes through the same steps, starting from the index points of sky130_fd_sc_hd__dlxtn_1, and through a few of its own (alstave/latch.py, with the deck template alstave/decks/sequence.sp.j2).
+
+- D to Q_N is timed with GATE_N held low, like an inverter arc. GATE_N to Q_N (`falling_edge`, `non_unate`) is timed in a sequence: the old value is written while GATE_N is low, GATE_N rises and D moves to the new value, each by a 10 ps edge with 0.3 ns between them, and then GATE_N falls with the index slew. Energy and input charge are integrated from the start of that fall.
+- Setup and hold of D against GATE_N rising, and the shortest GATE_N low pulse, follow the definition that the kit's latch names in each constraint group (`violation_delay_degrade_pct` of 10), and ours carry the same attribute. D always moves to the level opposite the stored one. A trial passes when Q_N stays within 10 percent of the supply of the rail it should hold over a 1 ns window starting 0.5 ns after GATE_N's closing ramp (for hold, over the whole sequence). For setup and pulse width its delay, from D or from GATE_N falling, must also be no more than 10 percent longer than at the long end of the bracket.
+- Each search simulates both ends of its bracket first. The short end must fail and the long end pass, or the build stops and names the run folder. Twelve bisection steps follow, and the table takes the passing end of the last bracket. All points of all corners of a process share one session per step. The points are the kit's constraint slews (0.01, 0.5 and 1.5 ns at tt and ff) capped at 1.5 ns, with their middle added where the cap leaves two, at the kit's smallest load.
+- The pulse width is the larger of the two stored levels, and never less than the length of one whole input edge (4.44 times the slew for the chain edge), which is the shortest pulse that reaches the rail, as the kit's tables do with their ramp. A shorter pulse is the sum of its falling and rising edges held between the rails, which is also how signoff builds one.
+- With GATE_N high the store floats, and an operating point lets it drift to the level at which its leakage currents balance, near mid-rail, where the output inverter conducts. The leakage of the four held states is therefore taken from an operating point in which a source holds the store at its rail, as the power of VPWR and the input sources. The transparent states use a plain operating point.
+- D capacitance is taken with GATE_N low, by the definition of section Pin capacitance. GATE_N capacitance and internal energy come from GATE_N edges with D at the stored level, so Q_N holds still, as the mean over both stored levels.
+
+Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds at a light load. The gate starts to close early in a slow GATE_N edge, so the setup time at the 1.5 ns GATE_N slew approaches the part of that ramp before its 50 percent point.
 
 ## Results
 
-The library was built by `alstave build --jobs 4` on the commit that added it (271d5de), with ngspice-45 on an 8-core machine. signoff was run by `signoff run -j 4 signoff/jm_cells.toml` on those files.
+The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv and dynlatch_1 tables are those of the build on commit 58b9ed3, which the CPU figures below come from for those cells. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners.
 
 | cell | corner | grid (slews x loads) | max_capacitance (pF) | worst between-point error after refinement |
 |---|---|---|---|---|
-| dlinv_1 | tt_025C_1v80 | 11 x 14 | 0.1716 | fall_transition, 22.2 ps at 1.288 ns and 0.120 pF (2.5 %) |
-| dlinv_1 | ss_125C_1v62 | 13 x 15 | 0.1297 | cell_rise, 1.02 ps at 0.115 ns and 1.3 fF |
-| dlinv_1 | ff_n40C_1v98 | 13 x 14 | 0.1943 | cell_fall, 3.60 ps at 0.374 ns and 15.8 fF |
-| dlinv_1 | ff_n55C_1v98 | 14 x 15 | 0.1915 | cell_fall, 0.85 ps at 0.559 ns and 0.9 fF |
-| dlinv_2 | tt_025C_1v80 | 11 x 14 | 0.3690 | cell_fall, 5.52 ps at 0.863 ns and 19.2 fF |
-| dlinv_2 | ss_125C_1v62 | 14 x 16 | 0.3030 | rise_transition, 0.85 ps at 19 ps and 0.8 fF |
-| dlinv_2 | ff_n40C_1v98 | 12 x 15 | 0.4340 | cell_fall, 17.6 ps at 1.288 ns and 0.214 pF |
-| dlinv_2 | ff_n55C_1v98 | 12 x 15 | 0.4293 | cell_fall, 17.1 ps at 1.288 ns and 0.213 pF |
+| dlinv_1 | tt_025C_1v80 | 11 x 12 | 0.1610 | cell_fall, 2.99 ps at 0.863 ns and 5.1 fF |
+| dlinv_1 | ss_125C_1v62 | 11 x 13 | 0.1293 | cell_rise, 1.01 ps at 54 ps and 1.3 fF |
+| dlinv_1 | ff_n40C_1v98 | 11 x 13 | 0.1886 | cell_fall, 0.88 ps at 88 ps and 3.3 fF |
+| dlinv_1 | ff_n55C_1v98 | 11 x 13 | 0.1862 | cell_fall, 4.19 ps at 1.288 ns and 15.8 fF |
+| dlinv_2 | tt_025C_1v80 | 10 x 12 | 0.2816 | cell_fall, 5.32 ps at 0.863 ns and 19.2 fF |
+| dlinv_2 | ss_125C_1v62 | 10 x 11 | 0.2311 | cell_rise, 1.17 ps at 54 ps and 2.7 fF |
+| dlinv_2 | ff_n40C_1v98 | 11 x 14 | 0.3256 | cell_fall, 0.90 ps at 88 ps and 6.0 fF |
+| dlinv_2 | ff_n55C_1v98 | 11 x 14 | 0.3231 | cell_fall, 0.91 ps at 88 ps and 6.0 fF |
+| dynlatch_1 | tt_025C_1v80 | 12 x 12 | 0.0770 | cell_fall, 15.9 ps at 1.5 ns and 42.7 fF |
+| dynlatch_1 | ss_125C_1v62 | 9 x 7 | 0.0582 | cell_rise, 26.4 ps at 1.282 ns and 26.1 fF |
+| dynlatch_1 | ff_n40C_1v98 | 14 x 15 | 0.1019 | cell_fall, 2.40 ps at 0.374 ns and 8.7 fF |
+| dynlatch_1 | ff_n55C_1v98 | 14 x 15 | 0.1011 | cell_fall, 2.55 ps at 0.374 ns and 8.7 fF |
+| pdinv_1 | tt_025C_1v80 | 11 x 11 | 0.4337 | cell_fall, 20.5 ps at 1.288 ns and 0.222 pF |
+| pdinv_1 | ss_125C_1v62 | 10 x 10 | 0.3525 | cell_rise, 1.00 ps at 54 ps and 0.5 fF |
+| pdinv_1 | ff_n40C_1v98 | 11 x 14 | 0.5115 | cell_fall, 0.97 ps at 88 ps and 3.2 fF |
+| pdinv_1 | ff_n55C_1v98 | 11 x 14 | 0.5098 | cell_fall, 0.99 ps at 1.288 ns and 12.2 fF |
 
-signoff's arcs check passed all 104 items. The largest delay or slew errors it printed, one grid point and one point between grid points per table, are:
-
-| corner | item | table | ngspice | error |
-|---|---|---|---|---|
-| tt_025C_1v80 | dlinv_1 slew A to Y fall, between points | 42.68 ps | 43.23 ps | -0.55 ps (-1.3 %) |
-| ss_125C_1v62 | dlinv_2 delay A to Y rise, between points | 33.38 ps | 33.69 ps | -0.31 ps (-0.9 %) |
-| ff_n40C_1v98 | dlinv_2 slew A to Y rise, between points | 12.30 ps | 11.90 ps | +0.40 ps (+3.4 %) |
-| ff_n55C_1v98 | dlinv_2 slew A to Y fall, between points | 47.91 ps | 47.42 ps | +0.49 ps (+1.0 %) |
-
-The ff_n55C_1v98 file also holds a delay of -2.65 ps (table) against -2.27 ps (ngspice) for dlinv_1 at a 1.18 ns slew and 2.3 fF, inside the 2 ps floor. Negative delays are real there, because a slow input edge crosses the inverter's switching point before its own 50 percent point.
+The A capacitance of dlinv_1 is 1.633 to 1.677 fF and that of dlinv_2 2.996 to 3.066 fF over the corners, the same for both edges within 0.1 percent. tests/test_figures.py compares the tt value of dlinv_1 with a series ammeter over 1 ns within 0.5 percent. An earlier rebuild on commit 4ecf159 had moved the window from the end of the ramp to the settled output and raised these figures by up to 6.4 percent.
 
 ### Cost
 
-CPU seconds per table entry, counting every session of the cell at its process (load search, static figures, grid and refinement rounds), over the number of delay and slew table entries written:
+CPU seconds per table entry, counting every session of the cell at its process (load search, static figures, grid and refinement rounds, and for dynlatch_1 the constraint searches), over the number of delay and slew table entries written:
 
 | cell | process | sessions | transients | CPU s | CPU s per entry |
 |---|---|---|---|---|---|
-| dlinv_1 | tt | 6 | 1140 | 57.9 | 0.188 |
-| dlinv_1 | ss | 7 | 1460 | 69.7 | 0.179 |
-| dlinv_1 | ff | 6 | 2928 | 149.7 | 0.191 |
-| dlinv_2 | tt | 5 | 1142 | 71.5 | 0.232 |
-| dlinv_2 | ss | 7 | 1683 | 81.6 | 0.182 |
-| dlinv_2 | ff | 6 | 2680 | 140.3 | 0.195 |
+| dlinv_1 | tt | 5 | 972 | 37.7 | 0.143 |
+| dlinv_1 | ss | 7 | 1060 | 38.0 | 0.133 |
+| dlinv_1 | ff | 6 | 2112 | 108.8 | 0.190 |
+| dlinv_2 | tt | 5 | 880 | 53.9 | 0.224 |
+| dlinv_2 | ss | 7 | 807 | 34.9 | 0.159 |
+| dlinv_2 | ff | 6 | 2280 | 124.7 | 0.202 |
+| dynlatch_1 | tt | 22 | 2741 | 249.1 | 0.432 |
+| dynlatch_1 | ss | 22 | 1508 | 118.5 | 0.470 |
+| dynlatch_1 | ff | 22 | 7514 | 789.3 | 0.470 |
+| pdinv_1 | tt | 7 | 7084 | 1446.6 | 0.747 |
+| pdinv_1 | ss | 6 | 5812 | 892.8 | 0.558 |
+| pdinv_1 | ff | 7 | 18178 | 5506.5 | 1.117 |
 
-One bare transient of dlinv_1 at tt in its own session (models loaded, one edge at 10 fF) takes 0.19 s of CPU, of which the model load is 0.17 s. A table entry therefore costs about one bare session, and one transient inside a session about 0.05 s.
+### Driver waveform
+
+Inside the delay line a stage is driven by the previous stage, not by a ramp. A tap edge has a long tail. From its 50 percent point it takes 0.99 of its 20 to 80 percent time to reach 90 percent and 2.35 to reach 98 percent, where a linear ramp takes 0.67 and 0.80. A stage driven by such an edge is slower than one driven by a ramp of the same slew, so tables made with the ramp time the chain fast. A probe of the 16-stage dlinv_1 path at ss_125C_1v62 (scratch decks on commit 2b72fd1, before this change) split OpenSTA's -7.79 percent per stage into -10.0 percent from the edge shape, +2.2 percent from the pin capacitance standing in for the next stage, and no measurable share from table interpolation. A single stage at the chain's own slew ran 9.4 percent slower on a falling output and 5.5 percent slower on a rising output with the real edge than with the ramp.
+
+alstave_jm is therefore characterised with an edge taken from the chain. `python -m alstave.chain_edge` runs a 9-stage dlinv_2 chain with a dynlatch_1 on every tap at the four corners and reads the falling edge of tap 5 and the rising edge of tap 6. Each edge is scaled so that its 20 to 80 percent time is one unit, falling edges mirrored, and the eight edges are averaged at fixed shares of the swing (1, 2, 5, 10, 20 ... 80, 90, 95, 98 and 99 percent). Below 50 percent the last crossing before the 50 percent point is taken and above it the first one after, so that the kick of a tap against its edge is not picked. The 0 and 100 percent points carry the outermost slopes on to the rails. The shape is written to lib/chain_edge.json with the hashes of the two netlists, and a unit test fails when a netlist changes after it. The same 17 points are `[models] waveform` of signoff/jm_cells.toml, so that signoff replays our arcs with this edge, and a unit test holds the two equal.
+
+| share | 0 | 1 % | 5 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 99 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| time (20-80 units) | 0 | 0.030 | 0.132 | 0.233 | 0.405 | 0.871 | 1.405 | 1.864 | 2.469 | 3.224 | 3.833 | 4.441 |
+
+One shape serves every corner, both edges and every input pin, because signoff takes one list and mirrors it for falling edges. The edges differ from it mostly above 90 percent. Over all shares the largest difference is 0.11 (fall) and 0.37 (rise) at tt_025C_1v80, 0.23 and 0.54 at ss_125C_1v62 and 0.56 to 0.60 (fall) and 0.08 (rise) at the ff corners, in units of the 20 to 80 percent time. Below 90 percent every edge is within 0.13. GATE_N of dynlatch_1 is driven by kit clock cells in the monitor, not by a chain tap, and gets the same shape. The shape comes from `.venv/bin/python -m alstave.chain_edge --jobs 2` on the sources of commit 7133e8a (three ngspice sessions, 8 s).
+
+### Pin capacitance
+
+D of dynlatch_1 reaches the storage node through the transmission gate, whose resistance and the node's 2 fF or so make an RC of about 20 ps. When a chain tap drives D, most of the stored charge arrives after the tap has crossed its 50 percent point, so it slows the tap's later tail but not its delay. A Liberty capacitance equal to the whole charge over the swing (2.93 fF at tt_025C_1v80) made the 16-stage delay line 20 to 21 percent slow in OpenSTA at every corner (`alstave check paths` on the library built from the sources of commit 7133e8a), although a dlinv_2 driving a plain capacitor of the Liberty's total load reproduced its table within 1.5 percent (a scratch deck at tt, not committed).
+
+The D capacitance is therefore the charge drawn from the ideal D source from the start of its edge until the edge's 50 percent point, divided by half the supply, the load that a driver sees up to its delay threshold. It is taken with GATE_N low, for a rising and a falling D at the rising and falling tap slews of the chain at that corner, which `python -m alstave.chain_edge --jobs 2` on the sources of commit 58b9ed3 stores in lib/chain_edge.json (38 and 25 ps at tt, 50 and 39 ps at ss_125C_1v62, 32 and 19 ps at the ff corners). For a plain capacitor the figure is the capacitance itself. Every other pin keeps the charge until the output settles, because no resistance lies between it and its gates.
+
+The figure holds for taps and other fast edges. A D edge much slower than the tap slews delivers more of the stored charge before its 50 percent point and sees up to the whole 2.93 fF, so a design that drives D from a slow net is timed optimistic. The whole charge stays in the cell notes (Delay-line cells, section D capacitance) for power.
+
+signoff compares pin capacitance as the charge over the swing within a factor of 1.35, which D no longer meets (2.93 fF against 1.3 to 2.1 fF), and it takes another definition only for a whole configuration. signoff/jm_cells.toml therefore sets `[models] differs` for capacitance, and signoff compares no capacitance of alstave_jm. Our tests stand in. tests/test_characterise.py runs a pin of 0.5 fF with 2 fF behind 10 kohm through the engine and holds it to a step-by-step integration of the same network, within 1 percent, and the same pin without the exception to its 2.5 fF. tests/test_figures.py holds the A capacitance of dlinv_1 and tests/test_latch_figures.py the GATE_N capacitance of dynlatch_1 to decks of their own. The timed path of the next section is the check of the D figure in use.
 
 ## Timed path
 
-netlist/delay_line.v is a chain of 16 dlinv_1 with the estimated sampler load of 3 fF on every tap. `alstave check paths` times it with OpenSTA and our Liberty (sta/delay_line.tcl) and runs the same chain in ngspice with the same 50 ps input ramp, and the whole-path delay must agree within 10 percent at every corner. Run on the Liberty above:
+netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1 whose GATE_N is low. `alstave check paths` times it with OpenSTA and our Liberty (sta/delay_line.tcl) and runs the same chain with the same samplers in ngspice, driven by the chain edge at the 50 ps input slew that OpenSTA is given. The whole-path delay must agree within 10 percent at every corner.
 
-| corner | edge | OpenSTA (ns) | ngspice (ns) | error |
+| corner | edge | before, ngspice / OpenSTA (ns) | before, error | chain edge, D as whole charge | after, ngspice / OpenSTA (ns) | after, error |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | rise | 0.8124 / 0.7655 | -5.77 % | +21.47 % | 0.5743 / 0.5958 | +3.76 % |
+| tt_025C_1v80 | fall | 0.8192 / 0.7707 | -5.92 % | +21.01 % | 0.5849 / 0.6058 | +3.57 % |
+| ss_125C_1v62 | rise | 1.2043 / 1.1162 | -7.31 % | +21.31 % | 0.8225 / 0.8433 | +2.54 % |
+| ss_125C_1v62 | fall | 1.2064 / 1.1124 | -7.79 % | +21.07 % | 0.8300 / 0.8497 | +2.38 % |
+| ff_n40C_1v98 | rise | 0.6018 / 0.5815 | -3.37 % | +20.58 % | 0.4249 / 0.4381 | +3.11 % |
+| ff_n40C_1v98 | fall | 0.6104 / 0.5894 | -3.44 % | +19.79 % | 0.4367 / 0.4488 | +2.77 % |
+| ff_n55C_1v98 | rise | 0.6012 / 0.5816 | -3.26 % | +20.95 % | 0.4212 / 0.4356 | +3.44 % |
+| ff_n55C_1v98 | fall | 0.6104 / 0.5901 | -3.33 % | +20.09 % | 0.4337 / 0.4470 | +3.07 % |
+
+With pdinv_1 ahead of the chain (the `alstave check paths` of commit 0720cda, pdinv_1 then 16 dlinv_2 with every stage's output sampled), the check runs pdinv_1 at every setting at tt_025C_1v80 and at chain B's setting 4 at the other corners:
+
+| corner | setting | rise, ngspice / OpenSTA (ns) | rise error | fall, ngspice / OpenSTA (ns) | fall error |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 0.6111 / 0.6505 | +6.46 % | 0.6265 / 0.6619 | +5.66 % |
+| tt_025C_1v80 | 1 | 0.6167 / 0.6527 | +5.83 % | 0.6338 / 0.6671 | +5.25 % |
+| tt_025C_1v80 | 2 | 0.6223 / 0.6550 | +5.26 % | 0.6404 / 0.6718 | +4.91 % |
+| tt_025C_1v80 | 3 | 0.6280 / 0.6573 | +4.66 % | 0.6476 / 0.6771 | +4.55 % |
+| tt_025C_1v80 | 4 | 0.6332 / 0.6596 | +4.18 % | 0.6531 / 0.6812 | +4.31 % |
+| tt_025C_1v80 | 5 | 0.6389 / 0.6621 | +3.63 % | 0.6602 / 0.6865 | +3.98 % |
+| tt_025C_1v80 | 6 | 0.6444 / 0.6645 | +3.13 % | 0.6666 / 0.6912 | +3.69 % |
+| tt_025C_1v80 | 7 | 0.6500 / 0.6671 | +2.63 % | 0.6736 / 0.6964 | +3.38 % |
+| ss_125C_1v62 | 4 | 0.9095 / 0.9376 | +3.09 % | 0.9230 / 0.9531 | +3.26 % |
+| ff_n40C_1v98 | 4 | 0.4682 / 0.4837 | +3.33 % | 0.4888 / 0.5050 | +3.32 % |
+| ff_n55C_1v98 | 4 | 0.4639 / 0.4808 | +3.66 % | 0.4855 / 0.5030 | +3.62 % |
+
+Every row is inside the bound, but OpenSTA sees a smaller step between settings than ngspice does: from setting 0 to 7 the rising path grows by 16.6 ps in OpenSTA and by 38.9 ps in ngspice at tt. The switched loads sit behind transmission gates inside pdinv_1, so a higher setting gives its output a longer tail than the chain edge the tables assume, and the next stage runs slower than its table says. The offset of chain B must therefore be taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
+
+"Before" is the chain of 16 dlinv_1 with 3 fF capacitors in place of the samplers and tables made with the ramp (`alstave check paths` on commit 2b72fd1). The middle column is the chain of dlinv_2 with its samplers and tables made with the chain edge, but with the whole D charge as the D capacitance (the library built by `alstave build --jobs 6` on the sources of commit 7133e8a, 888 s on 6 cores). "After" adds the D capacitance of section Pin capacitance (the library built by `alstave build --jobs 6` on the sources of commit 58b9ed3, 794 s on 6 cores, which is the committed one). OpenSTA is now 2.4 to 3.8 percent slow at every corner. The rest is the charge until settled on the A pins of the next stages, which the probe of section Driver waveform put at +2.2 percent. Yosys maps the chain written as RTL (rtl/delay_chain.v) to 16 alstave_jm__dlinv_1 at every corner with its `cellmatch` pass, because ABC refuses a library whose cells all have the same function.
+
+## Kit reference
+
+To check the method against an independent reference, we characterise eight sky130_fd_sc_hd cells (inv_1, inv_2, clkinv_1, buf_1, clkbuf_1, nand2_1, nor2_1 and xor2_1) with the same code and compare them with the kit's shipped tables. `alstave build --library kit_reference` writes lib/kit_reference__CORNER.lib at the kit's corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The latch and flip-flop of the sample (dlxtn_1 and dfxtp_1) come with the dynlatch_1 work and are listed in signoff/pending.
+
+The method differs from alstave_jm in four places:
+
+- The netlists are the kit's layouts as `signoff extract signoff/kit_reference.toml` writes them into build/extracted/, with C-only parasitics. The build runs the extraction itself (about 3 s), and signoff's checks of this configuration simulate the same extraction.
+- The grid starts from the kit's own index points of the cell at that corner and is not capped at max_transition, so the ss tables run to 5 ns and 0.41 pF as the kit's do. Points are added between them by the same refinement as for alstave_jm. `max_capacitance` is the load at which the slower edge reaches 1.5 ns, or the last load point if that is smaller.
+- A side input takes a level under which the arc's input moves the output in the arc's sense and which the arc's `when` allows. Where several levels qualify, the slowest one at the middle of the grid is used for each edge. For the eight cells every arc has exactly one such level (B high for nand2_1 A, B low for nor2_1 A).
+- xor2_1 has a positive_unate arc with `when : "!B"` and a negative_unate arc with `when : "B"` from each input, like the kit's two groups per pin.
+
+### Results
+
+The library was built by `alstave build --library kit_reference --jobs 6` on the sources of commit 872d846 (6 cores, 20 min wall, 73 min CPU). signoff's verdicts below are from `signoff run -j 6 signoff/kit_reference.toml` on those files, once with all three corners given their lib and once as committed. The pin capacitance was then taken until the output settles and the tt and ss files rebuilt by the same command on commit 4ecf159. Only capacitance lines changed, and signoff gave the same medians on them.
+
+| corner | kit median error (signoff) | signed median, cell_rise / cell_fall / rise_transition / fall_transition | furthest cells (median error) |
+|---|---|---|---|
+| tt_025C_1v80 | 9.08 % of 6628 entries | +16.3 / +2.0 / +12.1 / +3.2 % | buf_1 10.0, clkbuf_1 10.0, clkinv_1 9.8 % |
+| ss_100C_1v60 | 8.87 % of 9304 entries | +5.5 / -18.4 / -0.1 / -13.1 % | inv_1 18.6, nand2_1 10.6, clkinv_1 9.0 % |
+| ff_n40C_1v95 | 19.67 % of 8640 entries | +26.2 / +16.6 / +26.3 / +4.3 % | nor2_1 24.5, inv_1 24.3, nand2_1 20.6 % |
+
+A positive error means that our table, and ngspice, is slower than the kit's table. The signed medians come from signoff's models/reference.CORNER.csv.
+
+tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it, so its Liberty is left out of the written library and the corner stands in signoff/pending as kit_reference:liberty:ff_n40C_1v95/present. The rising outputs drive the miss. To check that the gap lies between the kit's table and the installed models and not in our decks, one rising-output edge of inv_1 (53 ps input slew, 3.9 fF) was run with the kit's whole `ff` section of sky130.lib.spice instead of our MOSFET subset. It gave a delay of 61.1 ps and a slew of 50.0 ps, the same as our table, against 47.7 ps and 34.5 ps in the kit's table. signoff's arcs check passed at all three corners (447 items with ff, 299 without), and its largest error was about 0.31 of its bound at every corner.
+
+| cell | tt_025C_1v80 grid | ss_100C_1v60 grid | ff_n40C_1v95 grid (not written) |
+|---|---|---|---|
+| inv_1 | 13 x 14 | 16 x 15 | 13 x 15 |
+| inv_2 | 13 x 15 | 18 x 18 | 13 x 17 |
+| clkinv_1 | 12 x 12 | 15 x 14 | 12 x 14 |
+| buf_1 | 9 x 7 | 10 x 7 | 11 x 9 |
+| clkbuf_1 | 9 x 7 | 10 x 7 | 11 x 9 |
+| nand2_1 | 12 x 12 | 15 x 14 | 13 x 14 |
+| nor2_1 | 13 x 13 | 15 x 14 | 13 x 15 |
+| xor2_1 | 12 x 8 | 13 x 11 | 13 x 12 |
+
+The kit's grids are 7 x 7. In the build on 872d846 a table entry cost 0.19 to 0.68 CPU s (cost.csv of its run folder), and the most was xor2_1 at ss (4236 transients, 783 CPU s) because its four arcs each need their own refinement.
+
+The CI sample holds inv_1 and nand2_1 at tt_025C_1v80 in lib/sample/kit_reference__tt_025C_1v80.lib, written by `alstave build --library kit_reference --sample`. Their tables are the same as in the full build. `alstave build --library kit_reference --sample --jobs 2` took 2 min 19 s on 2 cores on the sources of commit 4ecf159.
+
+tests/test_kit_figures.py compares the leakage of inv_1 in both input states with the average supply current of a settled 200 ns transient in a second deck, within 1 percent. In that test's run on commit 872d846 the two states differed by a factor of about 13 (0.21 and 2.71 pW), so a swap or a factor of 2 lands outside.
+
+## Mapped design
+
+rtl/therm_encoder.v is the readout of a 16-tap thermometer code. It marks the top of the code (a tap that is high with a low tap above it) and ORs the positions into a 5-bit count. Yosys maps it with the kit reference Liberty of each corner (yosys/therm_encoder.tcl, ABC without the clock cells). `alstave check mapped` then does the following at every kit corner:
+
+1. OpenSTA finds the worst unconstrained path with a 50 ps input slew and 5 fF on every output (sta/therm_encoder.tcl), and the same pins from the other start edge.
+2. The side inputs are searched over all 2^15 words for the lowest one under which only the path's start switches, every side input of every path gate stays static at a non-controlling level that the timed arc's `when` allows, and every path net moves with the edge that OpenSTA reported. A path that no word sensitises is refused.
+3. ngspice runs the whole mapped netlist from the extracted cells with those levels and the same ramp and loads. The whole-path delay must agree with OpenSTA within 10 percent for both edges.
+
+A corner without its Liberty fails, so ff_n40C_1v95 fails this check while it is left out. The first OpenSTA column is from `alstave check mapped` on commit 872d846, with the pin capacitance taken during the ramp, and the second from the same command on commit 4ecf159, with the charge taken until the output settles. The ff rows use an unwritten Liberty of each build (`--lib-dir` on its build folder).
+
+| corner | edge | ngspice (ns) | OpenSTA (ns), error, before | OpenSTA (ns), error, after |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.7561 | 0.8124 | -6.93 % |
-| tt_025C_1v80 | fall | 0.7620 | 0.8192 | -6.99 % |
-| ss_125C_1v62 | rise | 1.0983 | 1.2043 | -8.80 % |
-| ss_125C_1v62 | fall | 1.0950 | 1.2064 | -9.24 % |
-| ff_n40C_1v98 | rise | 0.5778 | 0.6018 | -3.99 % |
-| ff_n40C_1v98 | fall | 0.5860 | 0.6104 | -3.99 % |
-| ff_n55C_1v98 | rise | 0.5778 | 0.6012 | -3.90 % |
-| ff_n55C_1v98 | fall | 0.5867 | 0.6104 | -3.89 % |
+| tt_025C_1v80 | rise | 0.4028 | 0.3857, -4.23 % | 0.4117, +2.22 % |
+| tt_025C_1v80 | fall | 0.3307 | 0.3133, -5.26 % | 0.3289, -0.53 % |
+| ss_100C_1v60 | rise | 0.6226 | 0.5823, -6.48 % | 0.6268, +0.67 % |
+| ss_100C_1v60 | fall | 0.4972 | 0.4570, -8.08 % | 0.4837, -2.70 % |
+| ff_n40C_1v95 (not written) | rise | 0.2977 | 0.2989, +0.41 % | 0.3090, +3.81 % |
+| ff_n40C_1v95 (not written) | fall | 0.2556 | 0.2535, -0.84 % | 0.2603, +1.84 % |
 
-OpenSTA is fast at every corner. A one-stage probe at ss put the tables within 1 percent of a ramp-driven stage and showed the stage 9 percent slower when driven by a real dlinv_1 edge of the same 20 to 80 percent slew. The gap is the ramp against the real edge's shape, and it leaves 0.76 percent of margin at ss. Yosys maps the chain written as RTL (rtl/delay_chain.v) to 16 alstave_jm__dlinv_1 at every corner with its `cellmatch` pass, because ABC refuses a library whose cells all have the same function.
+The input capacitance of the kit cells grew by 6 to 15 percent at tt (nand2_1 A from 2.164 to 2.483 fF, inv_1 from 2.249 to 2.423 fF), more than that of dlinv_1, so the mapped path moved further than the delay line.
+
+Yosys maps the encoder to 15 inv_1, 30 nand2_1 and 7 nor2_1, and the worst path runs from t[15] to count[1] through five cells. A ones counter was tried first. Its worst path (15 cells from t[0] to count[3] through the carry logic) is a false path, because no input word carries an edge through it with static side inputs. The check refused it, and tests/cases/mapped/ones_counter.v keeps it as a test case.

@@ -6,13 +6,15 @@ import sys
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
 
 from alstave import AlstaveError, kit, logic, spice
 from alstave.corners import by_process, load_corners, select
-from alstave.library import KIT_CELLS, KIT_PREFIX, KIT_REFERENCE, get_library, read_subckt
+from alstave.library import (KIT_CELLS, KIT_PREFIX, KIT_REFERENCE, built_cells, get_library,
+                             read_subckt)
 from alstave.mapping import liberty_cells, run_yosys
 from alstave.pending import PENDING, read_pending
 from alstave.build import extract
@@ -650,37 +652,102 @@ def report(rows, inputs="inputs"):
     return "\n".join(lines)
 
 
-def left_out(corner):
-    """Why a corner has no Liberty, where the pending list says; the path still fails there."""
-    key = f"{LIBRARY.config}:liberty:{corner}/present"
-    try:
-        rows, _ = read_pending(PENDING)
-    except AlstaveError:
-        return ""
-    if any(row.key == key for row in rows):
-        return f" (the corner is left out, {key} in {PENDING}, so its path can't be timed)"
-    return ""
+# LEFT-OUT CORNERS AND CELLS
+# A kit corner whose tables miss the kit median has no Liberty and so no model
+# to time. Its path is reported as not timed only under its own pending row with
+# the measured median; a wildcard or a stale row fails.
+
+MEDIAN = re.compile(r"\bmedian\b[^;()]*?\d+(?:\.\d+)?\s*(?:percent|%)")
+
+
+def left_out_key(corner):
+    return f"{LIBRARY.config}:liberty:{corner}/present"
+
+
+def _covers(row, key):
+    name, check, item = key.split(":", 2)
+    if row.check != check or not fnmatchcase(name, row.name):
+        return False
+    return not row.item or fnmatchcase(item, row.item)
+
+
+def corner_status(names, lib_dir, rows):
+    """Split the corners into those with a Liberty to time and those left out, each left-out
+    one with its pending reason, and list what fails."""
+    written, not_timed, failures = [], {}, []
+    for name in names:
+        liberty = LIBRARY.liberty(lib_dir, name)
+        key = left_out_key(name)
+        exact = [row for row in rows if row.key == key]
+        wide = [row.key for row in rows if row.key != key and _covers(row, key)]
+        if liberty.exists():
+            written.append(name)
+            for stale in [row.key for row in exact] + wide:
+                failures.append(f"{name}: {stale} in {PENDING} stands beside the written "
+                                f"Liberty {liberty}")
+        elif not exact:
+            through = f"; {', '.join(wide)} can't stand in for it" if wide else ""
+            failures.append(f"{name}: Liberty missing: {liberty}, and {PENDING} has no row "
+                            f"{key}{through}")
+        elif not MEDIAN.search(exact[0].reason):
+            failures.append(f"{name}: Liberty missing: {liberty}, and the reason of {key} in "
+                            f"{PENDING} gives no measured median with its unit")
+        else:
+            not_timed[name] = exact[0].reason
+            failures += [f"{name}: {row} in {PENDING} also covers the left-out corner"
+                         for row in wide]
+    if not written:
+        failures.append("no corner has a Liberty, so no path is timed")
+    return written, not_timed, failures
+
+
+def left_out_cells(designs, libraries):
+    """A failure for each written corner whose Liberty lacks a kit cell that the design maps
+    onto at a corner where every cell is present."""
+    built = {cell.name for cell in built_cells(KIT_REFERENCE)}
+    missing = {name: sorted(built - set(cells)) for name, (_, _, cells) in libraries.items()}
+    complete = [name for name in designs if not missing[name]]
+    failures = {}
+    for name, lacking in missing.items():
+        left = ", ".join(short(cell) for cell in lacking)
+        if not lacking:
+            continue
+        if not complete:
+            failures[name] = (f"{left} left out of {libraries[name][1]}, and no mapped corner "
+                              f"holds every cell, so the cells that the design needs are unknown")
+            continue
+        used = cell_counts(designs[complete[0]])
+        needed = ", ".join(short(cell) for cell in lacking if cell in used)
+        if needed:
+            failures[name] = (f"the design maps onto {needed} at {complete[0]}, left out of "
+                              f"{libraries[name][1]}, so its path can't be timed")
+    return failures
 
 
 def main(lib_dir="lib", corners=None, jobs=None):
     try:
         chosen = select(load_corners(LIBRARY.limits), corners)
+        pending_rows, problems = read_pending(PENDING)
     except AlstaveError as error:
         print(f"mapped: {error}", file=sys.stderr)
         return 1
     jobs = max(1, jobs or os.cpu_count() or 1)
-    failures = []
+    written, not_timed, failures = corner_status([corner.name for corner in chosen], lib_dir,
+                                                 pending_rows)
+    failures += problems
     notes = []
     times = []
 
     # LIBERTY PER CORNER
     libraries = {}
     for corner in chosen:
+        if corner.name not in written:
+            continue
         liberty = LIBRARY.liberty(lib_dir, corner.name)
         try:
             cells = liberty_cells(liberty, f"{LIBRARY.name}__{corner.name}")
         except AlstaveError as error:
-            failures.append(f"{corner.name}: {error}{left_out(corner.name)}")
+            failures.append(f"{corner.name}: {error}")
             continue
         libraries[corner.name] = (corner, liberty, cells)
 
@@ -689,6 +756,11 @@ def main(lib_dir="lib", corners=None, jobs=None):
         corner_jobs = {name: pool.submit(_timed, time_corner, corner, liberty, cells, RUNS / name)
                        for name, (corner, liberty, cells) in libraries.items()}
         timed = collect(corner_jobs, failures, times, "map and time")
+        lacking = left_out_cells({name: design for name, (design, _, _) in timed.items()},
+                                 libraries)
+        for name, reason in lacking.items():
+            failures.append(f"{name}: {reason}")
+            timed.pop(name, None)
         for name, (design, paths, vectors) in timed.items():
             summary = ", ".join(f"{count} {short(cell)}"
                                 for cell, count in cell_counts(design).items())
@@ -720,9 +792,13 @@ def main(lib_dir="lib", corners=None, jobs=None):
         design = next(iter(timed.values()))[0]
         print(report(rows, _inputs_heading(design)))
         row = worst(rows)
+    for name, reason in not_timed.items():
+        print(f"{name:<14} not timed, no Liberty: {reason}")
+    if rows:
         print(f"worst: {row.corner} {row.edge} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %, "
               f"load {OUTPUT_LOAD_PF:g} pF on every output, input slew {INPUT_SLEW_NS:g} ns)")
-    return finish("mapped", rows, notes, times, failures + judge(rows), libraries)
+    return finish("mapped", rows, notes, times, failures + judge(rows),
+                  [name for name in libraries if name not in lacking])
 
 
 def _inputs_heading(design):

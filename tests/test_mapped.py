@@ -1,3 +1,5 @@
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,7 +8,9 @@ import pytest
 
 from alstave import AlstaveError, logic, mapped
 from alstave.library import KIT_CELLS
+from alstave.kitlib import block_end
 from alstave.mapping import liberty_cells
+from alstave.pending import read_pending
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "mapped"))
 import synthetic_lib  # noqa: E402
@@ -238,10 +242,179 @@ def test_mapped_design_and_its_paths(tmp_path, cells):
         assert len(mapped.path_stages(design, path)) == len(path.stages) > 1
 
 
-def test_corner_left_out_of_the_library_still_fails(tmp_path, monkeypatch, capsys):
+# LEFT-OUT CORNERS
+# Corner status on a folder that holds the Liberty files named, with pending rows written here.
+
+FF = "ff_n40C_1v95"
+KIT_CORNERS = ["tt_025C_1v80", "ss_100C_1v60", FF]
+FF_ROW = f"kit_reference:liberty:{FF}/present   left out: the kit median is 19.7 percent against 10"
+
+
+def status(tmp_path, present, *rows):
+    for name in present:
+        (tmp_path / f"kit_reference__{name}.lib").write_text("library\n")
     pending = tmp_path / "pending"
-    pending.write_text("kit_reference:liberty:tt_025C_1v80/present   left out for this test\n")
+    pending.write_text("".join(f"{row}\n" for row in rows))
+    parsed, problems = read_pending(pending)
+    assert not problems
+    return mapped.corner_status(KIT_CORNERS, tmp_path, parsed)
+
+
+def test_left_out_corner_with_its_row_is_not_timed(tmp_path):
+    written, not_timed, failures = status(tmp_path, KIT_CORNERS[:2], FF_ROW)
+    assert written == KIT_CORNERS[:2]
+    assert not_timed == {FF: "left out: the kit median is 19.7 percent against 10"}
+    assert failures == []
+
+
+@pytest.mark.parametrize("rows, message", [
+    ((), f"has no row kit_reference:liberty:{FF}/present"),
+    (("kit_reference:liberty:*/present   left out: the kit median is 19.7 percent",),
+     "kit_reference:liberty:\\*/present can't stand in"),
+    (("kit_reference:liberty   left out: the kit median is 19.7 percent",),
+     "kit_reference:liberty can't stand in"),
+    (("kit_reference:liberty:ff_n40C_1v9?/present   left out: median 19.7 percent",),
+     "can't stand in"),
+    (("kit_reference:liberty:ss_100C_1v60/present   left out: the kit median is 12.1 percent",),
+     f"has no row kit_reference:liberty:{FF}/present"),
+])
+def test_left_out_corner_without_its_exact_row_fails(tmp_path, rows, message):
+    _, not_timed, failures = status(tmp_path, KIT_CORNERS[:2], *rows)
+    assert not_timed == {}
+    assert any(re.search(message, failure) for failure in failures), failures
+
+
+def test_row_of_another_corner_stands_beside_its_liberty(tmp_path):
+    row = "kit_reference:liberty:ss_100C_1v60/present   left out: the kit median is 12.1 percent"
+    _, _, failures = status(tmp_path, KIT_CORNERS[:2], row, FF_ROW)
+    assert failures == [f"ss_100C_1v60: kit_reference:liberty:ss_100C_1v60/present in "
+                        f"signoff/pending stands beside the written Liberty "
+                        f"{tmp_path / 'kit_reference__ss_100C_1v60.lib'}"]
+
+
+def test_row_beside_a_written_liberty_fails(tmp_path):
+    written, not_timed, failures = status(tmp_path, KIT_CORNERS, FF_ROW)
+    assert written == KIT_CORNERS and not_timed == {}
+    assert len(failures) == 1 and "stands beside the written Liberty" in failures[0]
+
+
+def test_wildcard_beside_the_exact_row_fails(tmp_path):
+    wildcard = "kit_reference:liberty:ff_*/present   left out: the kit median is 19.7 percent"
+    _, not_timed, failures = status(tmp_path, KIT_CORNERS[:2], FF_ROW, wildcard)
+    assert FF in not_timed
+    assert failures == [f"{FF}: kit_reference:liberty:ff_*/present in signoff/pending also "
+                        f"covers the left-out corner"]
+
+
+def test_rows_of_other_cells_and_checks_do_not_count(tmp_path):
+    others = ("kit_reference:liberty:sky130_fd_sc_hd__dlxtn_1/*/present   not characterised yet",
+              "kit_reference:logic:ff_n40C_1v95   a row of another check here")
+    _, not_timed, failures = status(tmp_path, KIT_CORNERS[:2], FF_ROW, *others)
+    assert FF in not_timed and failures == []
+
+
+def test_every_corner_left_out_times_nothing_and_fails(tmp_path):
+    rows = [f"kit_reference:liberty:{name}/present   left out: the kit median is 19.7 percent"
+            for name in KIT_CORNERS]
+    written, not_timed, failures = status(tmp_path, (), *rows)
+    assert written == [] and set(not_timed) == set(KIT_CORNERS)
+    assert failures == ["no corner has a Liberty, so no path is timed"]
+
+
+@pytest.mark.parametrize("reason, passed", [
+    ("left out: the kit median is 19.7 percent against 10", True),
+    ("left out: the kit median is 19.7 % against 10", True),
+    ("left out: the kit median is 19.7 against 10", False),
+    ("left out: the kit median misses the bound", False),
+    ("left out: 19.7 percent of entries lie past the bound", False),
+])
+def test_row_must_give_a_measured_median_with_its_unit(tmp_path, reason, passed):
+    _, not_timed, failures = status(tmp_path, KIT_CORNERS[:2],
+                                    f"kit_reference:liberty:{FF}/present   {reason}")
+    assert (FF in not_timed) is passed
+    assert bool(failures) is not passed
+    if not passed:
+        assert "gives no measured median with its unit" in failures[0]
+
+
+def test_garbled_pending_list_fails(tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{FF_ROW}\nkit_reference:liberty:{FF}/present\n")
     monkeypatch.setattr(mapped, "PENDING", pending)
     monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
-    assert mapped.main(lib_dir=tmp_path, corners=["tt_025C_1v80"], jobs=1) != 0
-    assert "the corner is left out" in capsys.readouterr().err
+    assert mapped.main(lib_dir=tmp_path, corners=[FF], jobs=1) != 0
+    assert "needs a reason" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mapped, "PENDING", tmp_path / "pending")
+    assert mapped.main(lib_dir=tmp_path, corners=[FF], jobs=1) != 0
+    assert "pending list missing" in capsys.readouterr().err
+
+
+# LEFT-OUT CELLS
+
+def without(cells, name):
+    return {cell: functions for cell, functions in cells.items() if cell != name}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_cell_left_out_where_the_design_uses_it_fails(small, cells, order):
+    libraries = {"tt": (None, "tt.lib", cells),
+                 "ss": (None, "ss.lib", without(cells, "sky130_fd_sc_hd__xor2_1"))}
+    libraries = {name: libraries[name] for name in order}
+    designs = {name: small for name in order}
+    assert mapped.left_out_cells(designs, libraries) == {
+        "ss": "the design maps onto xor2_1 at tt, left out of ss.lib, so its path can't be timed"}
+
+
+def test_cell_left_out_that_the_design_does_not_use_passes(small, cells):
+    libraries = {"tt": (None, "tt.lib", cells),
+                 "ss": (None, "ss.lib", without(cells, "sky130_fd_sc_hd__nor2_1"))}
+    assert mapped.left_out_cells({"tt": small, "ss": small}, libraries) == {}
+
+
+def test_cell_left_out_everywhere_fails(small, cells):
+    lacking = without(cells, "sky130_fd_sc_hd__nor2_1")
+    libraries = {"tt": (None, "tt.lib", lacking), "ss": (None, "ss.lib", lacking)}
+    failures = mapped.left_out_cells({"tt": small, "ss": small}, libraries)
+    assert set(failures) == {"tt", "ss"}
+    assert "the cells that the design needs are unknown" in failures["ss"]
+
+
+# THE CHECK ON THE COMMITTED KIT REFERENCE
+
+def kit_copy(tmp_path, corners):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for name in corners:
+        shutil.copy(REPO / "lib" / f"kit_reference__{name}.lib", folder)
+    return folder
+
+
+def test_committed_library_times_every_written_corner(tmp_path, monkeypatch, capsys):
+    # needs the left-out row of signoff/pending as it stands
+    monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
+    folder = kit_copy(tmp_path, KIT_CORNERS[:2])
+    assert mapped.main(lib_dir=folder, jobs=2) == 0
+    out = capsys.readouterr().out
+    assert re.search(rf"^{FF} +not timed, no Liberty: left out: the kit median is", out, re.M)
+    for name in KIT_CORNERS[:2]:
+        for edge in ("rise", "fall"):
+            assert re.search(rf"^{name} +{edge} ", out, re.M)
+
+
+def test_xor_left_out_of_a_written_liberty_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mapped, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(mapped, "RTL", CASES / "parity.v")
+    folder = kit_copy(tmp_path, KIT_CORNERS[:2])
+    slow = folder / "kit_reference__ss_100C_1v60.lib"
+    text = slow.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__xor2_1")')
+    slow.write_text(text[:start] + text[block_end(text, text.index("{", start) + 1, slow):])
+    assert "sky130_fd_sc_hd__xor2_1" not in liberty_cells(slow)
+    assert mapped.main(lib_dir=folder, corners=KIT_CORNERS[:2], jobs=2) != 0
+    err = capsys.readouterr().err
+    assert (f"ss_100C_1v60: the design maps onto xor2_1 at tt_025C_1v80, left out of {slow}, "
+            f"so its path can't be timed") in err
+    assert "mapped: tt_025C_1v80" not in err and "no comparison made" not in err

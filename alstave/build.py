@@ -47,17 +47,32 @@ def extract(cells, config, run_dir, to=EXTRACTED_DIR):
                            f"(log {run_dir / 'extract.log'})")
 
 
-def written_corners(config):
-    """Corners to which a signoff configuration gives a Liberty file. A corner left out of the
-    library has no lib there and stands in signoff/pending."""
+def _config_corners(config):
     config = Path(config)
     if not config.is_file():
         raise AlstaveError(f"signoff configuration missing: {config}")
     try:
-        entries = tomllib.loads(config.read_text()).get("corner", [])
+        return tomllib.loads(config.read_text()).get("corner", [])
     except tomllib.TOMLDecodeError as error:
         raise AlstaveError(f"{config}: {error}") from None
-    return [entry["name"] for entry in entries if entry.get("lib")]
+
+
+def written_corners(config):
+    """Corners to which a signoff configuration gives a Liberty file. A corner left out of the
+    library has no lib there and stands in signoff/pending."""
+    return [entry["name"] for entry in _config_corners(config) if entry.get("lib")]
+
+
+def left_out_corners(config, limits):
+    """Corners of the limits file to which the configuration gives no Liberty file. A corner
+    of the configuration that the limits file lacks is an error."""
+    known = [corner.name for corner in load_corners(limits)]
+    named = [entry.get("name") for entry in _config_corners(config)]
+    unknown = [str(name) for name in named if name not in known]
+    if unknown:
+        raise AlstaveError(f"{config}: corner not in {limits}: {', '.join(unknown)}")
+    written = written_corners(config)
+    return [name for name in known if name not in written]
 
 
 def plan(library, cell_names, corner_names, limits=None, run_root=Path("build/runs")):
@@ -83,9 +98,10 @@ def plan(library, cell_names, corner_names, limits=None, run_root=Path("build/ru
 
 
 def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path("."), library=LIBRARY,
-              only=None):
+              only=None, folders=None):
     """Characterise every cell at every corner, then write one Liberty per corner. only maps a
-    cell to the corners it is limited to, where it has any."""
+    cell to the corners it is limited to, where it has any. folders maps a corner to the folder
+    of its Liberty where that is not out_dir."""
     tasks = []
     for cell in cells:
         wanted = [corner for corner in corners if not (only or {}).get(cell.name)
@@ -115,13 +131,21 @@ def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path("."), 
                        f"{cost['sessions']} sessions, {cost['transients']} transients, "
                        f"{cost['wall_seconds']:.1f} s", err=True)
 
+    written, left_out = write_corners(corners, results, out_dir, command, library, folders)
+    _write_summary(Path(run_root), rows, costs)
+    return written, left_out, rows, costs
+
+
+def write_corners(corners, results, out_dir, command, library=LIBRARY, folders=None):
+    """One Liberty per corner from the cells that passed there, and the cells left out."""
     written, left_out = [], []
     for corner in corners:
         passed = [result for result in results[corner.name] if result.passed]
         for result in results[corner.name]:
             if not result.passed:
                 left_out.append((result, corner))
-        path = get_library(library).liberty(out_dir, corner.name)
+        folder = (folders or {}).get(corner.name, out_dir)
+        path = get_library(library).liberty(folder, corner.name)
         if passed:
             write_library(path, render_library(corner, passed, command, library))
             written.append(path)
@@ -129,8 +153,7 @@ def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path("."), 
             # an old file would pass for this build in signoff and the timed path
             path.unlink()
             click.echo(f"removed {path}: no cell passed at {corner.name}", err=True)
-    _write_summary(Path(run_root), rows, costs)
-    return written, left_out, rows, costs
+    return written, left_out
 
 
 def _write_summary(run_root, rows, costs):

@@ -4,7 +4,7 @@ from pathlib import Path
 import click
 
 from alstave import AlstaveError
-from alstave.library import LIBRARIES, LIBRARY
+from alstave.library import KIT_REFERENCE, LIBRARIES, LIBRARY
 
 
 def _fail(error):
@@ -29,8 +29,11 @@ def main():
 @click.option("--limits", type=click.Path(dir_okay=False),
               help="Limits file with the corners (default: the library's locked one).")
 def build(library_name, cells, corners, sample, out, runs, jobs, limits):
-    """Characterise a library and write lib/LIBRARY__CORNER.lib."""
-    from alstave.build import plan, report, run_build
+    """Characterise a library and write lib/LIBRARY__CORNER.lib. A whole kit reference build
+    also characterises each corner left out of its configuration into build/left_out/, and
+    copies it into lib/ only when signoff finds its kit median within the limit."""
+    from alstave.build import left_out_corners, plan, report, run_build, written_corners
+    from alstave.left_out import LEFT_OUT_DIR, judge
 
     library = LIBRARIES[library_name]
     if sample and (cells or corners):
@@ -44,13 +47,29 @@ def build(library_name, cells, corners, sample, out, runs, jobs, limits):
     command = f"alstave build{options}{' --sample' if sample else ''}"
     out = Path(out or ("build/sample" if sample else "lib"))
     runs = Path(runs or f"build/runs/{'sample' if sample else 'library'}/{library_name}")
+    measured = []
     try:
+        if library_name == KIT_REFERENCE and not (sample or cells or corners or limits):
+            measured = left_out_corners(library.config_path, library.limits)
+            if measured:
+                corners = tuple(written_corners(library.config_path) + measured)
         chosen_cells, chosen_corners = plan(library_name, cells, corners, limits, runs)
         written, left_out, rows, costs = run_build(chosen_cells, chosen_corners, out, runs, jobs,
-                                                   command, library=library_name, only=only)
+                                                   command, library=library_name, only=only,
+                                                   folders=dict.fromkeys(measured, LEFT_OUT_DIR))
     except AlstaveError as error:
         _fail(error)
-    if report(written, left_out, rows, costs, library.config):
+    empty = report(written, left_out, rows, costs, library.config)
+
+    # LEFT-OUT CORNERS
+    try:
+        for corner in measured:
+            liberty = library.liberty(LEFT_OUT_DIR, corner)
+            if liberty in written:
+                judge(library_name, corner, liberty, out)
+    except AlstaveError as error:
+        _fail(error)
+    if empty:
         sys.exit(1)
 
 

@@ -1,0 +1,13 @@
+include = "signoff/kit_reference.limits.toml"
+
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["lib/kit_reference__tt_025C_1v80.lib"]
+
+[[corner]]
+name = "ss_100C_1v60"
+lib = ["lib/kit_reference__ss_100C_1v60.lib"]
+
+[[corner]]
+name = "ff_n40C_1v95"
+lib = ["lib/kit_reference__ff_n40C_1v95.lib"]

@@ -109,6 +109,20 @@ def mapped(corners, lib_dir, jobs):
     sys.exit(code)
 
 
+@check.command()
+@click.option("--lib-dir", default="lib", show_default=True)
+@click.option("--jobs", type=int, help="ngspice runs at once (default: one per core).")
+def capacitance(lib_dir, jobs):
+    """Hold every input pin capacitance of the tt Liberty to a series ammeter in ngspice."""
+    from alstave import capacitance as pin_capacitance
+
+    try:
+        code = pin_capacitance.main(lib_dir=lib_dir, jobs=jobs)
+    except AlstaveError as error:
+        _fail(error)
+    sys.exit(code)
+
+
 @main.command()
 @click.option("--check", "strict", is_flag=True, help="Fail on a row that names an accuracy check.")
 @click.argument("path", default="signoff/pending")

@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from alstave import AlstaveError, characterise, grid, kitlib, liberty, waveform
+from alstave.capacitance import integral
 from alstave.corners import load_corners
 from alstave.kit import kit_liberty, model_lines
 from alstave.library import get_cell
@@ -232,17 +233,6 @@ def waveforms(path):
     if data.shape[1] != len(names) or names[0] != "time" or not numpy.isfinite(data).all():
         raise AlstaveError(f"{path}: header {names} does not fit {data.shape[1]} columns")
     return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def integral(time, values, start, stop):
-    """Trapezoid integral over [start, stop], the ends interpolated."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise AlstaveError(f"window {start:.4g} to {stop:.4g} s outside the run")
-    inside = (time > start) & (time < stop)
-    points = numpy.concatenate(([start], time[inside], [stop]))
-    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
-                                 [numpy.interp(stop, time, values)]))
-    return numpy.trapezoid(samples, points)
 
 
 def crossing(time, values, level, rising):

@@ -224,6 +224,11 @@ def cell_lines(result, shape_name="ramp"):
     lines += [
         f"        area : {fmt(cell.area)};",
         f"        cell_leakage_power : {fmt(average)};",
+    ]
+    # a select-controlled inverter and a dynamic latch are placed by name in the chain
+    if cell.dont_use:
+        lines.append("        dont_use : true;")
+    lines += [
         f'        driver_waveform_fall : "{shape_name}";',
         f'        driver_waveform_rise : "{shape_name}";',
     ]

@@ -40,6 +40,7 @@ class Cell:
     latch: tuple = ()  # Liberty latch group: state, inverted state, data_in, enable
     storage: str = ""  # node that holds a dynamic latch's state
     shielded: tuple = ()  # inputs that reach a node through a transmission gate
+    dont_use: bool = False  # instantiated by name only, never picked by synthesis
 
     @property
     def pins(self):
@@ -91,13 +92,15 @@ CELLS = {
         Cell("alstave_jm__pdinv_1", ("A", "S0", "S1", "S2"), {"Y": "(!A)"},
              tuple(Arc("A", "Y", "negative_unate", when=setting_when(setting))
                    for setting in range(2 ** len(SELECTS))),
-             "sky130_fd_sc_hd__inv_2", 14, role="chain input stage with programmable delay"),
+             "sky130_fd_sc_hd__inv_2", 14, role="chain input stage with programmable delay",
+             dont_use=True),
         # no layout yet: the width is that of its six devices in one row with a shared gate contact
         Cell("alstave_jm__dynlatch_1", ("D", "GATE_N"), {"Q_N": "IQ_N"},
              (Arc("D", "Q_N", "negative_unate", side=(("GATE_N", 0),)),
               Arc("GATE_N", "Q_N", "non_unate", "falling_edge")),
              "sky130_fd_sc_hd__dlxtn_1", 5, role="tap sampler",
-             latch=("IQ", "IQ_N", "D", "!GATE_N"), storage="store", shielded=("D",)),
+             latch=("IQ", "IQ_N", "D", "!GATE_N"), storage="store", shielded=("D",),
+             dont_use=True),
         Cell("alstave_jm__thermenc_1", ("A", "P"), {"T": "(A^P)"}, (), "", 0, False,
              "thermometer bit"),
     )

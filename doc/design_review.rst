@@ -213,7 +213,7 @@ Two failing cases came out of the first kit reference build. They are findings o
    * - 1
      - At ff_n40C_1v95 our tables are 19.7 percent from the kit's at the median, against the locked 10 percent. Rising outputs are 26 percent slower than the kit's tables, and one inv_1 edge run with the kit's whole ff section agrees with our table, not with the kit's.
      - high
-     - None within the project. The corner's Liberty is left out of the written library and listed as ``kit_reference:liberty:ff_n40C_1v95/present`` with its figures. The mapped-design timed path at that corner can't run without it, so ``alstave check mapped`` fails there and CI fails. The bound and the corner are locked, so the decision lies with the specification.
+     - None within the project. The corner's Liberty is left out of the written library and listed as ``kit_reference:liberty:ff_n40C_1v95/present`` with its figures. ``alstave check mapped`` failed there until the plan was amended, and now prints the corner as not timed under that row (Landing the parked work, case 1).
      - ``signoff run -j 6 signoff/kit_reference.toml`` with the ff Liberty of the build on commit 872d846, and the inv_1 edge in Characterisation, section Kit reference.
    * - 2
      - The worst OpenSTA path of a ones counter, first tried as the mapped design, is a false path. No input word carries an edge through its 15 cells with static side inputs, so ngspice can't time the path that OpenSTA reports.
@@ -443,11 +443,50 @@ Building pdinv_1 and choosing chain B's setting raised the cases below. They are
    * - 5
      - Yosys could map a plain inverter of a design onto pdinv_1, whose function is the same, and leave its selects open.
      - low
-     - Not fixed. Yosys picks dlinv_1 for the delay chain today, and pdinv_1 carries no dont_use.
-     - The Yosys mapping of ``alstave check paths``; named in the closing note.
+     - pdinv_1 carries ``dont_use : true`` (Landing the parked work, case 5).
+     - tests/test_dont_use.py.
    * - 6
      - OpenSTA sees a setting step of about 2.4 ps at tt where ngspice sees 5.6 ps, because a higher setting gives pdinv_1's output a longer tail than the chain edge of the tables and the next stage runs slower than its table. An offset taken from OpenSTA or the SDF would be less than half the real one.
      - medium
      - Not fixed. The chain B offset is taken from ngspice (rows offset_tt, offset_ss and offset_ff), and the whole path stays within +2.6 to +6.5 percent.
      - ``alstave check paths`` at every setting at tt; named in the closing note.
 
+Landing the parked work
+-----------------------
+
+The work of the kit reference, the latch, the chain and the input stage could not land, because ``alstave check mapped`` failed at the kit corner whose Liberty is left out. The plan was amended and reviewed (findings 13 to 15 of the shared review), and the cases below follow from building that amendment. Cases 1 to 4 are the shared review's findings as built here. Case 5 is the input stage build's case 5 and the retention figure of the latch.
+
+.. list-table:: Cases of landing the parked work
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ff_n40C_1v95 has no kit reference Liberty, because the kit's ff tables lie 19.7 percent from the installed models at the median. The mapped-design check took the missing file as a check that can't run, so CI could never pass, and no project change can mend the kit's tables.
+     - high
+     - A kit corner with no Liberty is printed as not timed with the reason of its own row ``kit_reference:liberty:CORNER/present``, which must give a measured median with its unit. The check still fails when the Liberty is absent without that exact row (a wildcard or a row with no item can't stand in), when the row stands beside a written Liberty, and when no corner is timed. Every other corner is timed as before.
+     - ``test_left_out_corner_with_its_row_is_not_timed``, ``test_left_out_corner_without_its_exact_row_fails``, ``test_row_beside_a_written_liberty_fails``, ``test_every_corner_left_out_times_nothing_and_fails``, ``test_row_must_give_a_measured_median_with_its_unit`` and ``test_committed_library_times_every_written_corner`` in tests/test_mapped.py.
+   * - 2
+     - A kit cell left out of a Liberty that is still written (for example xor2_1 at ss_100C_1v60) lets Yosys map around it, so the path timed at that corner is no longer the design's, and nothing fails.
+     - medium
+     - The design as mapped at a corner whose Liberty holds every kit cell gives the cells it needs. A written corner that lacks one of them fails and is not timed. A cell left out of every written Liberty fails at each of them, because the cells the design needs are then unknown.
+     - ``test_cell_left_out_where_the_design_uses_it_fails`` (both corner orders), ``test_cell_left_out_everywhere_fails`` and ``test_xor_left_out_of_a_written_liberty_fails`` (the real check on a parity design with xor2_1 cut from a copy of the ss Liberty) in tests/test_mapped.py.
+   * - 3
+     - A later full kit build characterised only the corners with a Liberty, so the left-out corner's median was never measured again, and a corner that came to pass would go unseen.
+     - medium
+     - A full ``alstave build --library kit_reference`` also characterises each left-out corner into build/left_out/, judges it with ``signoff run --only reference`` on a configuration generated there, reads the median from signoff's report.json, and prints the row for signoff/pending. Its Liberty is copied into lib/ only when the median is within the locked bar.
+     - tests/test_left_out.py, on copies with synthetic reports, and a probe of the committed tt Liberty through the same call (median 9.08 percent read back). The first real run of the ff corner comes with the next full kit build.
+   * - 4
+     - signoff's capacitance comparison is off for every cell of jm_cells, because ``differs`` works only per configuration and D of dynlatch_1 alone uses the 50 percent definition. A doubled pin capacitance of any other cell would pass CI.
+     - medium
+     - The waiver stays and stands as ``alstave:tool:jm_cells_capacitance`` in signoff/pending. ``alstave check capacitance`` runs in CI and holds every input pin of the tt Liberty to an ammeter deck of its own within 0.5 percent, by charge over swing, and D by its 50 percent definition at both edges.
+     - ``test_a_doubled_value_fails_and_names_its_pin``, ``test_swapped_d_edges_fail`` and ``test_d_as_its_whole_charge_fails`` in tests/test_capacitance.py. A swap of rise and fall is caught only on D, whose edges differ by 55 percent; on every other pin the two edges agree within 0.1 percent.
+   * - 5
+     - A synthesised design could be mapped onto pdinv_1 with open selects, or onto dynlatch_1, which holds its state for 310.9 ns at ff and 125 C (Delay-line cells, section Retention).
+     - low
+     - pdinv_1 and dynlatch_1 carry ``dont_use : true``. The chain and monitor netlists place them by name.
+     - tests/test_dont_use.py: Yosys maps a latch and an inverter with the tt Liberty and uses neither cell, and a copy without the flag maps the latch onto dynlatch_1. cellmatch and ABC did not pick pdinv_1 without the flag either, so for pdinv_1 the test of the committed flag is what guards it.

@@ -11,14 +11,15 @@ make
 make test
 ```
 
-`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner, and then `alstave build --library kit_reference`, which characterises the kit reference sample. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
+`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner, and then `alstave build --library kit_reference`, which characterises the kit reference sample. A kit corner left out of signoff/kit_reference.toml is characterised too, into build/left_out/, and judged by signoff's reference check alone. The build prints its median and the row for signoff/pending, and copies its Liberty into lib/ only when the median meets the bound. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
 
 | step | command |
 |---|---|
 | unit | pytest |
 | sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/ |
 | paths | `alstave check paths` |
-| mapped | `alstave check mapped` |
+| mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
+| capacitance | `alstave check capacitance`, every input pin capacitance of the tt_025C_1v80 Liberty against a series ammeter in ngspice |
 | signoff | `signoff run signoff/jm_cells.toml` and `signoff run signoff/kit_reference.toml` |
 | pending | `alstave pending --check`, which prints signoff/pending |
 

@@ -100,7 +100,22 @@ The D capacitance is therefore the charge drawn from the ideal D source from the
 
 The figure holds for taps and other fast edges. A D edge much slower than the tap slews delivers more of the stored charge before its 50 percent point and sees up to the whole 2.93 fF, so a design that drives D from a slow net is timed optimistic. The whole charge stays in the cell notes (Delay-line cells, section D capacitance) for power.
 
-signoff compares pin capacitance as the charge over the swing within a factor of 1.35, which D no longer meets (2.93 fF against 1.3 to 2.1 fF), and it takes another definition only for a whole configuration. signoff/jm_cells.toml therefore sets `[models] differs` for capacitance, and signoff compares no capacitance of alstave_jm. Our tests stand in. tests/test_characterise.py runs a pin of 0.5 fF with 2 fF behind 10 kohm through the engine and holds it to a step-by-step integration of the same network, within 1 percent, and the same pin without the exception to its 2.5 fF. tests/test_figures.py holds the A capacitance of dlinv_1 and tests/test_latch_figures.py the GATE_N capacitance of dynlatch_1 to decks of their own. The timed path of the next section is the check of the D figure in use.
+signoff compares pin capacitance as the charge over the swing within a factor of 1.35, which D no longer meets (2.93 fF against 1.3 to 2.1 fF), and it takes another definition only for a whole configuration. signoff/jm_cells.toml therefore sets `[models] differs` for capacitance, and signoff compares no capacitance of alstave_jm. The waiver covers every cell, not only D, and stands in signoff/pending as a `tool:` row (alstave:tool:jm_cells_capacitance). Our own checks stand in. tests/test_characterise.py runs a pin of 0.5 fF with 2 fF behind 10 kohm through the engine and holds it to a step-by-step integration of the same network, within 1 percent, and the same pin without the exception to its 2.5 fF. tests/test_figures.py holds the A capacitance of dlinv_1 and tests/test_latch_figures.py the GATE_N capacitance of dynlatch_1 to decks of their own. The timed path of the next section is the check of the D figure in use.
+
+`alstave check capacitance` runs in CI and holds every input pin of lib/alstave_jm__tt_025C_1v80.lib to a series ammeter of its own (alstave/decks/capacitance.sp.j2, one run folder per pin under build/runs/capacitance/). Each pin is driven at the point and side state the build uses, through a 0 V source, and the current written by wrdata is integrated with NumPy until the output has settled and divided by the swing. D is driven with the chain edge at the tap slews and counted to its own 50 percent crossing over half the swing. A pin fails when its rise or fall value lies more than 0.5 percent from the ammeter. The two implementations agreed within 0.1 percent on the committed file, a doubled value is 100 percent off, and D with its edges swapped is 35 and 55 percent off. On every other pin the two edges agree within 0.1 percent, so a swap there can't be seen. Only tt_025C_1v80 is checked.
+
+| cell | pin | Liberty rise / fall (fF) | ammeter rise / fall (fF) | error rise / fall |
+|---|---|---|---|---|
+| dlinv_1 | A | 1.6432 / 1.6433 | 1.6433 / 1.6432 | -0.01 / +0.01 % |
+| dlinv_2 | A | 3.0086 / 3.0080 | 3.0083 / 3.0081 | +0.01 / -0.00 % |
+| pdinv_1 | A | 4.6301 / 4.6304 | 4.6300 / 4.6298 | +0.00 / +0.01 % |
+| pdinv_1 | S0 | 1.3313 / 1.3313 | 1.3312 / 1.3312 | +0.01 / +0.01 % |
+| pdinv_1 | S1 | 1.5547 / 1.5546 | 1.5546 / 1.5546 | +0.01 / +0.00 % |
+| pdinv_1 | S2 | 1.9994 / 1.9991 | 1.9991 / 1.9991 | +0.01 / +0.00 % |
+| dynlatch_1 | D, to its 50 percent point | 2.0429 / 1.3165 | 2.0427 / 1.3167 | +0.01 / -0.02 % |
+| dynlatch_1 | GATE_N | 1.5131 / 1.5142 | 1.5133 / 1.5127 | -0.01 / +0.09 % |
+
+The table is from `make capacitance JOBS=2` on the committed tt Liberty of commit e4d016e. The whole D charge until settled, over the full swing, was 2.9257 fF rising and 2.9255 fF falling in the same run.
 
 ## Timed path
 
@@ -160,7 +175,7 @@ The library was built by `alstave build --library kit_reference --jobs 6` on the
 
 A positive error means that our table, and ngspice, is slower than the kit's table. The signed medians come from signoff's models/reference.CORNER.csv.
 
-tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it, so its Liberty is left out of the written library and the corner stands in signoff/pending as kit_reference:liberty:ff_n40C_1v95/present. The rising outputs drive the miss. To check that the gap lies between the kit's table and the installed models and not in our decks, one rising-output edge of inv_1 (53 ps input slew, 3.9 fF) was run with the kit's whole `ff` section of sky130.lib.spice instead of our MOSFET subset. It gave a delay of 61.1 ps and a slew of 50.0 ps, the same as our table, against 47.7 ps and 34.5 ps in the kit's table. signoff's arcs check passed at all three corners (447 items with ff, 299 without), and its largest error was about 0.31 of its bound at every corner.
+tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it, so its Liberty is left out of the written library and the corner stands in signoff/pending as kit_reference:liberty:ff_n40C_1v95/present. A full `alstave build --library kit_reference` still characterises it, into build/left_out/, and judges that Liberty with `signoff run --only reference` on a configuration written there for the measurement alone. It prints the median that signoff's report.json gives (figure kit_median_error_CORNER_extracted_pct) and the row to put into signoff/pending, and copies the Liberty into lib/ only when the median is within the bound. That flow is tested on copies with synthetic reports (tests/test_left_out.py), and a probe of the committed tt Liberty through the same signoff call read back 9.08 percent. The ff corner has not been measured this way yet; that comes with the next full kit build. The rising outputs drive the miss. To check that the gap lies between the kit's table and the installed models and not in our decks, one rising-output edge of inv_1 (53 ps input slew, 3.9 fF) was run with the kit's whole `ff` section of sky130.lib.spice instead of our MOSFET subset. It gave a delay of 61.1 ps and a slew of 50.0 ps, the same as our table, against 47.7 ps and 34.5 ps in the kit's table. signoff's arcs check passed at all three corners (447 items with ff, 299 without), and its largest error was about 0.31 of its bound at every corner.
 
 | cell | tt_025C_1v80 grid | ss_100C_1v60 grid | ff_n40C_1v95 grid (not written) |
 |---|---|---|---|
@@ -187,7 +202,7 @@ rtl/therm_encoder.v is the readout of a 16-tap thermometer code. It marks the to
 2. The side inputs are searched over all 2^15 words for the lowest one under which only the path's start switches, every side input of every path gate stays static at a non-controlling level that the timed arc's `when` allows, and every path net moves with the edge that OpenSTA reported. A path that no word sensitises is refused.
 3. ngspice runs the whole mapped netlist from the extracted cells with those levels and the same ramp and loads. The whole-path delay must agree with OpenSTA within 10 percent for both edges.
 
-A corner without its Liberty fails, so ff_n40C_1v95 fails this check while it is left out. The first OpenSTA column is from `alstave check mapped` on commit 872d846, with the pin capacitance taken during the ramp, and the second from the same command on commit 4ecf159, with the charge taken until the output settles. The ff rows use an unwritten Liberty of each build (`--lib-dir` on its build folder).
+A kit corner with no Liberty is printed as not timed, with the reason of its row kit_reference:liberty:CORNER/present in signoff/pending, which must give the measured median with its unit. It fails nothing by itself, and ff_n40C_1v95 is printed so. The check fails when a corner's Liberty is absent without that exact row (a wildcard row can't stand in), when the row stands beside a written Liberty, and when no corner is timed. It also fails at a written corner whose Liberty lacks a kit cell that the design maps onto where every cell is present, because Yosys would map around the missing cell and the timed path would no longer be the design's. The first OpenSTA column is from `alstave check mapped` on commit 872d846, with the pin capacitance taken during the ramp, and the second from the same command on commit 4ecf159, with the charge taken until the output settles. The ff rows use an unwritten Liberty of each build (`--lib-dir` on its build folder).
 
 | corner | edge | ngspice (ns) | OpenSTA (ns), error, before | OpenSTA (ns), error, after |
 |---|---|---|---|---|

@@ -454,7 +454,7 @@ Building pdinv_1 and choosing chain B's setting raised the cases below. They are
 Landing the parked work
 -----------------------
 
-The work of the kit reference, the latch, the chain and the input stage could not land, because ``alstave check mapped`` failed at the kit corner whose Liberty is left out. The plan was amended and reviewed (findings 13 to 15 of the shared review), and the cases below follow from building that amendment. Cases 1 to 4 are the shared review's findings as built here. Case 5 is the input stage build's case 5 and the retention figure of the latch.
+The work of the kit reference, the latch, the chain and the input stage could not land, because ``alstave check mapped`` failed at the kit corner whose Liberty is left out. The plan was amended for it, with findings 13 to 15 of the plan's review of that amendment (Design review of the first plan, section Review of the amendments after the kit reference build), and the cases below follow from building it. Cases 1 to 4 are those findings as built here. Case 5 is the input stage build's case 5 and the retention figure of the latch.
 
 .. list-table:: Cases of landing the parked work
    :header-rows: 1

@@ -38,7 +38,7 @@ Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds
 
 ## Results
 
-The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv and dynlatch_1 tables are those of the build on commit 58b9ed3, which the CPU figures below come from for those cells. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners.
+The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv and dynlatch_1 tables are those of the build on commit 58b9ed3, which the CPU figures below come from for those cells. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners. The library was built again by `alstave build --jobs 5 --out build/full/lib` on the sources of commit 93e6403, which mark pdinv_1 and dynlatch_1 `dont_use`. Every table came out the same, and the `dont_use` lines are the only difference (2 h 46 min wall on a loaded machine, pdinv_1 at ff taking 9,362 CPU s).
 
 | cell | corner | grid (slews x loads) | max_capacitance (pF) | worst between-point error after refinement |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ signoff compares pin capacitance as the charge over the swing within a factor of
 | dynlatch_1 | D, to its 50 percent point | 2.0429 / 1.3165 | 2.0427 / 1.3167 | +0.01 / -0.02 % |
 | dynlatch_1 | GATE_N | 1.5131 / 1.5142 | 1.5133 / 1.5127 | -0.01 / +0.09 % |
 
-The table is from `make capacitance JOBS=2` on the committed tt Liberty of commit e4d016e. The whole D charge until settled, over the full swing, was 2.9257 fF rising and 2.9255 fF falling in the same run.
+The table is from `alstave check capacitance --jobs 2` on commit 6ef7785. The whole D charge until settled, over the full swing, was 2.9257 fF rising and 2.9255 fF falling in the same run.
 
 ## Timed path
 

@@ -12,6 +12,7 @@ import click
 
 from alstave import AlstaveError
 from alstave.characterise import Characteriser
+from alstave.flipflop import FlipFlopCharacteriser
 from alstave.latch import LatchCharacteriser
 from alstave.corners import by_process, load_corners, select
 from alstave.library import EXTRACTED_DIR, LIBRARY, built_cells, get_cell, get_library, read_subckt
@@ -20,7 +21,7 @@ from alstave.liberty import render_library, write_library
 
 def _job(cell, corners, run_root, root):
     started = time.monotonic()
-    kind = LatchCharacteriser if get_cell(cell).latch else Characteriser
+    kind = characteriser_for(get_cell(cell))
     characteriser = kind(cell, corners, run_root, root)
     results = characteriser.characterise()
     cost = {"cell": cell, "process": corners[0].process, "sessions": characteriser.sessions,
@@ -28,6 +29,14 @@ def _job(cell, corners, run_root, root):
             "wall_seconds": time.monotonic() - started,
             "table_entries": sum(result.table_entries for result in results.values())}
     return results, cost
+
+
+def characteriser_for(cell):
+    if cell.flop:
+        return FlipFlopCharacteriser
+    if cell.latch:
+        return LatchCharacteriser
+    return Characteriser
 
 
 def extract(cells, config, run_dir, to=EXTRACTED_DIR):
@@ -107,8 +116,8 @@ def run_build(cells, corners, out_dir, run_root, jobs, command, root=Path("."), 
         wanted = [corner for corner in corners if not (only or {}).get(cell.name)
                   or corner.name in only[cell.name]]
         tasks += [(cell.name, group) for group in by_process(wanted).values()]
-    # a latch takes several times as long as an inverter, so it starts first
-    tasks.sort(key=lambda task: not get_cell(task[0]).latch)
+    # a latch or flip-flop takes several times as long as an inverter, so it starts first
+    tasks.sort(key=lambda task: not (get_cell(task[0]).latch or get_cell(task[0]).flop))
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
     results = {corner.name: [] for corner in corners}
     rows, costs = [], []

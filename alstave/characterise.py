@@ -223,6 +223,10 @@ class Characteriser:
         target = vdd if request.output_edge == "rise" else 0.0
         return abs(end - target) <= SETTLED_FRACTION * vdd
 
+    def _longer(self, request):
+        """The same transient with twice the time after its input edge starts."""
+        return replace(request, stop=DELAY_START_NS + 2 * (request.stop - DELAY_START_NS))
+
     def _read(self, request, record, run_dir):
         vdd = self.corners[request.corner].vdd
         result = Measurement()
@@ -262,8 +266,7 @@ class Characteriser:
             for original, actual in pending:
                 record = records[actual]
                 if actual.kind != "leakage" and not self._settled(actual, record, run_dir):
-                    longer = replace(actual, stop=DELAY_START_NS + 2 * (actual.stop - DELAY_START_NS))
-                    unsettled.append((original, longer))
+                    unsettled.append((original, self._longer(actual)))
                     continue
                 self.cache[original] = self._read(actual, record, run_dir)
             pending = unsettled

@@ -34,7 +34,7 @@ def model_lines(process):
     """SPICE lines that load the MOSFET models of one process corner.
 
     These are the files that sky130.lib.spice's section for the corner
-    includes for MOSFETs, without the bipolar, diode, resistor and legacy
+    includes for MOSFETs, special MOSFETs among them, without the bipolar, diode, resistor and legacy
     discrete models, which no alstave cell uses and which make the whole
     section slow to load.
     """
@@ -48,6 +48,11 @@ def model_lines(process):
         base / "models_global.spice",
         base / "models_fet.spice",
     ]
+    # the kit's latches and flip-flops use these in their feedback transmission gates
+    devices = pdk_root() / "libs.ref" / "sky130_fd_pr" / "spice"
+    for device in ("special_nfet_01v8", "special_pfet_01v8_hvt"):
+        files += [devices / f"sky130_fd_pr__{device}__{process}.pm3.spice",
+                  devices / f"sky130_fd_pr__{device}__mismatch.corner.spice"]
     for path in files:
         if not path.is_file():
             raise AlstaveError(f"model file missing: {path}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 from alstave import AlstaveError, grid, kitlib, waveform
 from alstave.characterise import DELAY_START_NS, CellCorner, Characteriser, Request
-from alstave.kit import kit_liberty
+from alstave.kit import kit_liberty, kit_liberty_at
 from alstave.spice import SpiceError, number
 
 QUIET_NS = 0.1  # inputs hold still this long after the operating point
@@ -13,6 +13,11 @@ SETTLE_NS = 0.5  # from the end of GATE_N's closing ramp to the start of the che
 KEEP_NS = 1.0  # length of the check window
 BAND = 0.1  # Q_N within 10 % of the supply of its rail counts as there
 DEGRADE_PCT = 10  # violation_delay_degrade_pct, as the kit writes it
+# A static store's supply current settles over hundreds of microseconds, through nodes that
+# only leakage charges, so a held state runs that long in steps that grow to a twentieth of it
+HELD_SETTLE_NS = 1e6  # from the last edge to the end of a held state's leakage reading
+HELD_AVERAGE = 0.1  # share of that time over which the supply power is averaged
+HELD_STEPS = 20
 BISECTION_STEPS = 12
 BRACKET_MARGIN_NS = 0.3
 CONSTRAINTS = ("setup", "hold")
@@ -26,6 +31,7 @@ class Sequence(Request):
     other_slew: float = 0.0  # ns: slew of D in a setup or hold trial
     level: int = 0  # D after the trial's data edge, or the level held in a leakage state
     stored: int = 0  # level in the store before the trial
+    settle: float = 0.0  # ns from a flip-flop's loading clock edge to its next timed edge
 
 
 @dataclass
@@ -35,7 +41,7 @@ class ConstraintTables:
     related: str
     index_1: list  # related pin transition
     index_2: list  # constrained pin transition; empty for a pulse width
-    rise: list = field(default_factory=list)  # rise_constraint rows, or D rising
+    rise: list = field(default_factory=list)  # rise_constraint rows: D rising, or a high pulse
     fall: list = field(default_factory=list)
     output: str = ""  # related_output_pin of a pulse width
 
@@ -107,7 +113,7 @@ def _wave(start, *edges):
     return points
 
 
-def timeline(request, shape=waveform.RAMP):
+def timeline(request, shape=waveform.RAMP, data_pin="D", gate_pin="GATE_N"):
     """Input waveforms and measure windows of a sequence, in ns and shares of the supply."""
     def lead(slew):  # from the start of an edge to its 50 % point
         return shape.middle * slew
@@ -119,17 +125,27 @@ def timeline(request, shape=waveform.RAMP):
     new, old = request.level, 1 - request.level
     plan = {"begin": None, "window": None, "edge": None}
 
+    if purpose == "held":
+        # the store is written through the open latch, which then closes before D moves
+        close = QUIET_NS + lead(PREPARE_SLEW_NS)
+        moved = close + PREPARE_NS
+        plan["waves"] = {data_pin: _wave(request.stored, shape.edge(moved, PREPARE_SLEW_NS,
+                                                                    request.stored, new)),
+                         gate_pin: _wave(0, shape.edge(close, PREPARE_SLEW_NS, 0, 1))}
+        plan["stop"] = moved + HELD_SETTLE_NS
+        return plan
+
     if purpose in ("setup", "hold"):
         slew, other = request.slew, request.other_slew
         data, gate = 0.0, request.gap if purpose == "setup" else -request.gap
         shift = QUIET_NS - min(data - lead(other), gate - lead(slew))
         data, gate = data + shift, gate + shift
-        waves = {"D": _wave(old, shape.edge(data, other, old, new)),
-                 "GATE_N": _wave(0, shape.edge(gate, slew, 0, 1))}
+        waves = {data_pin: _wave(old, shape.edge(data, other, old, new)),
+                 gate_pin: _wave(0, shape.edge(gate, slew, 0, 1))}
         last = max(data + tail(other), gate + tail(slew))
         if purpose == "setup":
             plan["window"] = (gate + tail(slew) + SETTLE_NS, gate + tail(slew) + SETTLE_NS + KEEP_NS)
-            plan["edge"] = {"pin": "D", "after": data - lead(other) - 1e-3}
+            plan["edge"] = {"pin": data_pin, "after": data - lead(other) - 1e-3}
         else:
             plan["window"] = (QUIET_NS, last + SETTLE_NS + KEEP_NS)
         plan["stop"] = plan["window"][1]
@@ -150,7 +166,7 @@ def timeline(request, shape=waveform.RAMP):
         else:
             gate = _wave(0, closing, shape.edge(fall, slew, 1, 0))
             plan["begin"] = fall - lead(slew)
-        plan["waves"] = {"D": _wave(request.stored), "GATE_N": gate}
+        plan["waves"] = {data_pin: _wave(request.stored), gate_pin: gate}
         plan["stop"] = request.stop
         return plan
     data = _wave(old, shape.edge(moved, PREPARE_SLEW_NS, old, new))
@@ -165,8 +181,8 @@ def timeline(request, shape=waveform.RAMP):
         gate = _wave(0, closing, shape.edge(fall, slew, 1, 0))
         plan["begin"] = fall - lead(slew)
         plan["stop"] = request.stop
-    plan["edge"] = {"pin": "GATE_N", "after": fall - lead(slew) - 1e-3}
-    plan["waves"] = {"D": data, "GATE_N": gate}
+    plan["edge"] = {"pin": gate_pin, "after": fall - lead(slew) - 1e-3}
+    plan["waves"] = {data_pin: data, gate_pin: gate}
     return plan
 
 
@@ -199,6 +215,7 @@ class LatchCharacteriser(Characteriser):
         if not self.cell.latch:
             raise AlstaveError(f"{self.cell.name} is not a latch")
         self.data_arc, self.edge_arc = self.cell.arcs
+        self.data, self.gate, self.inverted = latch_pins(self.cell)
         self.output = next(iter(self.cell.outputs))
         self.light_load = {}
         self.searches = 0
@@ -213,28 +230,29 @@ class LatchCharacteriser(Characteriser):
     def delay_request(self, corner, arc, input_edge, slew, load, state=None):
         if arc.kind != "falling_edge":
             return super().delay_request(corner, arc, input_edge, slew, load, state)
-        # the loop's edge names Q_N's edge; GATE_N always falls
+        # the loop's edge names the output's edge; the enable always opens with a fall
         output_edge = input_edge
-        new = 0 if output_edge == "rise" else 1
+        new = int(output_edge == "rise") ^ self.inverted
         stop = edge_offset(self.shape) + self._stop(corner, output_edge, slew, load)
         return Sequence("delay", corner, arc.related, arc.pin, "fall", output_edge, round(slew, 9),
-                        round(load, 9), round(stop, 6), (("D", new),), purpose="edge", level=new,
-                        stored=1 - new)
+                        round(load, 9), round(stop, 6), ((self.data, new),), purpose="edge",
+                        level=new, stored=1 - new)
 
     def _extra_lines(self, requests):
-        if any(getattr(request, "purpose", "") == "held" for request in requests):
+        if self.cell.storage and any(getattr(request, "purpose", "") == "held"
+                                     for request in requests):
             return [f"Vhold xdut.{self.cell.storage} 0 pwl(0 0 1n 0 2n 0)"]
         return []
 
     def _template_record(self, key, request):
         if not isinstance(request, Sequence):
             return super()._template_record(key, request)
-        if request.purpose == "held":
+        if request.purpose == "held" and self.cell.storage:
             record = super()._template_record(key, request)
             record["holds"] = [("hold", request.stored * self.corners[request.corner].vdd)]
             return record
         vdd = self.corners[request.corner].vdd
-        plan = timeline(request, self.shape)
+        plan = self.timeline(request)
         record = {
             "key": key,
             "template": "sequence.sp.j2",
@@ -244,23 +262,33 @@ class LatchCharacteriser(Characteriser):
             "load": request.load * 1e-12,
             "stop": plan["stop"] * 1e-9,
             "step": self._sequence_step(request) * 1e-9,
-            "pin": (plan["edge"] or {"pin": request.pin or "GATE_N"})["pin"].lower(),
+            "pin": (plan["edge"] or {"pin": request.pin or self.gate})["pin"].lower(),
             "begin": None if plan["begin"] is None else plan["begin"] * 1e-9,
             "window": None if plan["window"] is None else [t * 1e-9 for t in plan["window"]],
             "edge": None,
         }
+        if request.purpose == "held":
+            record["leak"] = [pin.lower() for pin in plan["waves"]]
+            record["leak_from"] = plan["stop"] * (1 - HELD_AVERAGE) * 1e-9
+            record["max_step"] = plan["stop"] / HELD_STEPS * 1e-9
         if plan["edge"]:
             rising = request.output_edge == "rise"
             data_edge = "rise" if request.level else "fall"
             record.update(
                 edge={"after": plan["edge"]["after"] * 1e-9, "slew": request.purpose == "edge"},
-                input_edge="fall" if plan["edge"]["pin"] == "GATE_N" else data_edge,
+                input_edge=self._trigger_edge(plan["edge"]["pin"], data_edge),
                 output_edge=request.output_edge,
                 middle=vdd / 2,
                 slew_from=(0.2 if rising else 0.8) * vdd,
                 slew_to=(0.8 if rising else 0.2) * vdd,
             )
         return record
+
+    def timeline(self, request):
+        return timeline(request, self.shape, self.data, self.gate)
+
+    def _trigger_edge(self, pin, data_edge):
+        return "fall" if pin == self.gate else data_edge
 
     def _sequence_step(self, request):
         # the preparing edges are breakpoints of the sources, so only the timed edges set the step
@@ -277,6 +305,14 @@ class LatchCharacteriser(Characteriser):
         return super()._settled(request, record, run_dir)
 
     def _read(self, request, record, run_dir):
+        if isinstance(request, Sequence) and request.purpose == "held" and not self.cell.storage:
+            # the output must still show the stored level when the leakage is read
+            vdd = self.corners[request.corner].vdd
+            end = number(record, "outend", run_dir)
+            expected = (request.stored ^ self.inverted) * vdd
+            if abs(end - expected) > BAND * vdd:
+                raise SpiceError(run_dir, f"{record.key}: {self.output} ends at {end:.4g} V in a "
+                                 f"held state that stores {request.stored}")
         if not isinstance(request, Sequence) or request.purpose in ("edge", "held"):
             return super()._read(request, record, run_dir)
         return record
@@ -286,12 +322,15 @@ class LatchCharacteriser(Characteriser):
             return super()._energy(measurement, request)
         # the supply charge is integrated from the start of GATE_N's fall
         moved = replace(request, stop=request.stop - edge_offset(self.shape) + DELAY_START_NS)
-        return super()._energy(measurement, replace(moved, pin="GATE_N", state=(("D", request.level),)))
+        return super()._energy(measurement, replace(moved, pin=self.gate,
+                                                     state=((self.data, request.level),)))
 
     def _trial(self, purpose, corner, related_slew, constrained_slew, level, gap):
         new = level
-        target = (1 - new) if purpose in ("setup", "pulse") else new
-        return Sequence("sequence", corner, "D" if purpose != "pulse" else "GATE_N", self.output,
+        # setup and pulse trials write the new level, hold trials must keep the old one
+        target = (new if purpose in ("setup", "pulse") else 1 - new) ^ self.inverted
+        return Sequence("sequence", corner, self.data if purpose != "pulse" else self.gate,
+                        self.output,
                         "rise" if new else "fall", "rise" if target else "fall",
                         round(related_slew, 9), self.light_load[corner], 0.0, (),
                         purpose=purpose, gap=round(gap, 9), other_slew=round(constrained_slew, 9),
@@ -300,16 +339,17 @@ class LatchCharacteriser(Characteriser):
     # STATIC FIGURES
 
     def static_figures(self, slews, loads):
-        """Leakage of every state, D capacitance with GATE_N low, and GATE_N capacitance and
-        internal energy with Q_N still."""
+        """Leakage of every state, data pin capacitance with the latch open, and enable
+        capacitance and internal energy with the output still."""
+        data, gate_pin = self.data, self.gate
         transparent, held, gate = {}, {}, {}
         for corner in self.corners:
             for level in (0, 1):
                 transparent[(corner, level)] = Request("leakage", corner,
-                                                       state=(("D", level), ("GATE_N", 0)))
+                                                       state=((data, level), (gate_pin, 0)))
                 for stored in (0, 1):
                     held[(corner, level, stored)] = Sequence(
-                        "leakage", corner, state=(("D", level), ("GATE_N", 1)), purpose="held",
+                        "leakage", corner, state=((data, level), (gate_pin, 1)), purpose="held",
                         level=level, stored=stored)
             for slew in slews[corner]:
                 for edge in ("rise", "fall"):
@@ -317,14 +357,15 @@ class LatchCharacteriser(Characteriser):
                         ramp = slew * self.shape.span
                         begin = QUIET_NS if edge == "rise" else edge_offset(self.shape)
                         gate[(corner, slew, edge, stored)] = Sequence(
-                            "sequence", corner, "GATE_N", self.output, edge,
+                            "sequence", corner, gate_pin, self.output, edge,
                             "fall" if stored else "rise", round(slew, 9), 0.0,
                             round(begin + ramp + 1.0, 6), purpose="gate", level=stored,
                             stored=stored)
         measured = self.simulate("static", list(transparent.values()) + list(gate.values()))
-        # the store floats in these states, so a source holds it at its rail
+        # a dynamic store floats in these states, so a source holds it at its rail; a static one
+        # is written by a sequence and read once it has settled
         measured.update(self.simulate("held_leakage", list(held.values())))
-        pins = {(corner, edge): self.pin_request(corner, "D", edge, slews[corner], loads[corner])
+        pins = {(corner, edge): self.pin_request(corner, data, edge, slews[corner], loads[corner])
                 for corner in self.corners for edge in ("rise", "fall")}
         charges = self.simulate("pin_capacitance", list(pins.values()))
 
@@ -333,13 +374,13 @@ class LatchCharacteriser(Characteriser):
             vdd = self.corners[corner].vdd
             for level in (0, 1):
                 value = measured[transparent[(corner, level)]].leakage
-                self.leakage[(corner, (("D", level), ("GATE_N", 0)))] = value
-                result.leakage.append((_when(level, 0, 1 - level), value))
+                self.leakage[self._open_state(corner, level)] = value
+                result.leakage.append((self._when(level, 0, level ^ self.inverted), value))
                 for stored in (0, 1):
                     value = measured[held[(corner, level, stored)]].leakage
-                    result.leakage.append((_when(level, 1, 1 - stored), value))
+                    result.leakage.append((self._when(level, 1, stored ^ self.inverted), value))
             x = slews[corner][min(2, len(slews[corner]) - 1)]
-            result.pin_capacitance["D"] = tuple(self.capacitance(charges[pins[(corner, edge)]],
+            result.pin_capacitance[data] = tuple(self.capacitance(charges[pins[(corner, edge)]],
                                                                  pins[(corner, edge)])
                                                 for edge in ("rise", "fall"))
             capacitance, power = {}, {"rise": [], "fall": []}
@@ -353,25 +394,36 @@ class LatchCharacteriser(Characteriser):
                         value = number(record, "input_charge", self.run_root)
                         charge.append(-value if edge == "rise" else value)
                         supply = -number(record, "supply_charge", self.run_root) * vdd * 1e12
-                        leak = self.leakage[(corner, (("D", stored), ("GATE_N", 0)))]
+                        leak = self.leakage[self._open_state(corner, stored)]
                         window = request.stop - (QUIET_NS if edge == "rise" else edge_offset(self.shape))
                         energy.append(supply - leak * window * 1e-6)
                     values.append(sum(charge) / len(charge))
                     energies.append(sum(energy) / len(energy))
                 if min(values) <= 0:
-                    raise AlstaveError(f"{self.cell.name} {corner}: GATE_N {edge} draws charge of "
-                                       f"the wrong sign")
+                    raise AlstaveError(f"{self.cell.name} {corner}: {gate_pin} {edge} draws charge "
+                                       f"of the wrong sign")
                 capacitance[edge] = values[slews[corner].index(x)] * 1e12 / vdd
                 power[edge] = energies
-            result.pin_capacitance["GATE_N"] = (capacitance["rise"], capacitance["fall"])
-            result.input_power = {"GATE_N": (list(slews[corner]), power["rise"], power["fall"])}
+            result.pin_capacitance[gate_pin] = (capacitance["rise"], capacitance["fall"])
+            result.input_power = {gate_pin: (list(slews[corner]), power["rise"], power["fall"])}
         return results
+
+    def _open_state(self, corner, level):
+        """Key of the leakage with the latch open and its data pin at level."""
+        return (corner, tuple(sorted(((self.data, level), (self.gate, 0)))))
+
+    def _when(self, data, gate, output):
+        return "&".join([("" if data else "!") + self.data, ("" if gate else "!") + self.gate,
+                         ("" if output else "!") + self.output])
 
     # CONSTRAINTS
 
-    def _constraint_index(self):
-        """The kit's related and constrained slews up to max_transition, ending on it; where that
-        leaves two points, their middle is added."""
+    def _constraint_index(self, corner):
+        """The kit's related and constrained slews. Our own cells stop at max_transition, ending
+        on it, and where that leaves two points their middle is added; a kit cell keeps the kit's
+        points at its corner, so that its tables compare point by point."""
+        if self.cell.kit:
+            return kitlib.constraint_index(kit_liberty_at(corner), self.cell.kit_twin)
         axes = []
         for axis in kitlib.constraint_index(kit_liberty(self.process), self.cell.kit_twin):
             points = grid.slew_axis(axis)
@@ -379,6 +431,14 @@ class LatchCharacteriser(Characteriser):
                 points.insert(1, round(sum(points) / 2, 6))
             axes.append(points)
         return tuple(axes)
+
+    def purposes(self):
+        """Searched constraints, each with whether it runs over the constrained pin's slews."""
+        return (("setup", True), ("hold", True), ("pulse", False))
+
+    def timed(self, purpose):
+        """Whether a trial's delay counts, besides its output level."""
+        return purpose != "hold"
 
     def _bracket(self, purpose, related, constrained):
         ramps = (related + constrained) * self.shape.span / 2
@@ -388,20 +448,17 @@ class LatchCharacteriser(Characteriser):
             return -ramps - BRACKET_MARGIN_NS - 0.5, ramps + BRACKET_MARGIN_NS
         return 0.0, related * self.shape.span + 1.0
 
-    def search_constraints(self, index):
-        """Setup, hold and GATE_N low pulse width by bisection, every point of every corner
-        in one session per step."""
-        related_axis, constrained_axis = index
+    def search_constraints(self, indexes):
+        """Every constraint and pulse width by bisection, every point of every corner in one
+        session per step. indexes maps a corner to its related and constrained slews."""
         brackets = {}
         for corner in self.corners:
-            for purpose in CONSTRAINTS:
+            related_axis, constrained_axis = indexes[corner]
+            for purpose, both in self.purposes():
                 for x in related_axis:
-                    for y in constrained_axis:
+                    for y in (constrained_axis if both else (0.0,)):
                         for level in (1, 0):
                             brackets[(corner, purpose, x, y, level)] = self._bracket(purpose, x, y)
-            for x in related_axis:
-                for level in (1, 0):
-                    brackets[(corner, "pulse", x, 0.0, level)] = self._bracket("pulse", x, 0.0)
 
         ends = {(key, end): self._trial(key[1], key[0], key[2], key[3], key[4], gap)
                 for key, gaps in brackets.items() for end, gap in zip(("short", "long"), gaps)}
@@ -410,15 +467,16 @@ class LatchCharacteriser(Characteriser):
         for key, (short, long) in brackets.items():
             corner, purpose, x, y, level = key
             vdd = self.corners[corner].vdd
-            timed = purpose != "hold"
+            timed = self.timed(purpose)
             long_window, reference = read_trial(records[ends[(key, "long")]], run_dir, timed)
             long_ok = judge(long_window, reference, timed, _target(ends[(key, "long")]), vdd,
                             reference)
             short_window, delay = read_trial(records[ends[(key, "short")]], run_dir, timed)
             short_ok = judge(short_window, delay, timed, _target(ends[(key, "short")]), vdd,
                              reference)
-            open_bracket(f"{self.cell.name} {corner} {purpose} at slews {x} and {y} ns, D "
-                         f"{'rising' if level else 'falling'}", short_ok, long_ok, run_dir)
+            open_bracket(f"{self.cell.name} {corner} {purpose} at slews {x} and {y} ns, "
+                         f"{self.data} {'rising' if level else 'falling'}", short_ok, long_ok,
+                         run_dir)
             searches[key] = Search(short, long, reference if timed else math.nan)
 
         for step in range(BISECTION_STEPS):
@@ -426,7 +484,7 @@ class LatchCharacteriser(Characteriser):
                         for key, search in searches.items()}
             run_dir, records = self._trial_session(f"bisect_{step:02d}", list(requests.values()))
             for key, request in requests.items():
-                timed = key[1] != "hold"
+                timed = self.timed(key[1])
                 window, delay = read_trial(records[request], run_dir, timed)
                 passed = judge(window, delay, timed, _target(request), self.corners[key[0]].vdd,
                                searches[key].reference)
@@ -438,20 +496,20 @@ class LatchCharacteriser(Characteriser):
         self._write_csv(run_dir, records)
         return run_dir, records
 
-    def constraint_tables(self, state, index):
-        related_axis, constrained_axis = index
+    def constraint_tables(self, state, indexes):
         tables = {corner: [] for corner in self.corners}
         for corner in self.corners:
+            related_axis, constrained_axis = indexes[corner]
             for purpose, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
-                table = ConstraintTables(kind, "D", "GATE_N", list(related_axis),
+                table = ConstraintTables(kind, self.data, self.gate, list(related_axis),
                                          list(constrained_axis))
                 for level, rows in ((1, table.rise), (0, table.fall)):
                     for x in related_axis:
                         rows.append([state[(corner, purpose, x, y, level)].passing
                                      for y in constrained_axis])
                 tables[corner].append(table)
-            pulse = ConstraintTables("min_pulse_width", "GATE_N", "GATE_N", list(related_axis), [],
-                                     output=self.output)
+            pulse = ConstraintTables("min_pulse_width", self.gate, self.gate, list(related_axis),
+                                     [], output=self.output)
             # the kit states no pulse shorter than its own edge, which a pulse must span to
             # reach the rail, and either stored level must be written
             pulse.fall = [max(max(state[(corner, "pulse", x, 0.0, level)].passing
@@ -464,19 +522,28 @@ class LatchCharacteriser(Characteriser):
             _, loads = self.index_points(corner)
             self.light_load[corner] = loads[0]
         results = super().characterise()
-        index = self._constraint_index()
-        state = self.search_constraints(index)
-        tables = self.constraint_tables(state, index)
+        indexes = {corner: self._constraint_index(corner) for corner in self.corners}
+        state = self.search_constraints(indexes)
+        tables = self.constraint_tables(state, indexes)
         for corner, result in results.items():
             result.constraints = tables[corner]
         return results
+
+
+def latch_pins(cell):
+    """Data pin, enable pin and whether the output is the inverted state, from the latch group."""
+    state, inverted, data, enable = cell.latch
+    if not enable.startswith("!") or not enable[1:].isidentifier():
+        raise AlstaveError(f"{cell.name}: the latch method covers an enable that is active low, "
+                           f"not {enable!r}")
+    function = next(iter(cell.outputs.values()))
+    if function not in (state, inverted):
+        raise AlstaveError(f"{cell.name}: output function {function!r} is neither {state} nor "
+                           f"{inverted}")
+    return data, enable[1:], int(function == inverted)
 
 
 def _target(request):
     """Level Q_N must stand at in the check window of a trial."""
     return 1 if request.output_edge == "rise" else 0
 
-
-def _when(data, gate, output):
-    return "&".join([("" if data else "!") + "D", ("" if gate else "!") + "GATE_N",
-                     ("" if output else "!") + "Q_N"])

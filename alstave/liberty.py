@@ -198,6 +198,11 @@ def _constraint_lines(lines, table):
         lines.append(f"{pad}}}")
         lines.append(f'                related_output_pin : "{table.output}";')
         lines.append(f'                related_pin : "{table.related}";')
+        if table.rise:
+            lines.append(f'{pad}rise_constraint ("constraint_{rows}_0_1") {{')
+            lines.append(f"{pad}    index_1({_index(table.index_1)});")
+            lines.append(f'{pad}    values("{_row(table.rise)}");')
+            lines.append(f"{pad}}}")
     lines.append(f'                timing_type : "{table.kind}";')
     lines.append("                violation_delay_degrade_pct : 10.000000000;")
     lines.append("            }")
@@ -232,6 +237,10 @@ def cell_lines(result, shape_name="ramp"):
         f'        driver_waveform_fall : "{shape_name}";',
         f'        driver_waveform_rise : "{shape_name}";',
     ]
+    if cell.flop:
+        state, inverted, data, clock = cell.flop
+        lines += [f'        ff ("{state}","{inverted}") {{', f'            clocked_on : "{clock}";',
+                  f'            next_state : "{data}";', "        }"]
     if cell.latch:
         state, inverted, data, enable = cell.latch
         lines += [f'        latch ("{state}","{inverted}") {{', f'            data_in : "{data}";',

@@ -38,6 +38,7 @@ class Cell:
     role: str = ""
     library: str = LIBRARY
     latch: tuple = ()  # Liberty latch group: state, inverted state, data_in, enable
+    flop: tuple = ()  # Liberty ff group: state, inverted state, next_state, clocked_on
     storage: str = ""  # node that holds a dynamic latch's state
     shielded: tuple = ()  # inputs that reach a node through a transmission gate
     dont_use: bool = False  # instantiated by name only, never picked by synthesis
@@ -110,9 +111,9 @@ CELLS = {
 # KIT REFERENCE SAMPLE
 # Widths in sites are those of the kit's LEF.
 
-def _kit(name, inputs, outputs, arcs, sites):
+def _kit(name, inputs, outputs, arcs, sites, **groups):
     return Cell(name=KIT_PREFIX + name, inputs=inputs, outputs=outputs, arcs=arcs,
-                kit_twin=KIT_PREFIX + name, sites=sites, library=KIT_REFERENCE)
+                kit_twin=KIT_PREFIX + name, sites=sites, library=KIT_REFERENCE, **groups)
 
 
 def _pair(output, sense):
@@ -133,6 +134,12 @@ KIT_CELLS = {
              (Arc("A", "X", "positive_unate", when="!B"), Arc("A", "X", "negative_unate", when="B"),
               Arc("B", "X", "positive_unate", when="!A"), Arc("B", "X", "negative_unate", when="A")),
              7),
+        _kit("dlxtn_1", ("D", "GATE_N"), {"Q": "IQ"},
+             (Arc("D", "Q", "positive_unate", side=(("GATE_N", 0),)),
+              Arc("GATE_N", "Q", "non_unate", "falling_edge")),
+             12, latch=("IQ", "IQ_N", "D", "!GATE_N")),
+        _kit("dfxtp_1", ("CLK", "D"), {"Q": "IQ"}, (Arc("CLK", "Q", "non_unate", "rising_edge"),),
+             16, flop=("IQ", "IQ_N", "D", "CLK")),
     )
 }
 

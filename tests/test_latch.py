@@ -250,7 +250,7 @@ def searches(one, zero):
 
 def test_setup_and_hold_take_the_passing_end_by_data_edge(characteriser):
     state = searches(0.3, 0.2)
-    setup, hold, _ = characteriser.constraint_tables(state, (SLEWS, SLEWS))[CORNER]
+    setup, hold, _ = characteriser.constraint_tables(state, {CORNER: (SLEWS, SLEWS)})[CORNER]
     for table, purpose, kind in ((setup, "setup", "setup_rising"), (hold, "hold", "hold_rising")):
         assert (table.kind, table.pin, table.related) == (kind, "D", "GATE_N")
         assert table.index_1 == SLEWS and table.index_2 == SLEWS
@@ -270,7 +270,7 @@ def test_setup_and_hold_take_the_passing_end_by_data_edge(characteriser):
 ])
 def test_pulse_width_takes_the_larger_level_and_never_less_than_the_edge(characteriser, one, zero,
                                                                          expected):
-    *_, pulse = characteriser.constraint_tables(searches(one, zero), (SLEWS, SLEWS))[CORNER]
+    *_, pulse = characteriser.constraint_tables(searches(one, zero), {CORNER: (SLEWS, SLEWS)})[CORNER]
     assert (pulse.kind, pulse.pin, pulse.related, pulse.output) == \
         ("min_pulse_width", "GATE_N", "GATE_N", "Q_N")
     assert pulse.index_1 == SLEWS and pulse.index_2 == []

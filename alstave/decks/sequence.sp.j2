@@ -3,9 +3,17 @@ echo "ALSTAVE begin {{ record.key }}"
 alter @v{{ pin }}[pwl] = [ {% for time, level in points %}{{ time|si }} {{ level|si }} {% endfor %}]
 {% endfor %}
 alter cload_{{ record.output }} = {{ record.load|si }}
-tran {{ record.step|si }} {{ record.stop|si }} 0 {{ record.step|si }}
+tran {{ record.step|si }} {{ record.stop|si }} 0 {{ record.max_step|default(record.step)|si }}
 let outend = v({{ record.output }})[length(time)-1]
 echo "ALSTAVE value outend=$&outend"
+{% if record.leak is defined %}
+* a held state's supply power is averaged once it has settled, because single points of the
+* current still carry the integration's ringing
+let drawn = -v(vpwr) * i(vvpwr){% for pin in record.leak %} - v({{ pin }}) * i(v{{ pin }}){% endfor %}
+
+meas tran supply_power avg drawn from={{ record.leak_from|si }} to={{ record.stop|si }}
+echo "ALSTAVE value supply_power=$&supply_power"
+{% endif %}
 {% if record.window %}
 meas tran low min v({{ record.output }}) from={{ record.window[0]|si }} to={{ record.window[1]|si }}
 meas tran high max v({{ record.output }}) from={{ record.window[0]|si }} to={{ record.window[1]|si }}

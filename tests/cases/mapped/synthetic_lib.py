@@ -30,6 +30,8 @@ DELAYS = {
     "nor2_1": (0.05, 0.03),
     ("xor2_1", "positive_unate"): (0.07, 0.06),
     ("xor2_1", "negative_unate"): (0.08, 0.07),
+    "dlxtn_1": (0.3, 0.25),
+    "dfxtp_1": (0.3, 0.28),
 }
 
 
@@ -44,7 +46,7 @@ def result(cell):
         rise, fall = DELAYS.get(short) or DELAYS[(short, arc.sense)]
         arcs.append(ArcTables(arc.related, arc.pin, arc.sense, arc.when, SLEWS, LOADS,
                               flat(rise), flat(fall), flat(TRANSITION), flat(TRANSITION),
-                              flat(0.0), flat(0.0)))
+                              flat(0.0), flat(0.0), kind=arc.kind))
     return CellCorner(cell.name, "tt_025C_1v80", arcs=arcs,
                       pin_capacitance={pin: (PIN_CAPACITANCE, PIN_CAPACITANCE)
                                        for pin in cell.inputs},

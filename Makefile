@@ -9,7 +9,7 @@ BIN := $(VENV)/bin
 # non-zero if any of them failed.
 MAKEFLAGS += --keep-going
 .NOTPARALLEL:
-.PHONY: all test unit sample paths mapped capacitance signoff pending
+.PHONY: all test unit sample paths mapped clocked capacitance signoff pending
 
 # STEP TIMING
 # $(call step,NAME,COMMAND)
@@ -29,7 +29,7 @@ $(BIN)/alstave: pyproject.toml
 		$(BIN)/python -m pip install --quiet --editable '.[test]' && touch $@)
 
 # TESTS
-test: unit sample paths mapped capacitance signoff pending
+test: unit sample paths mapped clocked capacitance signoff pending
 
 unit: $(BIN)/alstave
 	$(call step,unit,$(BIN)/python -m pytest -q -p no:cacheprovider)
@@ -45,6 +45,9 @@ paths: $(BIN)/alstave
 
 mapped: $(BIN)/alstave
 	$(call step,mapped,$(BIN)/alstave check mapped --jobs $(JOBS))
+
+clocked: $(BIN)/alstave
+	$(call step,clocked,$(BIN)/alstave check clocked --jobs $(JOBS))
 
 capacitance: $(BIN)/alstave
 	$(call step,capacitance,$(BIN)/alstave check capacitance --jobs $(JOBS))

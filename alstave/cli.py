@@ -110,6 +110,23 @@ def mapped(corners, lib_dir, jobs):
 
 
 @check.command()
+@click.option("--corner", "--corners", "corners", multiple=True,
+              help="Corner to check (default: all).")
+@click.option("--lib-dir", default="lib", show_default=True)
+@click.option("--jobs", type=int, help="Worker processes (default: one per core).")
+def clocked(corners, lib_dir, jobs):
+    """Map the registered thermometer readout on the kit reference library and time its worst
+    register-to-register path with OpenSTA and ngspice."""
+    from alstave import clocked as clocked_path
+
+    try:
+        code = clocked_path.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
+    except AlstaveError as error:
+        _fail(error)
+    sys.exit(code)
+
+
+@check.command()
 @click.option("--lib-dir", default="lib", show_default=True)
 @click.option("--jobs", type=int, help="ngspice runs at once (default: one per core).")
 def capacitance(lib_dir, jobs):
@@ -118,6 +135,31 @@ def capacitance(lib_dir, jobs):
 
     try:
         code = pin_capacitance.main(lib_dir=lib_dir, jobs=jobs)
+    except AlstaveError as error:
+        _fail(error)
+    sys.exit(code)
+
+
+@main.group("report")
+def report_group():
+    """Reports on the written views."""
+
+
+@report_group.command()
+@click.option("--lib-dir", default="lib", show_default=True)
+@click.option("--report", "report_path", default="build/signoff/kit_reference/report.json",
+              show_default=True, help="signoff's report.json with the median constraint errors.")
+@click.option("--no-report", is_flag=True, help="Read no signoff median, and say so.")
+@click.option("--corner", "--corners", "corners", multiple=True,
+              help="Corner to report (default: every corner with a Liberty file).")
+def constraints(lib_dir, report_path, no_report, corners):
+    """Worst setup, hold and pulse width errors of the kit reference against the kit's tables,
+    with signoff's median constraint error per corner."""
+    from alstave import constraints as constraint_errors
+
+    try:
+        code = constraint_errors.main(lib_dir=lib_dir, report=None if no_report else report_path,
+                                      corners=list(corners) or None)
     except AlstaveError as error:
         _fail(error)
     sys.exit(code)

@@ -122,3 +122,20 @@ def constraint_index(path, cell):
     """Related and constrained pin slews of a cell's first setup or hold table."""
     return _first_table(path, cell, r"(rise|fall)_constraint\s*\(\"?vio_\w+\"?\)\s*\{",
                         "setup or hold table")
+
+
+_OPENING = re.compile(r"(\w+)\s*\(([^(){};]*)\)\s*\{")
+
+
+def groups(text, where):
+    """Kind, name, body and span of each group at the top level of a Liberty body."""
+    found = []
+    position = 0
+    while True:
+        match = _OPENING.search(text, position)
+        if match is None:
+            return found
+        end = block_end(text, match.end(), where)
+        name = match.group(2).strip().strip('"')
+        found.append((match.group(1), name, text[match.end():end - 1], match.start(), end))
+        position = end

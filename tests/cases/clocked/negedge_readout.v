@@ -1,0 +1,26 @@
+// The readout with its output register on the falling clock edge.
+
+module therm_readout (
+  input         clk,
+  input  [15:0] t,
+  output [4:0]  count
+);
+
+  reg [15:0] word;
+  wire [4:0] code;
+  reg [4:0] held;
+
+  always @(posedge clk)
+    word <= t;
+
+  therm_encoder encoder (
+    .t     (word),
+    .count (code)
+  );
+
+  always @(negedge clk)
+    held <= code;
+
+  assign count = held;
+
+endmodule

@@ -19,6 +19,7 @@ make test
 | sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/ |
 | paths | `alstave check paths` |
 | mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
+| clocked | `alstave check clocked`, the worst register-to-register path of rtl/therm_readout.v on dfxtp_1, OpenSTA's clock to Q, logic and setup against the least period that ngspice captures, with the same rule for a kit corner with no Liberty |
 | capacitance | `alstave check capacitance`, every input pin capacitance of the tt_025C_1v80 Liberty against a series ammeter in ngspice |
 | signoff | `signoff run signoff/jm_cells.toml` and `signoff run signoff/kit_reference.toml` |
 | pending | `alstave pending --check`, which prints signoff/pending |
@@ -43,7 +44,7 @@ The project needs signoff, the sign-off tool of the machine (`signoff help`). si
 | Datasheet | doc/datasheet.md | not built yet |
 | Delay against supply | models/scaling__CORNER.json | not built yet |
 
-The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only. The kit reference uses the kit's own corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the characterisation notes (Characterisation, section Kit reference) give its agreement with the kit's tables.
+The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only. The kit reference uses the kit's own corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the characterisation notes (Characterisation, section Kit reference) give its agreement with the kit's tables. After `signoff run signoff/kit_reference.toml`, `alstave report constraints` prints the worst setup, hold and pulse width errors of the kit reference against the kit's tables per corner, beside the median that signoff wrote to its report.json.
 
 ## Open items
 

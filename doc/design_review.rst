@@ -490,3 +490,63 @@ The work of the kit reference, the latch, the chain and the input stage could no
      - low
      - pdinv_1 and dynlatch_1 carry ``dont_use : true``. The chain and monitor netlists place them by name.
      - tests/test_dont_use.py: Yosys maps a latch and an inverter with the tt Liberty and uses neither cell, and a copy without the flag maps the latch onto dynlatch_1. cellmatch and ABC did not pick pdinv_1 without the flag either, so for pdinv_1 the test of the committed flag is what guards it.
+
+Kit latch and flip-flop
+-----------------------
+
+Building dlxtn_1 and dfxtp_1 of the kit reference with the latch code and a new flip-flop code raised the cases below. They are findings of the runs and of the tests written with them, not of a review.
+
+.. list-table:: Cases of the kit latch and flip-flop
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The extracted kit latches and flip-flops use sky130_fd_pr__special_nfet_01v8 and special_pfet_01v8_hvt in their feedback, which our MOSFET subset of the kit's corner section did not load, so ngspice stopped on an unknown subcircuit.
+     - high
+     - The subset also loads the two special FET models of the process and their mismatch files, as the corner section does.
+     - ``test_special_mosfets_of_the_kit_flop_match_the_full_kit_section`` in tests/test_models.py: one clock edge of the extracted dfxtp_1 gives the same delay and supply charge within one part per million with the subset and with the whole tt section.
+   * - 2
+     - The latch code named D, GATE_N and Q_N and took the output as inverted, so it could serve only dynlatch_1.
+     - medium
+     - The data pin, the enable and the output's polarity come from the latch group and the output's function. A latch whose enable is active high is refused with a message.
+     - ``test_pins_of_the_kit_latch_and_flop``, ``test_enable_active_high_or_an_output_that_is_no_state_is_refused`` and ``test_latch_without_inversion_targets_the_data_level`` in tests/test_flipflop.py, and the unchanged tests/test_latch.py.
+   * - 3
+     - A held state of a static store read from the supply current 3 ns after the last edge gave 13 nW for dfxtp_1 at tt, where the settled figure is near 12.5 pW. Nodes that only leakage charges settle over hundreds of microseconds.
+     - medium
+     - The held state runs for 1 ms in steps that grow to 50 us, and the power is averaged over its last tenth. The output must still show the stored level at the end, or the build stops.
+     - ``test_held_state_whose_output_lost_the_stored_level_stops`` in tests/test_flipflop.py, and signoff's leakage items of both cells on b94b1f7, which take their own operating points: for dlxtn_1 at tt our ``!D&GATE_N&Q`` is 5.763 pW against signoff's 5.75 pW and ``D&GATE_N&!Q`` 12.37 against 12.36 pW.
+   * - 4
+     - The first hold tables of dfxtp_1 had rise and fall swapped against the kit's: at tt, CLK 0.01 ns and D 0.5 ns, our D rising read -236 ps where the kit's fall_constraint reads -251 ps. A hold trial's own data edge is the one that returns D after the clock, which is opposite to the level that was stored.
+     - medium
+     - The hold trial's level is that of its returning edge, so rise_constraint is the trial whose D returns high.
+     - ``test_hold_trial_returns_d_to_its_level_and_must_keep_the_other`` and ``test_flop_tables_take_d_rising_as_rise_and_the_high_pulse_as_rise`` in tests/test_flipflop.py.
+   * - 5
+     - Under a heavy load Q had not reached the level stored by the loading clock pulse when the timed clock edge started (0.97 V at tt and 0.08 pF), so the first build measured clock-to-Q from a moving output. The next one stopped at ff on an output 2.5 percent short of its rail at 0.216 pF.
+     - high
+     - The timed edge waits 1 ns plus five expected output transitions after the loading pulse. An output more than 2 percent of the supply from its stored level when the timed edge starts is rerun with twice the wait and twice the time after the edge, at most three times, and then the build stops with the run folder.
+     - ``test_heavy_load_waits_for_the_stored_level_before_the_timed_edge``, ``test_output_not_at_its_stored_level_when_the_clock_edge_starts_stops`` and ``test_output_short_of_its_stored_level_is_rerun_with_twice_the_wait`` in tests/test_flipflop.py, and the build on ca5c181.
+   * - 6
+     - A clock-to-output sequence whose data edge came after the clock edge would measure a capture race rather than the arc.
+     - medium
+     - The sequence is refused unless D settles at least 0.3 ns before the clock edge starts.
+     - ``test_data_edge_after_or_too_close_to_the_clock_edge_is_refused`` in tests/test_flipflop.py.
+   * - 7
+     - The constraints of both cells lie 12.5 percent (tt) and 27.7 percent (ss) from the kit's at signoff's median, up to 415 ps at the kit's 5 ns clock slews, and the pulse width of dlxtn_1 is 83 percent above the kit's at tt, because we take the slower of the two stored levels.
+     - low
+     - Not changed. signoff compares constraints only roughly and its arcs check passed our values at both corners. The figures are reported per corner and kind (Characterisation, section Kit reference).
+     - ``alstave report constraints`` with signoff's report.json, on b94b1f7.
+   * - 8
+     - The clocked-path check ran the whole mapped readout, 21 registers and 54 gates, in every trial, and took 13 min at tt and 20 min at ss on 2 cores per corner, past the CI budget of the own checks.
+     - medium
+     - Registers off the path that hold their Q still are sources at their level, and output registers off the path are left out unless their D loads a path net. Nine bisection steps instead of twelve leave the figure within 0.3 percent of the path.
+     - ``test_deck_holds_the_logic_and_the_registers_on_the_path`` in tests/test_clocked.py, and the whole and reduced runs on b94b1f7, which agree within 0.3 percent (Characterisation, section Clocked path).
+   * - 9
+     - A period found by ngspice with a looser capture rule than OpenSTA's setup, such as Q merely reaching its new level, would be shorter than OpenSTA's figure for the same cells, and the comparison would mix two definitions.
+     - medium
+     - The ngspice capture uses the kit's 10 percent push-out of clock to Q against a long-period reference, the same rule as our setup tables, and the figure compared is the least capturing launch-to-capture period against OpenSTA's arrival plus setup.
+     - ``alstave check clocked`` in CI; the capture rule and the bracket are tested in tests/test_clocked.py.

@@ -15,7 +15,7 @@ The input edge of alstave_jm is the chain edge of section Driver waveform, stret
 
 Internal energy is the VPWR energy from the start of the ramp to the stop time, less the leakage of the final state over that window, and less the charge that VPWR gave the load times VDD for a rising output.
 
-Note that the decks load only the MOSFET part of each corner section of libs.tech/combined/sky130.lib.spice (the corner's FET parameters and models_global and models_fet, with the section's own parameters). The whole section also loads bipolar, diode, resistor and legacy models that no cell uses. tests/test_models.py runs one dlinv_1 edge both ways at tt 25 C, ss 125 C and ff -55 C and requires the same delay and supply charge within one part per million.
+Note that the decks load only the MOSFET part of each corner section of libs.tech/combined/sky130.lib.spice (the corner's FET parameters and models_global and models_fet, with the section's own parameters, and the special_nfet_01v8 and special_pfet_01v8_hvt models that the kit's latches and flip-flops use in their feedback). The whole section also loads bipolar, diode, resistor and legacy models that no cell uses. tests/test_models.py runs one dlinv_1 edge both ways at tt 25 C, ss 125 C and ff -55 C and requires the same delay and supply charge within one part per million.
 
 Every deck sets `.option gmin=1e-15`, and so do our signoff benches. ngspice's default gmin of 1e-12 S across a junction at 1.8 V passes 1.8 pA, or 3.2 pW from the supply, while the off-nfet state of dlinv_1 leaks 0.076 pW at tt at 1e-15 S (lib/alstave_jm__tt_025C_1v80.lib of the build below). signoff's own checks of jm_cells run at ngspice's default gmin. Its leakage check takes an operating point of each state at that gmin and at 1e-15 S and accepts either figure, and it recognises a dynamic node that drifts to mid-rail by the difference between the two. With 1e-15 S set for the whole configuration both points were equal, and the held state `!D&GATE_N&Q_N` of dynlatch_1 was compared at 0.66 uW, the crowbar current of the output inverter with its floating input at mid-rail (`signoff run --only liberty,logic,arcs` on a configuration of dynlatch_1 alone, with a tt Liberty built from the latch code before commit 6e01eff).
 
@@ -31,10 +31,23 @@ dynlatch_1 goes through the same steps, starting from the index points of sky130
 - Setup and hold of D against GATE_N rising, and the shortest GATE_N low pulse, follow the definition that the kit's latch names in each constraint group (`violation_delay_degrade_pct` of 10), and ours carry the same attribute. D always moves to the level opposite the stored one. A trial passes when Q_N stays within 10 percent of the supply of the rail it should hold over a 1 ns window starting 0.5 ns after GATE_N's closing ramp (for hold, over the whole sequence). For setup and pulse width its delay, from D or from GATE_N falling, must also be no more than 10 percent longer than at the long end of the bracket.
 - Each search simulates both ends of its bracket first. The short end must fail and the long end pass, or the build stops and names the run folder. Twelve bisection steps follow, and the table takes the passing end of the last bracket. All points of all corners of a process share one session per step. The points are the kit's constraint slews (0.01, 0.5 and 1.5 ns at tt and ff) capped at 1.5 ns, with their middle added where the cap leaves two, at the kit's smallest load.
 - The pulse width is the larger of the two stored levels, and never less than the length of one whole input edge (4.44 times the slew for the chain edge), which is the shortest pulse that reaches the rail, as the kit's tables do with their ramp. A shorter pulse is the sum of its falling and rising edges held between the rails, which is also how signoff builds one.
-- With GATE_N high the store floats, and an operating point lets it drift to the level at which its leakage currents balance, near mid-rail, where the output inverter conducts. The leakage of the four held states is therefore taken from an operating point in which a source holds the store at its rail, as the power of VPWR and the input sources. The transparent states use a plain operating point.
+- With GATE_N high the store of dynlatch_1 floats, and an operating point lets it drift to the level at which its leakage currents balance, near mid-rail, where the output inverter conducts. The leakage of the four held states is therefore taken from an operating point in which a source holds the store at its rail, as the power of VPWR and the input sources. The transparent states use a plain operating point.
 - D capacitance is taken with GATE_N low, by the definition of section Pin capacitance. GATE_N capacitance and internal energy come from GATE_N edges with D at the stored level, so Q_N holds still, as the mean over both stored levels.
 
+The same code serves any latch whose enable is active low (`enable : "!PIN"` in its latch group), with the data pin, the enable and the output's polarity taken from that group and the output's function. A latch with a static store (dlxtn_1 of the kit reference) has no storage node named, so its held states are written through the open latch, which then closes before D moves to the state's level. The supply power is averaged over the last tenth of a 1 ms transient whose steps grow to 50 us. The store's internal nodes are charged only by leakage. In probe runs of dfxtp_1 at tt (decks not kept), one held state read 13 nW 3 ns after the last edge and 1.5 nW after 20 ns, and another read 32 pW after 1 us, 12.7 pW after 0.1 ms and 12.5 pW after 1 ms. The output must still show the stored level at the end, or the build stops.
+
 Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds at a light load. The gate starts to close early in a slow GATE_N edge, so the setup time at the 1.5 ns GATE_N slew approaches the part of that ramp before its 50 percent point.
+
+### Flip-flop
+
+dfxtp_1 of the kit reference is characterised by alstave/flipflop.py, which reuses the latch code with its own sequences. Every sequence starts with a 10 ps clock pulse that stores the old level.
+
+- CLK to Q (`rising_edge`, `non_unate`) is timed from a clock edge at the index slew. D moves to the new level by a 10 ps edge and settles for at least 0.3 ns before that clock edge starts. A sequence whose data edge comes later is refused. Under a heavy load Q needs time to reach the stored level after the storing pulse, so the timed edge waits 1 ns plus five expected output transitions after it, and the build stops if Q is not within 2 percent of the supply of that level when the timed edge starts. Energy and input charge are integrated from the start of the clock edge, and the leakage of the final state is taken off over that window.
+- Setup and hold of D against CLK rising, and the shortest CLK high and low pulses, use the kit's definition as for the latch. The clock-to-Q delay is timed in every trial, so each must store the level and push the delay out by no more than 10 percent over the long end of its bracket. A setup trial moves D to the new level gap before the clock edge. A hold trial first settles D at the other level and moves it back gap after the clock edge, so the table's rise_constraint is the trial whose returning D edge rises. A high pulse follows a settled new D. A low pulse follows a clock that stayed high after storing the old level, while D moved. rise_constraint of min_pulse_width is the high pulse and fall_constraint the low one, each the larger of the two data levels and never less than one whole input edge.
+- The eight leakage states of CLK, D and Q are held states as above. D capacitance comes from a D edge with CLK low and Q still. CLK capacitance and internal energy come from CLK edges with D at the stored level, as the mean over both levels.
+- Constraint points are the kit's own at each corner (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss), for the kit's latch too. Our own cells keep the capped points above.
+
+tests/test_flipflop_sweep.py finds the setup of dfxtp_1 at tt for a rising D, with 0.01 ns on CLK and D, by the bisection and again by a deck of its own that sweeps the data offset in 1 ps steps and judges each trial in the test. In its run on commit ca5c181 the bisection gave 73.19 ps and the sweep passed first at 74.19 ps, one step above. The sweep deck places its clock edge 1.5 ns in, later than the characteriser's 0.8 ns, and that alone moved the delay at 73.19 ps by 0.2 ps in scratch runs of the same deck.
 
 ## Results
 
@@ -154,18 +167,43 @@ Every row is inside the bound, but OpenSTA sees a smaller step between settings 
 
 ## Kit reference
 
-To check the method against an independent reference, we characterise eight sky130_fd_sc_hd cells (inv_1, inv_2, clkinv_1, buf_1, clkbuf_1, nand2_1, nor2_1 and xor2_1) with the same code and compare them with the kit's shipped tables. `alstave build --library kit_reference` writes lib/kit_reference__CORNER.lib at the kit's corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The latch and flip-flop of the sample (dlxtn_1 and dfxtp_1) come with the dynlatch_1 work and are listed in signoff/pending.
+To check the method against an independent reference, we characterise ten sky130_fd_sc_hd cells (inv_1, inv_2, clkinv_1, buf_1, clkbuf_1, nand2_1, nor2_1, xor2_1, the latch dlxtn_1 and the flip-flop dfxtp_1) with the same code and compare them with the kit's shipped tables. `alstave build --library kit_reference` writes lib/kit_reference__CORNER.lib at the kit's corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. dlxtn_1 goes through the latch code of dynlatch_1 (section Latch) and dfxtp_1 through the flip-flop code (section Flip-flop), with nothing written for either cell alone.
 
-The method differs from alstave_jm in four places:
+The method differs from alstave_jm in five places:
 
 - The netlists are the kit's layouts as `signoff extract signoff/kit_reference.toml` writes them into build/extracted/, with C-only parasitics. The build runs the extraction itself (about 3 s), and signoff's checks of this configuration simulate the same extraction.
 - The grid starts from the kit's own index points of the cell at that corner and is not capped at max_transition, so the ss tables run to 5 ns and 0.41 pF as the kit's do. Points are added between them by the same refinement as for alstave_jm. `max_capacitance` is the load at which the slower edge reaches 1.5 ns, or the last load point if that is smaller.
 - A side input takes a level under which the arc's input moves the output in the arc's sense and which the arc's `when` allows. Where several levels qualify, the slowest one at the middle of the grid is used for each edge. For the eight cells every arc has exactly one such level (B high for nand2_1 A, B low for nor2_1 A).
 - xor2_1 has a positive_unate arc with `when : "!B"` and a negative_unate arc with `when : "B"` from each input, like the kit's two groups per pin.
+- Setup, hold and pulse width are searched at the kit's own constraint points of the corner, up to 5 ns at ss, with the kit's ramp.
 
 ### Results
 
-The library was built by `alstave build --library kit_reference --jobs 6` on the sources of commit 872d846 (6 cores, 20 min wall, 73 min CPU). signoff's verdicts below are from `signoff run -j 6 signoff/kit_reference.toml` on those files, once with all three corners given their lib and once as committed. The pin capacitance was then taken until the output settles and the tt and ss files rebuilt by the same command on commit 4ecf159. Only capacitance lines changed, and signoff gave the same medians on them.
+The library with dlxtn_1 and dfxtp_1 was built by `alstave build --library kit_reference --jobs 6` on the sources of commit ca5c181 (6 cores, 2026 s wall) and judged by `signoff run -j 6 signoff/kit_reference.toml` on those files (commit b94b1f7). The eight combinational cells came out the same at tt, and at ss within a few femtoseconds of the earlier build, which loaded the models without the special FETs. The medians are signoff's figures kit_median_error_CORNER_extracted_pct from its report.json. The columns without the two cells are our median over signoff's models/reference.CORNER.csv with their rows taken out, and they equal the figures of the earlier build. ff_n40C_1v95 is the left-out corner, judged by the same build in build/left_out/.
+
+| corner | median, all ten cells | without dlxtn_1 and dfxtp_1 | dlxtn_1 alone | dfxtp_1 alone |
+|---|---|---|---|---|
+| tt_025C_1v80 | 8.90 % of 7216 entries | 9.08 % of 6628 | 7.9 % of 392 | 5.1 % of 196 |
+| ss_100C_1v60 | 9.13 % of 9976 entries | 8.87 % of 9304 | 9.6 % of 448 | 13.4 % of 224 |
+| ff_n40C_1v95 (left out) | 19.59 % of 9228 entries | 19.67 % of 8640 | 19.5 % of 392 | 16.7 % of 196 |
+
+The rising output of both cells has a rise_transition about 15 percent slower than the kit's at tt, as for the combinational cells. At ss their delays are faster than the kit's (cell_rise -11 and -17 percent, fall_transition -21 percent at the median), so dfxtp_1 alone misses 10 percent there. signoff judges the median of a corner, which passes. signoff's arcs check passed every item of both cells at both corners (401 of 401 items), including its own trials at our setup, hold and pulse width and 30 percent short of them.
+
+The constraints are compared by signoff only roughly. Their median comes from the same report.json (kit_median_error_CORNER_constraints_pct), and the worst entries from `alstave report constraints`, which pairs each of our setup_rising, hold_rising and min_pulse_width tables with the kit's table at the kit's own index points. The error is (ours - kit) / |kit|, and the difference is ours - kit.
+
+| corner | signoff median | kind | entries | worst error | worst difference |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 12.5 % | setup | 36 | +171 % (dfxtp_1 D falling at CLK 0.5 ns, D 0.01 ns: 7.7 against -10.8 ps) | +90.5 ps (dlxtn_1 D falling at 1.5, 1.5 ns) |
+| tt_025C_1v80 | | hold | 36 | -100 % (dlxtn_1 D rising at 1.5, 0.01 ns: -0.1 against 36.0 ps) | -94.8 ps (dlxtn_1 D falling at 1.5, 1.5 ns) |
+| tt_025C_1v80 | | min_pulse_width | 9 | +83 % (dlxtn_1 GATE_N low at 0.01 ns: 253.9 against 139.0 ps) | +114.9 ps (the same entry) |
+| ss_100C_1v60 | 27.7 % | setup | 36 | +1722 % (dlxtn_1 D falling at 2.5, 0.01 ns: 198.4 against -12.2 ps) | +415.5 ps (dlxtn_1 D falling at 5, 0.01 ns) |
+| ss_100C_1v60 | | hold | 36 | -672 % (dfxtp_1 D rising at 5, 2.5 ns: -193.6 against -25.1 ps) | -372.6 ps (dlxtn_1 D falling at 5, 5 ns) |
+| ss_100C_1v60 | | min_pulse_width | 9 | +43 % (dlxtn_1 GATE_N low at 0.01 ns: 413.0 against 289.6 ps) | +123.5 ps (the same entry) |
+| ff_n40C_1v95 (left out) | 14.5 % | | | | |
+
+The ff median is from the left-out corner's report.json (build/left_out/signoff/ff_n40C_1v95). Near the fastest clock edge the tables agree within tens of picoseconds, and the largest differences lie at the kit's 2.5 and 5 ns clock slews at ss, where a few percent of the clock ramp decides the constraint. There the kit's setup of dlxtn_1 for a falling D falls with the GATE_N slew (234, -12 and -55 ps) and ours does not (221, 198 and 361 ps). The percent errors are large wherever the kit's value is near zero, as for most hold entries. The pulse width of dlxtn_1 is that of a rising Q (254 ps at tt), while the kit's 139 ps lies close to our falling Q (159 ps). Every other pulse width of the kit is the length of its own ramp, as ours is.
+
+The eight combinational cells were first built by `alstave build --library kit_reference --jobs 6` on the sources of commit 872d846 (6 cores, 20 min wall, 73 min CPU). signoff's verdicts below are from `signoff run -j 6 signoff/kit_reference.toml` on those files, once with all three corners given their lib and once as committed. The pin capacitance was then taken until the output settles and the tt and ss files rebuilt by the same command on commit 4ecf159. Only capacitance lines changed, and signoff gave the same medians on them.
 
 | corner | kit median error (signoff) | signed median, cell_rise / cell_fall / rise_transition / fall_transition | furthest cells (median error) |
 |---|---|---|---|
@@ -175,7 +213,7 @@ The library was built by `alstave build --library kit_reference --jobs 6` on the
 
 A positive error means that our table, and ngspice, is slower than the kit's table. The signed medians come from signoff's models/reference.CORNER.csv.
 
-tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it, so its Liberty is left out of the written library and the corner stands in signoff/pending as kit_reference:liberty:ff_n40C_1v95/present. A full `alstave build --library kit_reference` still characterises it, into build/left_out/, and judges that Liberty with `signoff run --only reference` on a configuration written there for the measurement alone. It prints the median that signoff's report.json gives (figure kit_median_error_CORNER_extracted_pct) and the row to put into signoff/pending, and copies the Liberty into lib/ only when the median is within the bound. That flow is tested on copies with synthetic reports (tests/test_left_out.py), and a probe of the committed tt Liberty through the same signoff call read back 9.08 percent. The ff corner has not been measured this way yet; that comes with the next full kit build. The rising outputs drive the miss. To check that the gap lies between the kit's table and the installed models and not in our decks, one rising-output edge of inv_1 (53 ps input slew, 3.9 fF) was run with the kit's whole `ff` section of sky130.lib.spice instead of our MOSFET subset. It gave a delay of 61.1 ps and a slew of 50.0 ps, the same as our table, against 47.7 ps and 34.5 ps in the kit's table. signoff's arcs check passed at all three corners (447 items with ff, 299 without), and its largest error was about 0.31 of its bound at every corner.
+tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it, so its Liberty is left out of the written library and the corner stands in signoff/pending as kit_reference:liberty:ff_n40C_1v95/present. A full `alstave build --library kit_reference` still characterises it, into build/left_out/, and judges that Liberty with `signoff run --only reference` on a configuration written there for the measurement alone. It prints the median that signoff's report.json gives (figure kit_median_error_CORNER_extracted_pct) and the row to put into signoff/pending, and copies the Liberty into lib/ only when the median is within the bound. That flow is tested on copies with synthetic reports (tests/test_left_out.py), and a probe of the committed tt Liberty through the same signoff call read back 9.08 percent. The build on ca5c181 was the first to measure the ff corner this way, at 19.59 percent. The rising outputs drive the miss. To check that the gap lies between the kit's table and the installed models and not in our decks, one rising-output edge of inv_1 (53 ps input slew, 3.9 fF) was run with the kit's whole `ff` section of sky130.lib.spice instead of our MOSFET subset. It gave a delay of 61.1 ps and a slew of 50.0 ps, the same as our table, against 47.7 ps and 34.5 ps in the kit's table. signoff's arcs check passed at all three corners (447 items with ff, 299 without), and its largest error was about 0.31 of its bound at every corner.
 
 | cell | tt_025C_1v80 grid | ss_100C_1v60 grid | ff_n40C_1v95 grid (not written) |
 |---|---|---|---|
@@ -187,8 +225,10 @@ tt_025C_1v80 and ss_100C_1v60 meet the 10 percent bound. ff_n40C_1v95 misses it,
 | nand2_1 | 12 x 12 | 15 x 14 | 13 x 14 |
 | nor2_1 | 13 x 13 | 15 x 14 | 13 x 15 |
 | xor2_1 | 12 x 8 | 13 x 11 | 13 x 12 |
+| dlxtn_1 | 7 x 7 | 8 x 7 | 7 x 7 |
+| dfxtp_1 | 7 x 7 | 8 x 7 | 7 x 7 |
 
-The kit's grids are 7 x 7. In the build on 872d846 a table entry cost 0.19 to 0.68 CPU s (cost.csv of its run folder), and the most was xor2_1 at ss (4236 transients, 783 CPU s) because its four arcs each need their own refinement.
+The kit's grids are 7 x 7. In the build on ca5c181 the sequential cells cost the most: dfxtp_1 took 950, 1422 and 939 CPU s at tt, ss and ff (about 1,150 to 1,230 transients each, most of them in the twelve bisection steps), and dlxtn_1 546, 939 and 537 CPU s. In the build on 872d846 a table entry cost 0.19 to 0.68 CPU s (cost.csv of its run folder), and the most was xor2_1 at ss (4236 transients, 783 CPU s) because its four arcs each need their own refinement.
 
 The CI sample holds inv_1 and nand2_1 at tt_025C_1v80 in lib/sample/kit_reference__tt_025C_1v80.lib, written by `alstave build --library kit_reference --sample`. Their tables are the same as in the full build. `alstave build --library kit_reference --sample --jobs 2` took 2 min 19 s on 2 cores on the sources of commit 4ecf159.
 
@@ -216,3 +256,26 @@ A kit corner with no Liberty is printed as not timed, with the reason of its row
 The input capacitance of the kit cells grew by 6 to 15 percent at tt (nand2_1 A from 2.164 to 2.483 fF, inv_1 from 2.249 to 2.423 fF), more than that of dlinv_1, so the mapped path moved further than the delay line.
 
 Yosys maps the encoder to 15 inv_1, 30 nand2_1 and 7 nor2_1, and the worst path runs from t[15] to count[1] through five cells. A ones counter was tried first. Its worst path (15 cells from t[0] to count[3] through the carry logic) is a false path, because no input word carries an edge through it with static side inputs. The check refused it, and tests/cases/mapped/ones_counter.v keeps it as a test case.
+
+## Clocked path
+
+rtl/therm_readout.v puts a 16-bit register on the thermometer word, the encoder of section Mapped design, and a 5-bit register on its count. Yosys maps it with the kit reference Liberty of each corner, with dfflibmap onto dfxtp_1 (yosys/therm_readout.tcl), to 21 dfxtp_1, 13 inv_1, 27 nand2_1 and 14 nor2_1. `alstave check clocked` then times the worst register-to-register path at every kit corner whose Liberty is written, and prints a corner with no Liberty as not timed under the same rule as the mapped check.
+
+The two figures measure the same thing, the least clock period at which the capture register takes the launched data:
+
+- OpenSTA (sta/therm_readout.tcl) runs an ideal clock with no latency or uncertainty and a 50 ps clock and input slew. Its figure is the data arrival at the capture D pin, counted from the 50 percent point of the launch clock edge (clock to Q plus logic), plus the setup time that it looked up in our dfxtp_1 table. This equals the period less the slack, which the check confirms.
+- ngspice runs the mapped netlist from the extracted cells with a ramp of the same slew on the clock. Two clock pulses load the word before the move, the input word moves well clear of any clock edge, and the launch edge follows. The capture edge comes a period later, with the clock high for half of it. The capture register passes when its Q reaches within 10 percent of the supply of the new level and stays there, and its clock-to-Q delay is no more than 10 percent longer than in a reference trial whose period is three times OpenSTA's figure. That is the kit's `violation_delay_degrade_pct` of 10, which also defines our setup table. The capture Q must keep its old level until the capture edge, and every path net must move with the edge that OpenSTA reports.
+- The ngspice figure is the least passing period, found by nine bisection steps between 0.5 and 2 times OpenSTA's figure, whose two ends are simulated first. A trial at OpenSTA's own figure must capture, or the check fails with its run folder.
+- The gates, the launch and capture registers and any register whose D loads a path net are simulated. Every other input register holds its Q still, so a source at its level stands in for it, and the other output registers are left out, because the 21 registers hold most of the devices. On the sources of commit b94b1f7 the whole netlist and the reduced one gave the same figures within 0.3 percent (0.7404 and 0.7395 ns at tt rising, 1.4189 and 1.4222 ns at ss falling), and the check ran about five times faster, partly because it now takes nine bisection steps instead of twelve.
+
+Only t[13] moves, and the worst path runs from g58/CLK to g73/D through six gates at both corners. The figures are from `alstave check clocked --jobs 4` on the library of commit b94b1f7 (224 s wall on 4 cores).
+
+| corner | edge at D | clock to Q (ns) | logic (ns) | setup (ns) | OpenSTA (ns) | ngspice (ns) | error |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | rise | 0.3220 | 0.3616 | 0.0752 | 0.7588 | 0.7395 | +2.61 % |
+| tt_025C_1v80 | fall | 0.3238 | 0.4262 | 0.1214 | 0.8714 | 0.8493 | +2.61 % |
+| ss_100C_1v60 | rise | 0.5217 | 0.5434 | 0.1870 | 1.2520 | 1.2092 | +3.54 % |
+| ss_100C_1v60 | fall | 0.5352 | 0.6558 | 0.3088 | 1.4999 | 1.4222 | +5.46 % |
+| ff_n40C_1v95 | not timed, no Liberty | | | | | | |
+
+The bisection leaves the ngspice figure within 0.3 percent of the path (1.5 times OpenSTA's figure over 512). At OpenSTA's own figure the capture register took the new level in every case, with clock to Q 0.6 to 4.7 percent over the reference.

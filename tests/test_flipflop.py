@@ -10,7 +10,7 @@ from alstave.flipflop import (CLOCK_LEAD_NS, PULSES, FlipFlopCharacteriser, flop
                               flop_timeline)
 from alstave.latch import LatchCharacteriser, Search, Sequence, latch_pins
 from alstave.liberty import cell_lines
-from alstave.library import KIT_CELLS, KIT_PREFIX, get_cell
+from alstave.library import EXTRACTED_DIR, KIT_CELLS, KIT_PREFIX, SUPPLY_PINS, get_cell
 from alstave.spice import Record, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,15 +27,28 @@ def kit_corner():
 
 
 @pytest.fixture(scope="module")
-def flop():
-    characteriser = FlipFlopCharacteriser(FLOP, kit_corner(), Path("unused"), ROOT)
+def stub_root(tmp_path_factory):
+    """A project whose extracted netlists are empty subcircuits with the cells' ports, since
+    these tests run no ngspice."""
+    root = tmp_path_factory.mktemp("project")
+    folder = root / EXTRACTED_DIR
+    folder.mkdir(parents=True)
+    for name in (FLOP, LATCH):
+        pins = " ".join(get_cell(name).pins + SUPPLY_PINS)
+        (folder / f"{name}.spice").write_text(f".subckt {name} {pins}\n.ends\n")
+    return root
+
+
+@pytest.fixture(scope="module")
+def flop(stub_root):
+    characteriser = FlipFlopCharacteriser(FLOP, kit_corner(), Path("unused"), stub_root)
     characteriser.light_load[CORNER] = 0.0005
     return characteriser
 
 
 @pytest.fixture(scope="module")
-def latch():
-    characteriser = LatchCharacteriser(LATCH, kit_corner(), Path("unused"), ROOT)
+def latch(stub_root):
+    characteriser = LatchCharacteriser(LATCH, kit_corner(), Path("unused"), stub_root)
     characteriser.light_load[CORNER] = 0.0005
     return characteriser
 

@@ -28,12 +28,12 @@ DEGRADE = 0.1  # the kit's violation_delay_degrade_pct of 10
 
 # SWEEP
 SPACING = 0.001  # ns
-SIDE = 10  # offsets on each side of the bisection's figure
+SIDE = 5  # offsets on each side of the bisection's figure
 CLOCK = 1.5  # ns, 50 % point of the timed clock edge
 AHEAD = 0.75  # ns, data offset of the reference trial
 SETTLE = 0.5  # ns, from the end of the clock edge to the check window
 KEEP = 1.0  # ns, length of the check window
-STEP = 0.0005  # ns, also the largest step
+STEP = 0.001  # ns, also the largest step
 
 TRIAL = re.compile(r"SWEEP trial offset=(\S+) delay=(\S*) low=(\S+) high=(\S+)")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")

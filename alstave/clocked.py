@@ -10,7 +10,7 @@ from alstave import AlstaveError, kit, mapped, spice
 from alstave.corners import load_corners, select
 from alstave.latch import BAND, DEGRADE_PCT, degraded, in_band
 from alstave.library import KIT_CELLS, KIT_PREFIX
-from alstave.mapping import liberty_cells, run_yosys
+from alstave.mapping import run_yosys
 from alstave.paths import (EDGES, INPUT_SLEW_NS, LIMIT_PCT, STEPS_PER_STAGE, _timed, collect,
                            run_script, worst)
 from alstave.paths import Row as PathRow
@@ -656,18 +656,7 @@ def main(lib_dir="lib", corners=None, jobs=None):
     failures += problems
     notes, times = [], []
 
-    # LIBERTY PER CORNER
-    libraries = {}
-    for corner in chosen:
-        if corner.name not in written:
-            continue
-        liberty = LIBRARY.liberty(lib_dir, corner.name)
-        try:
-            cells = liberty_cells(liberty, f"{LIBRARY.name}__{corner.name}")
-        except AlstaveError as error:
-            failures.append(f"{corner.name}: {error}")
-            continue
-        libraries[corner.name] = (corner, liberty, cells)
+    libraries = mapped.written_libraries(chosen, written, lib_dir, failures)
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # YOSYS, OPENSTA AND SENSITISATION

@@ -3,7 +3,7 @@ from dataclasses import replace
 from alstave import AlstaveError, waveform
 from alstave.characterise import (DELAY_START_NS, SETTLED_FRACTION, CellCorner, Characteriser,
                                   Request)
-from alstave.latch import (BRACKET_MARGIN_NS, HELD_SETTLE_NS, KEEP_NS, PREPARE_NS, PREPARE_SLEW_NS,
+from alstave.latch import (HELD_SETTLE_NS, KEEP_NS, PREPARE_NS, PREPARE_SLEW_NS,
                            QUIET_NS, SETTLE_NS, ConstraintTables, LatchCharacteriser, Sequence,
                            _wave)
 from alstave.spice import SpiceError, number
@@ -253,34 +253,16 @@ class FlipFlopCharacteriser(LatchCharacteriser):
     def timed(self, purpose):
         return True
 
-    def _bracket(self, purpose, related, constrained):
-        if purpose in PULSES:
-            return 0.0, related * self.shape.span + 1.0
-        ramps = (related + constrained) * self.shape.span / 2
-        if purpose == "setup":
-            return -ramps - BRACKET_MARGIN_NS, ramps + BRACKET_MARGIN_NS + 0.5
-        return -ramps - BRACKET_MARGIN_NS - 0.5, ramps + BRACKET_MARGIN_NS
-
     def constraint_tables(self, state, indexes):
-        tables = {corner: [] for corner in self.corners}
+        tables = {}
         for corner in self.corners:
             related_axis, constrained_axis = indexes[corner]
-            for purpose, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
-                table = ConstraintTables(kind, self.data, self.clock, list(related_axis),
-                                         list(constrained_axis))
-                for level, rows in ((1, table.rise), (0, table.fall)):
-                    for x in related_axis:
-                        rows.append([state[(corner, purpose, x, y, level)].passing
-                                     for y in constrained_axis])
-                tables[corner].append(table)
             pulse = ConstraintTables("min_pulse_width", self.clock, self.clock, list(related_axis),
                                      [], output=self.output)
             for purpose, side in PULSES.items():
-                # as for the latch: no pulse shorter than its own edge, and both levels written
-                setattr(pulse, side, [max(max(state[(corner, purpose, x, 0.0, level)].passing
-                                              for level in (0, 1)), x * self.shape.span)
-                                      for x in related_axis])
-            tables[corner].append(pulse)
+                setattr(pulse, side, self.pulse_widths(state, corner, purpose, related_axis))
+            tables[corner] = self.setup_hold_tables(state, corner, related_axis,
+                                                    constrained_axis) + [pulse]
         return tables
 
     # STATIC FIGURES

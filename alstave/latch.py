@@ -496,25 +496,34 @@ class LatchCharacteriser(Characteriser):
         self._write_csv(run_dir, records)
         return run_dir, records
 
+    def setup_hold_tables(self, state, corner, related_axis, constrained_axis):
+        """setup_rising and hold_rising of the data pin, rise_constraint for a rising data edge."""
+        tables = []
+        for purpose, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            table = ConstraintTables(kind, self.data, self.gate, list(related_axis),
+                                     list(constrained_axis))
+            for level, rows in ((1, table.rise), (0, table.fall)):
+                for x in related_axis:
+                    rows.append([state[(corner, purpose, x, y, level)].passing
+                                 for y in constrained_axis])
+            tables.append(table)
+        return tables
+
+    def pulse_widths(self, state, corner, purpose, related_axis):
+        """The kit states no pulse shorter than its own edge, which a pulse must span to reach
+        the rail, and either stored level must be written."""
+        return [max(max(state[(corner, purpose, x, 0.0, level)].passing for level in (0, 1)),
+                    x * self.shape.span) for x in related_axis]
+
     def constraint_tables(self, state, indexes):
-        tables = {corner: [] for corner in self.corners}
+        tables = {}
         for corner in self.corners:
             related_axis, constrained_axis = indexes[corner]
-            for purpose, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
-                table = ConstraintTables(kind, self.data, self.gate, list(related_axis),
-                                         list(constrained_axis))
-                for level, rows in ((1, table.rise), (0, table.fall)):
-                    for x in related_axis:
-                        rows.append([state[(corner, purpose, x, y, level)].passing
-                                     for y in constrained_axis])
-                tables[corner].append(table)
             pulse = ConstraintTables("min_pulse_width", self.gate, self.gate, list(related_axis),
                                      [], output=self.output)
-            # the kit states no pulse shorter than its own edge, which a pulse must span to
-            # reach the rail, and either stored level must be written
-            pulse.fall = [max(max(state[(corner, "pulse", x, 0.0, level)].passing
-                                  for level in (0, 1)), x * self.shape.span) for x in related_axis]
-            tables[corner].append(pulse)
+            pulse.fall = self.pulse_widths(state, corner, "pulse", related_axis)
+            tables[corner] = self.setup_hold_tables(state, corner, related_axis,
+                                                    constrained_axis) + [pulse]
         return tables
 
     def characterise(self):

@@ -724,6 +724,23 @@ def left_out_cells(designs, libraries):
     return failures
 
 
+def written_libraries(chosen, written, lib_dir, failures):
+    """Corner, Liberty path and cells of every chosen corner whose Liberty is written; a file
+    that can't be read is added to failures."""
+    libraries = {}
+    for corner in chosen:
+        if corner.name not in written:
+            continue
+        liberty = LIBRARY.liberty(lib_dir, corner.name)
+        try:
+            cells = liberty_cells(liberty, f"{LIBRARY.name}__{corner.name}")
+        except AlstaveError as error:
+            failures.append(f"{corner.name}: {error}")
+            continue
+        libraries[corner.name] = (corner, liberty, cells)
+    return libraries
+
+
 def main(lib_dir="lib", corners=None, jobs=None):
     try:
         chosen = select(load_corners(LIBRARY.limits), corners)
@@ -738,18 +755,7 @@ def main(lib_dir="lib", corners=None, jobs=None):
     notes = []
     times = []
 
-    # LIBERTY PER CORNER
-    libraries = {}
-    for corner in chosen:
-        if corner.name not in written:
-            continue
-        liberty = LIBRARY.liberty(lib_dir, corner.name)
-        try:
-            cells = liberty_cells(liberty, f"{LIBRARY.name}__{corner.name}")
-        except AlstaveError as error:
-            failures.append(f"{corner.name}: {error}")
-            continue
-        libraries[corner.name] = (corner, liberty, cells)
+    libraries = written_libraries(chosen, written, lib_dir, failures)
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # YOSYS, OPENSTA AND SENSITISATION

@@ -32,8 +32,9 @@ def build(library_name, cells, corners, sample, out, runs, jobs, limits):
     """Characterise a library and write lib/LIBRARY__CORNER.lib. A whole kit reference build
     also characterises each corner left out of its configuration into build/left_out/, and
     copies it into lib/ only when signoff finds its kit median within the limit."""
-    from alstave.build import left_out_corners, plan, report, run_build, written_corners
-    from alstave.left_out import LEFT_OUT_DIR, judge
+    from alstave.corners import left_out_corners, written_corners
+    from alstave.flow.build import plan, report, run_build
+    from alstave.flow.left_out import LEFT_OUT_DIR, judge
 
     library = LIBRARIES[library_name]
     if sample and (cells or corners):
@@ -84,7 +85,7 @@ def check():
 @click.option("--jobs", type=int, help="Worker processes (default: one per core).")
 def paths(corners, lib_dir, jobs):
     """Time the delay line with OpenSTA and ngspice, and map a design with Yosys."""
-    from alstave import paths as timed_paths
+    from alstave.checks import paths as timed_paths
 
     try:
         code = timed_paths.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
@@ -100,7 +101,7 @@ def paths(corners, lib_dir, jobs):
 def mapped(corners, lib_dir, jobs):
     """Map the thermometer encoder on the kit reference library and time it with OpenSTA and
     ngspice."""
-    from alstave import mapped as mapped_design
+    from alstave.checks import mapped as mapped_design
 
     try:
         code = mapped_design.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
@@ -117,7 +118,7 @@ def mapped(corners, lib_dir, jobs):
 def clocked(corners, lib_dir, jobs):
     """Map the registered thermometer readout on the kit reference library and time its worst
     register-to-register path with OpenSTA and ngspice."""
-    from alstave import clocked as clocked_path
+    from alstave.checks import clocked as clocked_path
 
     try:
         code = clocked_path.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
@@ -131,7 +132,7 @@ def clocked(corners, lib_dir, jobs):
 @click.option("--jobs", type=int, help="ngspice runs at once (default: one per core).")
 def capacitance(lib_dir, jobs):
     """Hold every input pin capacitance of the tt Liberty to a series ammeter in ngspice."""
-    from alstave import capacitance as pin_capacitance
+    from alstave.checks import capacitance as pin_capacitance
 
     try:
         code = pin_capacitance.main(lib_dir=lib_dir, jobs=jobs)
@@ -155,7 +156,7 @@ def report_group():
 def constraints(lib_dir, report_path, no_report, corners):
     """Worst setup, hold and pulse width errors of the kit reference against the kit's tables,
     with signoff's median constraint error per corner."""
-    from alstave import constraints as constraint_errors
+    from alstave.checks import constraints as constraint_errors
 
     try:
         code = constraint_errors.main(lib_dir=lib_dir, report=None if no_report else report_path,

@@ -66,3 +66,31 @@ def by_process(corners):
     for corner in corners:
         groups.setdefault(corner.process, []).append(corner)
     return groups
+
+
+def _config_corners(config):
+    config = Path(config)
+    if not config.is_file():
+        raise AlstaveError(f"signoff configuration missing: {config}")
+    try:
+        return tomllib.loads(config.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise AlstaveError(f"{config}: {error}") from None
+
+
+def written_corners(config):
+    """Corners to which a signoff configuration gives a Liberty file. A corner left out of the
+    library has no lib there and stands in signoff/pending."""
+    return [entry["name"] for entry in _config_corners(config) if entry.get("lib")]
+
+
+def left_out_corners(config, limits):
+    """Corners of the limits file to which the configuration gives no Liberty file. A corner
+    of the configuration that the limits file lacks is an error."""
+    known = [corner.name for corner in load_corners(limits)]
+    named = [entry.get("name") for entry in _config_corners(config)]
+    unknown = [str(name) for name in named if name not in known]
+    if unknown:
+        raise AlstaveError(f"{config}: corner not in {limits}: {', '.join(unknown)}")
+    written = written_corners(config)
+    return [name for name in known if name not in written]

@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,7 +64,7 @@ class Cell:
 
 
 # DELAY LINE
-CHAIN_STAGE = "alstave_jm__dlinv_2"  # chosen by python -m alstave.sizing
+CHAIN_STAGE = "alstave_jm__dlinv_2"  # chosen by python -m alstave.monitor.sizing
 SAMPLER = "alstave_jm__dynlatch_1"
 INPUT_STAGE = "alstave_jm__pdinv_1"
 SELECTS = ("S2", "S1", "S0")  # the setting's bits, most significant first
@@ -210,3 +212,19 @@ def read_subckt(cell, root=Path(".")):
             return ports
     raise AlstaveError(f"{path}: no .subckt {cell.name}")
 
+
+def extract(cells, config, run_dir, to=EXTRACTED_DIR):
+    """The kit cells' netlists from their layouts, by signoff's extraction, which signoff's own
+    checks simulate too."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise AlstaveError("signoff not found on PATH; it extracts the kit cells")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = [signoff, "extract", str(config), *[cell.name for cell in cells], "--to", str(to),
+               "--out", str(run_dir / "signoff")]
+    with open(run_dir / "extract.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise AlstaveError(f"signoff extract exited with {result.returncode} "
+                           f"(log {run_dir / 'extract.log'})")

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from alstave import AlstaveError, capacitance, waveform
+from alstave import AlstaveError, waveform
+from alstave.checks import capacitance
 from alstave.library import LIBRARY, Arc, Cell, built_cells
 from alstave.spice import SpiceError
 

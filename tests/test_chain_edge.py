@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, chain_edge, waveform
+from alstave import AlstaveError, waveform
+from alstave.characterise import chain_edge
 from alstave.corners import load_corners
 
 CASES = Path(__file__).parent / "cases" / "chain_edge"

@@ -6,12 +6,14 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from alstave import AlstaveError, build as building, characterise as characterising, waveform
-from alstave.build import written_corners
-from alstave.characterise import (EXTENSIONS, ArcTables, CellCorner, Characteriser, Request,
-                                  past_signoff_bound, signoff_misses)
+from alstave import AlstaveError, waveform
+from alstave.characterise import engine as characterising
+from alstave.characterise.engine import (EXTENSIONS, ArcTables, CellCorner, Characteriser, Request,
+                                         past_signoff_bound, signoff_misses)
 from alstave.cli import main
+from alstave.corners import written_corners
 from alstave.corners import load_corners, select
+from alstave.flow import build as building
 from alstave.library import get_cell
 from alstave.spice import Record, SpiceError
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, clocked, spice
+from alstave import AlstaveError, spice
+from alstave.checks import clocked, gatelevel
 from alstave.corners import load_corners, select
 from alstave.kitlib import block_end
+from alstave.liberty_cells import liberty_cells
 from alstave.library import KIT_CELLS, SUPPLY_PINS
-from alstave.mapping import liberty_cells
 from alstave.waveform import LOWER, MIDDLE, RAMP, UPPER
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "clocked"))
@@ -418,7 +419,7 @@ def test_deck_holds_the_logic_and_the_registers_on_the_path(tmp_path, readout):
     # every input register off the path is a source at its word's level on its Q net
     assert len(held) + len(registers) >= len(readout.registers) - len(readout.design.outputs)
     for net, held_level in held:
-        node = clocked.mapped.spice_nodes(readout.design, "")[net]
+        node = gatelevel.spice_nodes(readout.design, "")[net]
         assert re.search(rf"\nV{node} {node} 0 pwl\( 0n {held_level * 1.8:g} \S+n "
                          rf"{held_level * 1.8:g} \)\n", deck)
     assert deck.count(" 0.005p\n") == sum(

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from alstave import AlstaveError, constraints
+from alstave import AlstaveError
+from alstave.checks import constraints
+from alstave.checks.constraints import Entry, compare, load_report, signoff_median, summarise, worst
 from alstave.cli import main
-from alstave.constraints import Entry, compare, load_report, signoff_median, summarise, worst
 
 CASES = Path(__file__).parent / "cases" / "constraints"
 OURS = CASES / "ours.lib"

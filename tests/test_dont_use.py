@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from alstave.liberty_cells import liberty_cells
 from alstave.library import CELLS
-from alstave.mapping import liberty_cells
 
 REPO = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "dont_use"

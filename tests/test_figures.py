@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy
 import pytest
 
-from alstave import AlstaveError, characterise, grid, kitlib, liberty, waveform
-from alstave.capacitance import integral
+from alstave import AlstaveError, kitlib, waveform
+from alstave.characterise import engine as characterise, grid
+from alstave.checks.capacitance import integral
 from alstave.corners import load_corners
 from alstave.kit import kit_liberty, model_lines
 from alstave.library import get_cell
 from alstave.spice import SPICEINIT
+from alstave.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = Path(__file__).resolve().parent / "cases" / "figures"

@@ -4,14 +4,14 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError, waveform
-from alstave.characterise import CellCorner
+from alstave.characterise.engine import CellCorner
+from alstave.characterise.flipflop import (CLOCK_LEAD_NS, PULSES, FlipFlopCharacteriser, flop_pins,
+                                           flop_timeline)
+from alstave.characterise.latch import LatchCharacteriser, Search, Sequence, latch_pins
 from alstave.corners import load_corners, select
-from alstave.flipflop import (CLOCK_LEAD_NS, PULSES, FlipFlopCharacteriser, flop_pins,
-                              flop_timeline)
-from alstave.latch import LatchCharacteriser, Search, Sequence, latch_pins
-from alstave.liberty import cell_lines
 from alstave.library import EXTRACTED_DIR, KIT_CELLS, KIT_PREFIX, SUPPLY_PINS, get_cell
 from alstave.spice import Record, SpiceError
+from alstave.views.liberty import cell_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = KIT_PREFIX + "dfxtp_1"
@@ -277,8 +277,8 @@ def test_held_state_whose_output_lost_the_stored_level_stops(flop):
 
 
 def flop_result():
-    from alstave.characterise import ArcTables
-    from alstave.latch import ConstraintTables
+    from alstave.characterise.engine import ArcTables
+    from alstave.characterise.latch import ConstraintTables
     flat = [[0.3, 0.3], [0.3, 0.3]]
     arc = ArcTables("CLK", "Q", "non_unate", "", [0.01, 1.5], [0.001, 0.1], flat, flat, flat,
                     flat, flat, flat, kind="rising_edge")

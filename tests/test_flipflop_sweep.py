@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError
-from alstave.build import extract
+from alstave.characterise.flipflop import FlipFlopCharacteriser
 from alstave.corners import load_corners, select
-from alstave.flipflop import FlipFlopCharacteriser
 from alstave.kit import model_lines
+from alstave.library import extract
 from alstave.library import EXTRACTED_DIR, get_cell, read_subckt
 from alstave.spice import SPICEINIT
 from test_figures import TROUBLE

@@ -1,8 +1,8 @@
 import pytest
 
 from alstave import AlstaveError
-from alstave.grid import (between_errors, interpolate, load_axis, misses, probe_points, refine,
-                          slew_axis)
+from alstave.characterise.grid import (between_errors, interpolate, load_axis, misses, probe_points,
+                                       refine, slew_axis)
 
 SLEWS = [0.01, 0.05, 0.2, 1.5]
 LOADS = [0.0005, 0.002, 0.01, 0.06]

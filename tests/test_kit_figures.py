@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError
-from alstave.build import extract
-from alstave.characterise import Characteriser
+from alstave.characterise.engine import Characteriser
 from alstave.corners import load_corners, select
 from alstave.kit import model_lines
+from alstave.library import extract
 from alstave.library import EXTRACTED_DIR, get_cell, read_subckt
 from alstave.spice import SPICEINIT
 

@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError, kitlib, waveform
+from alstave.characterise.latch import (BISECTION_STEPS, CONSTRAINTS, LatchCharacteriser, Search,
+                                        Sequence, degraded, in_band, judge, open_bracket,
+                                        read_trial, timeline)
 from alstave.corners import load_corners, select
 from alstave.kit import kit_liberty
-from alstave.latch import (BISECTION_STEPS, CONSTRAINTS, LatchCharacteriser, Search, Sequence, degraded, in_band, judge,
-                           open_bracket, read_trial, timeline)
 from alstave.spice import Record, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]

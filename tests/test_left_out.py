@@ -10,11 +10,13 @@ from types import SimpleNamespace
 import pytest
 from click.testing import CliRunner
 
-from alstave import AlstaveError, build as building
-from alstave.build import left_out_corners, write_corners
+from alstave import AlstaveError
 from alstave.cli import main
+from alstave.corners import left_out_corners
 from alstave.corners import load_corners
-from alstave.left_out import judge, reference_limit, write_config
+from alstave.flow import build as building
+from alstave.flow.build import write_corners
+from alstave.flow.left_out import judge, reference_limit, write_config
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "left_out"

@@ -7,12 +7,12 @@ from pathlib import Path
 import pytest
 
 from alstave import kitlib, waveform
-from alstave.characterise import ArcTables, CellCorner
+from alstave.characterise.engine import ArcTables, CellCorner
+from alstave.characterise.latch import ConstraintTables
 from alstave.corners import load_corners
 from alstave.kit import kit_liberty
-from alstave.latch import ConstraintTables
 from alstave.library import KIT_REFERENCE, get_cell
-from alstave.liberty import cell_lines, header, render_library, write_library
+from alstave.views.liberty import cell_lines, header, render_library, write_library
 
 EXACT = [
     "delay_model", "time_unit", "voltage_unit", "leakage_power_unit", "current_unit",

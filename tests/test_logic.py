@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError, logic
-from alstave.characterise import Characteriser, Measurement
+from alstave.characterise.engine import Characteriser, Measurement
 from alstave.corners import load_corners, select
 from alstave.library import Arc, Cell
 

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alstave import AlstaveError, logic, mapped
-from alstave.library import KIT_CELLS
+from alstave import AlstaveError, logic
+from alstave.checks import gatelevel, mapped
 from alstave.kitlib import block_end
-from alstave.mapping import liberty_cells
+from alstave.liberty_cells import liberty_cells
+from alstave.library import KIT_CELLS
 from alstave.pending import read_pending
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "mapped"))
@@ -33,7 +34,7 @@ def cells():
 
 @pytest.fixture
 def small(cells):
-    return mapped.read_design(CASES / "small.json", cells)
+    return gatelevel.read_design(CASES / "small.json", cells, mapped.TOP)
 
 
 def row(error_pct, corner="tt_025C_1v80"):
@@ -71,13 +72,13 @@ def test_small_design_is_read_in_order(small):
 ])
 def test_bad_mapped_netlist_fails(cells, case, message):
     with pytest.raises(AlstaveError, match=message):
-        mapped.read_design(CASES / case, cells)
+        gatelevel.read_design(CASES / case, cells, mapped.TOP)
 
 
 def test_kit_cell_missing_from_the_liberty_fails(cells):
     del cells["sky130_fd_sc_hd__xor2_1"]
     with pytest.raises(AlstaveError, match="outside the library: sky130_fd_sc_hd__xor2_1"):
-        mapped.read_design(CASES / "small.json", cells)
+        gatelevel.read_design(CASES / "small.json", cells, mapped.TOP)
 
 
 # SENSITISATION
@@ -86,28 +87,28 @@ def test_kit_cell_missing_from_the_liberty_fails(cells):
 def test_nand_side_input_at_zero_is_refused(small):
     path = mapped.parse_sta(SMALL_PATH)["rise"]
     with pytest.raises(AlstaveError, match="side input B of g1 .* controlling value"):
-        mapped.check_vector(small, path, 0b10)
+        gatelevel.check_vector(small, path, 0b10)
 
 
 def test_xor_side_input_against_the_timed_arc_is_refused(small):
     path = mapped.parse_sta(SMALL_PATH)["rise"]
     with pytest.raises(AlstaveError, match="g2 .* against the negative_unate arc"):
-        mapped.check_vector(small, path, 0b01)
+        gatelevel.check_vector(small, path, 0b01)
 
 
 def test_correct_vector_is_accepted_and_found(small):
     for path in mapped.parse_sta(SMALL_PATH).values():
-        mapped.check_vector(small, path, 0b11)
-        assert mapped.search(small, path) == 0b11
+        gatelevel.check_vector(small, path, 0b11)
+        assert gatelevel.search(small, path) == 0b11
         assert mapped.vector_text(small, path, 0b11) == "11x"
 
 
 def test_path_that_no_vector_sensitises_is_refused(small):
     path = mapped.parse_sta((CASES / "false_path.txt").read_text())["rise"]
     with pytest.raises(AlstaveError, match="no side vector sensitises the rise path from a to z"):
-        mapped.search(small, path)
+        gatelevel.search(small, path)
     with pytest.raises(AlstaveError, match="side input B of g4 .* not static"):
-        mapped.check_vector(small, path, 0)
+        gatelevel.check_vector(small, path, 0)
 
 
 def test_path_off_the_netlist_is_refused(small):
@@ -115,7 +116,7 @@ def test_path_off_the_netlist_is_refused(small):
                                                       "sky130_fd_sc_hd__inv_1")
     text = text.replace("g1/A", "g3/A")
     with pytest.raises(AlstaveError, match="path enters g2/A from another net"):
-        mapped.search(small, mapped.parse_sta(text)["rise"])
+        gatelevel.search(small, mapped.parse_sta(text)["rise"])
 
 
 # OPENSTA
@@ -152,8 +153,8 @@ def test_sta_times_the_small_netlist(tmp_path, small):
     assert paths["rise"].delay_ns == pytest.approx(0.12, abs=1e-6)
     assert paths["fall"].delay_ns == pytest.approx(0.10, abs=1e-6)
     assert paths["rise"].end == "y" and paths["rise"].start in ("a", "b")
-    assert mapped.search(small, paths["rise"]) == 0b11
-    mapped.search(small, paths["fall"])
+    assert gatelevel.search(small, paths["rise"]) == 0b11
+    gatelevel.search(small, paths["fall"])
 
 
 def test_sta_without_the_mapped_cells_fails(tmp_path):
@@ -190,7 +191,7 @@ def test_missing_netlists_fail(tmp_path, small):
     with pytest.raises(AlstaveError, match="OpenSTA input missing"):
         mapped.run_sta(SYNTHETIC, tmp_path / "mapped.v", tmp_path / "sta")
     with pytest.raises(AlstaveError, match="netlist missing"):
-        mapped.spice_instances(small, "c0_", mapped.spice_nodes(small, "c0_"), root=tmp_path)
+        gatelevel.spice_instances(small, "c0_", gatelevel.spice_nodes(small, "c0_"), root=tmp_path)
 
 
 # YOSYS AND OPENSTA ON THE SYNTHETIC LIBRARY
@@ -213,22 +214,22 @@ def scalar_levels(design, levels):
 def test_mapped_design_and_its_paths(tmp_path, cells):
     design = mapped.map_design(SYNTHETIC, cells, tmp_path / "yosys")
     assert len(design.inputs) == 16 and len(design.outputs) == 5
-    assert set(mapped.cell_counts(design)) <= set(KIT_CELLS) - {
+    assert set(gatelevel.cell_counts(design)) <= set(KIT_CELLS) - {
         "sky130_fd_sc_hd__clkinv_1", "sky130_fd_sc_hd__clkbuf_1"}
 
     # the bit-parallel levels agree with logic.evaluate, and the netlist gives the position of
     # the top one of a thermometer code, or the OR of the positions of every top in other words
     words = list(range(0, 2 ** 16, 653)) + [0xFFFF] + [2 ** taps - 1 for taps in range(17)]
-    ones = mapped._pack(np.ones(len(words), dtype=bool))
+    ones = gatelevel._pack(np.ones(len(words), dtype=bool))
     packed = {}
     for bit in range(16):
-        level = mapped._pack([word >> bit & 1 for word in words])
+        level = gatelevel._pack([word >> bit & 1 for word in words])
         packed[design.inputs[f"t[{bit}]"]] = (~level & ones, level)
-    rails = mapped.simulate(design, packed, ones)
+    rails = gatelevel.simulate(design, packed, ones)
     for index, word in enumerate(words):
         nets = scalar_levels(design, {f"t[{bit}]": word >> bit & 1 for bit in range(16)})
         for net, level in nets.items():
-            low, high = (mapped._unpack(rail, len(words))[index] for rail in rails[net])
+            low, high = (gatelevel._unpack(rail, len(words))[index] for rail in rails[net])
             assert (low, high) == (not level, bool(level))
         tops = [tap for tap in range(1, 17) if word >> (tap - 1) & 1 and not word >> tap & 1]
         expected = 0
@@ -239,7 +240,7 @@ def test_mapped_design_and_its_paths(tmp_path, cells):
     paths = mapped.run_sta(SYNTHETIC, tmp_path / "yosys" / "mapped.v", tmp_path / "sta")
     assert set(paths) == {"rise", "fall"}
     for path in paths.values():
-        assert len(mapped.path_stages(design, path)) == len(path.stages) > 1
+        assert len(gatelevel.path_stages(design, path)) == len(path.stages) > 1
 
 
 # LEFT-OUT CORNERS
@@ -257,7 +258,7 @@ def status(tmp_path, present, *rows):
     pending.write_text("".join(f"{row}\n" for row in rows))
     parsed, problems = read_pending(pending)
     assert not problems
-    return mapped.corner_status(KIT_CORNERS, tmp_path, parsed)
+    return gatelevel.corner_status(KIT_CORNERS, tmp_path, parsed)
 
 
 def test_left_out_corner_with_its_row_is_not_timed(tmp_path):

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, mapping
+from alstave import AlstaveError
+from alstave.checks import mapping
+from alstave.liberty_cells import liberty_cells
 
 REPO = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "mapping"
@@ -16,7 +18,7 @@ def repo_root(monkeypatch):
 
 @pytest.fixture
 def cells():
-    return mapping.liberty_cells(SYNTHETIC, "alstave_jm__tt_025C_1v80")
+    return liberty_cells(SYNTHETIC, "alstave_jm__tt_025C_1v80")
 
 
 # LIBERTY
@@ -36,16 +38,16 @@ def test_inverter_functions(functions, inverter):
 
 def test_liberty_of_another_corner_fails():
     with pytest.raises(AlstaveError, match="expected alstave_jm__ss_125C_1v62"):
-        mapping.liberty_cells(SYNTHETIC, "alstave_jm__ss_125C_1v62")
+        liberty_cells(SYNTHETIC, "alstave_jm__ss_125C_1v62")
 
 
 def test_missing_or_garbled_liberty_fails(tmp_path):
     with pytest.raises(AlstaveError, match="Liberty missing"):
-        mapping.liberty_cells(tmp_path / "none.lib")
+        liberty_cells(tmp_path / "none.lib")
     cut = tmp_path / "cut.lib"
     cut.write_text(SYNTHETIC.read_text()[:3000])
     with pytest.raises(AlstaveError, match="unbalanced braces"):
-        mapping.liberty_cells(cut)
+        liberty_cells(cut)
 
 
 # MAPPED NETLIST
@@ -69,7 +71,7 @@ def test_bad_mapped_netlist_fails(cells, case, message):
 
 
 def test_library_cell_that_is_not_an_inverter_fails():
-    cells = mapping.liberty_cells(CASES / "buffer_only.lib")
+    cells = liberty_cells(CASES / "buffer_only.lib")
     with pytest.raises(AlstaveError, match="not inverters: alstave_jm__dlbuf_1"):
         mapping.check_mapped(CASES / "library_buffer.json", cells)
 
@@ -83,4 +85,4 @@ def test_yosys_maps_the_chain(tmp_path, cells):
 def test_yosys_without_an_inverter_leaves_generic_gates(tmp_path):
     liberty = CASES / "buffer_only.lib"
     with pytest.raises(AlstaveError, match=r"outside the library: \$_NOT_"):
-        mapping.map_chain(liberty, mapping.liberty_cells(liberty), tmp_path / "yosys")
+        mapping.map_chain(liberty, liberty_cells(liberty), tmp_path / "yosys")

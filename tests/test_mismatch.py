@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, mismatch
+from alstave import AlstaveError
+from alstave.monitor import mismatch
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
 NAMES = ["stage_9_ps", "spacing_16_lsb"]

@@ -85,7 +85,7 @@ def flop_edge(netlist, how, folder):
 
 
 def test_special_mosfets_of_the_kit_flop_match_the_full_kit_section(tmp_path):
-    from alstave.build import extract
+    from alstave.library import extract
     from alstave.library import EXTRACTED_DIR, get_cell
 
     extract([get_cell(FLOP)], ROOT / "signoff" / "kit_reference.toml", tmp_path / "extract",

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, offset
+from alstave import AlstaveError
+from alstave.monitor import offset
 
 TEMPLATE = (Path(__file__).parent / "cases" / "offset" / "run.log").read_text()
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, paths, spice, waveform
+from alstave import AlstaveError, spice, waveform
+from alstave.checks import paths, timing
 from alstave.corners import load_corners
 from alstave.library import INPUT_STAGE, get_cell, read_subckt
 from alstave.spice import SpiceError
@@ -153,7 +154,8 @@ def test_sessions_split_the_sweep_over_the_workers():
 
 
 def test_spice_chain_that_never_crosses_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(paths, "EXTENSIONS", 0)
+    monkeypatch.setattr(timing, "EXTENSIONS", 0)  # the stop times
+    monkeypatch.setattr(paths, "EXTENSIONS", 0)  # the message
     plan = paths.edge_plan(corner("tt_025C_1v80"), 0, 0.1, waveform.load())
     with pytest.raises(SpiceError, match="did not cross within 0 extensions"):
         paths.run_spice("tt", [plan], tmp_path / "ngspice")

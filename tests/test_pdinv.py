@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError, spice, waveform
-from alstave.characterise import Characteriser
+from alstave.characterise.engine import Characteriser
 from alstave.corners import load_corners, select
-from alstave.liberty import sdf_condition
 from alstave.library import INPUT_STAGE, SELECTS, get_cell, setting_when
+from alstave.views.liberty import sdf_condition
 from test_figures import (agrees, attribute, group, groups, integral, number, tt_corner,
                           waveforms)
 from test_figures import run_deck as figures_run_deck

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from alstave import AlstaveError, retention, spice
+from alstave import AlstaveError, spice
 from alstave.kit import model_lines
+from alstave.monitor import retention
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"

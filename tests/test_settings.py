@@ -1,7 +1,8 @@
 import pytest
 
-from alstave import AlstaveError, settings
-from alstave.characterise import ArcTables
+from alstave import AlstaveError
+from alstave.characterise import settings
+from alstave.characterise.engine import ArcTables
 from alstave.library import setting_when
 
 SLEWS = [0.01, 0.1]

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from alstave import AlstaveError, sizing, spice
+from alstave import AlstaveError, spice
 from alstave.corners import load_corners, read_limits
+from alstave.monitor import sizing
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 RUN_DIR = Path("build/runs/sizing/test")

@@ -4,10 +4,10 @@ so that a path's arrival in OpenSTA is the sum of its cells' delays."""
 import sys
 from pathlib import Path
 
-from alstave.characterise import ArcTables, CellCorner
+from alstave.characterise.engine import ArcTables, CellCorner
 from alstave.corners import load_corners, select
 from alstave.library import KIT_CELLS, KIT_PREFIX, KIT_REFERENCE
-from alstave.liberty import render_library
+from alstave.views.liberty import render_library
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]

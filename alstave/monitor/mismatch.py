@@ -65,14 +65,14 @@ def spreads(folder, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alstave.mismatch")
+    parser = argparse.ArgumentParser(prog="python -m alstave.monitor.mismatch")
     parser.add_argument("folder", help="a bench's folder of samples from signoff sim")
     parser.add_argument("names", nargs="+", help="figures the bench prints")
     options = parser.parse_args(argv)
     try:
         found = spreads(options.folder, options.names)
     except AlstaveError as error:
-        raise SystemExit(f"alstave.mismatch: {error}")
+        raise SystemExit(f"alstave.monitor.mismatch: {error}")
     print(f"{'figure':<16} {'samples':>7} {'mean':>10} {'sigma':>10} {'sigma/mean':>10}"
           f" {'mean-3sigma':>12} {'mean+3sigma':>12}")
     for item in found:

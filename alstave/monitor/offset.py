@@ -186,13 +186,13 @@ def steps(runs):
 # REPORT
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alstave.offset")
+    parser = argparse.ArgumentParser(prog="python -m alstave.monitor.offset")
     parser.add_argument("folder", help=f"the {BENCH} runs of signoff sim, or its --out folder")
     options = parser.parse_args(argv)
     try:
         runs = read_runs(options.folder)
     except AlstaveError as error:
-        raise SystemExit(f"alstave.offset: {error}")
+        raise SystemExit(f"alstave.monitor.offset: {error}")
 
     for choice in choose(runs).values():
         chosen = choice.chosen

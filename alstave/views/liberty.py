@@ -3,7 +3,7 @@ import tempfile
 from pathlib import Path
 
 from alstave import AlstaveError, __version__, kitlib, waveform
-from alstave.grid import MAX_TRANSITION_NS
+from alstave.characterise.grid import MAX_TRANSITION_NS
 from alstave.kit import kit_liberty
 from alstave.library import KIT_REFERENCE, LIBRARY, get_cell
 

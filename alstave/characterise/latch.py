@@ -1,8 +1,9 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from alstave import AlstaveError, grid, kitlib, waveform
-from alstave.characterise import DELAY_START_NS, CellCorner, Characteriser, Request
+from alstave import AlstaveError, kitlib, waveform
+from alstave.characterise import grid
+from alstave.characterise.engine import DELAY_START_NS, CellCorner, Characteriser, Request
 from alstave.kit import kit_liberty, kit_liberty_at
 from alstave.spice import SpiceError, number
 

@@ -9,7 +9,8 @@ from time import monotonic
 
 import numpy
 
-from alstave import AlstaveError, grid, kitlib, logic, spice, waveform
+from alstave import AlstaveError, kitlib, logic, spice, waveform
+from alstave.characterise import grid
 from alstave.corners import LIMITS, load_corners, select
 from alstave.kit import kit_liberty, model_lines
 from alstave.library import LIBRARY, built_cells, get_cell, read_subckt

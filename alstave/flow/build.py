@@ -1,22 +1,20 @@
 import csv
 import os
 import shutil
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import click
 
 from alstave import AlstaveError
-from alstave.characterise import Characteriser
-from alstave.flipflop import FlipFlopCharacteriser
-from alstave.latch import LatchCharacteriser
-from alstave.corners import by_process, load_corners, select
-from alstave.library import EXTRACTED_DIR, LIBRARY, built_cells, get_cell, get_library, read_subckt
-from alstave.liberty import render_library, write_library
+from alstave.characterise.engine import Characteriser
+from alstave.characterise.flipflop import FlipFlopCharacteriser
+from alstave.characterise.latch import LatchCharacteriser
+from alstave.corners import by_process, load_corners, select, written_corners
+from alstave.library import LIBRARY, built_cells, extract, get_cell, get_library, read_subckt
+from alstave.views.liberty import render_library, write_library
 
 
 def _job(cell, corners, run_root, root):
@@ -37,51 +35,6 @@ def characteriser_for(cell):
     if cell.latch:
         return LatchCharacteriser
     return Characteriser
-
-
-def extract(cells, config, run_dir, to=EXTRACTED_DIR):
-    """The kit cells' netlists from their layouts, by signoff's extraction, which signoff's own
-    checks simulate too."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        raise AlstaveError("signoff not found on PATH; it extracts the kit cells")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    command = [signoff, "extract", str(config), *[cell.name for cell in cells], "--to", str(to),
-               "--out", str(run_dir / "signoff")]
-    with open(run_dir / "extract.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise AlstaveError(f"signoff extract exited with {result.returncode} "
-                           f"(log {run_dir / 'extract.log'})")
-
-
-def _config_corners(config):
-    config = Path(config)
-    if not config.is_file():
-        raise AlstaveError(f"signoff configuration missing: {config}")
-    try:
-        return tomllib.loads(config.read_text()).get("corner", [])
-    except tomllib.TOMLDecodeError as error:
-        raise AlstaveError(f"{config}: {error}") from None
-
-
-def written_corners(config):
-    """Corners to which a signoff configuration gives a Liberty file. A corner left out of the
-    library has no lib there and stands in signoff/pending."""
-    return [entry["name"] for entry in _config_corners(config) if entry.get("lib")]
-
-
-def left_out_corners(config, limits):
-    """Corners of the limits file to which the configuration gives no Liberty file. A corner
-    of the configuration that the limits file lacks is an error."""
-    known = [corner.name for corner in load_corners(limits)]
-    named = [entry.get("name") for entry in _config_corners(config)]
-    unknown = [str(name) for name in named if name not in known]
-    if unknown:
-        raise AlstaveError(f"{config}: corner not in {limits}: {', '.join(unknown)}")
-    written = written_corners(config)
-    return [name for name in known if name not in written]
 
 
 def plan(library, cell_names, corner_names, limits=None, run_root=Path("build/runs")):

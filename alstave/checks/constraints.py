@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alstave import AlstaveError, kitlib
-from alstave.build import written_corners
+from alstave.corners import written_corners
 from alstave.kit import kit_liberty_at
 from alstave.library import KIT_REFERENCE, get_library
 

@@ -1,11 +1,11 @@
 from dataclasses import replace
 
 from alstave import AlstaveError, waveform
-from alstave.characterise import (DELAY_START_NS, SETTLED_FRACTION, CellCorner, Characteriser,
-                                  Request)
-from alstave.latch import (HELD_SETTLE_NS, KEEP_NS, PREPARE_NS, PREPARE_SLEW_NS,
-                           QUIET_NS, SETTLE_NS, ConstraintTables, LatchCharacteriser, Sequence,
-                           _wave)
+from alstave.characterise.engine import (DELAY_START_NS, SETTLED_FRACTION, CellCorner,
+                                         Characteriser, Request)
+from alstave.characterise.latch import (HELD_SETTLE_NS, KEEP_NS, PREPARE_NS, PREPARE_SLEW_NS,
+                                        QUIET_NS, SETTLE_NS, ConstraintTables, LatchCharacteriser,
+                                        Sequence, _wave)
 from alstave.spice import SpiceError, number
 
 CLOCK_LEAD_NS = PREPARE_NS  # data settled at least this long before a timed clock edge starts

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from alstave import AlstaveError
 from alstave.corners import read_limits
-from alstave.liberty import write_library
+from alstave.liberty_cells import liberty_cells
 from alstave.library import get_library
-from alstave.mapping import liberty_cells
+from alstave.views.liberty import write_library
 
 LEFT_OUT_DIR = Path("build/left_out")
 LIMIT = "reference_extracted_pct"  # the locked bar on the kit median of extracted cells

@@ -4,7 +4,8 @@ import resource
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from alstave import AlstaveError, grid, kitlib, logic, settings, waveform
+from alstave import AlstaveError, kitlib, logic, waveform
+from alstave.characterise import grid, settings
 from alstave.kit import kit_liberty, kit_liberty_at, model_lines
 from alstave.library import INPUT_STAGE, get_cell, read_subckt
 from alstave.spice import SpiceError, check_temperature, number, parse, render, require, run

@@ -6,18 +6,21 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from alstave import AlstaveError, kit, mapped, spice
+from alstave import AlstaveError, kit, spice
+from alstave.characterise.latch import BAND, DEGRADE_PCT, degraded, in_band
+from alstave.checks.gatelevel import (LIBRARY, OUTPUT_LOAD_PF, POINT_LINE, PORT_CELL, Design, Point,
+                                      TimedPath, cell_counts, check_path, corner_status,
+                                      ensure_netlists, point_net, read_design, search, short,
+                                      side_levels, spice_instances, spice_nodes, written_libraries)
+from alstave.checks.mapping import run_yosys
+from alstave.checks.timing import (EDGES, INPUT_SLEW_NS, LIMIT_PCT, STEPS_PER_STAGE, collect,
+                                   run_script, timed_call, worst)
+from alstave.checks.timing import Row as PathRow
 from alstave.corners import load_corners, select
-from alstave.latch import BAND, DEGRADE_PCT, degraded, in_band
 from alstave.library import KIT_CELLS, KIT_PREFIX
-from alstave.mapping import run_yosys
-from alstave.paths import (EDGES, INPUT_SLEW_NS, LIMIT_PCT, STEPS_PER_STAGE, _timed, collect,
-                           run_script, worst)
-from alstave.paths import Row as PathRow
 from alstave.pending import PENDING, read_pending
 from alstave.waveform import RAMP
 
-LIBRARY = mapped.LIBRARY
 SCRIPT = Path("yosys/therm_readout.tcl")
 RTL = Path("rtl/therm_readout.v")
 TOP = "therm_readout"
@@ -27,7 +30,6 @@ RUNS = Path("build/runs/clocked")
 
 FLOP = KIT_PREFIX + "dfxtp_1"
 CLOCK_PIN, DATA_PIN, STATE_PIN = "CLK", "D", "Q"
-OUTPUT_LOAD_PF = mapped.OUTPUT_LOAD_PF
 
 STA_PERIOD_NS = 10.0  # any period will do, as the whole path is the period less the slack
 ROUNDING_NS = 1e-5  # of three figures printed to 1e-6 ns
@@ -91,9 +93,9 @@ class ClockedPath:
         """The logic from the launch Q to the capture D, as a port-to-port path of the logic
         between the registers."""
         first, last = self.points[1], self.points[-1]
-        ends = (mapped.Point(first.pin, mapped.PORT_CELL, first.edge, first.arrival),
-                mapped.Point(last.pin, mapped.PORT_CELL, last.edge, last.arrival))
-        return mapped.TimedPath(first.edge, ends[:1] + self.points[2:-1] + ends[1:])
+        ends = (Point(first.pin, PORT_CELL, first.edge, first.arrival),
+                Point(last.pin, PORT_CELL, last.edge, last.arrival))
+        return TimedPath(first.edge, ends[:1] + self.points[2:-1] + ends[1:])
 
     def describe(self):
         return f"{self.edge} path from {self.points[0].pin} to {self.points[-1].pin}"
@@ -130,7 +132,7 @@ def _check_clocked(path, where):
                            f"{points[0].arrival} ns, not at the ideal edge")
     if points[-1].edge != path.edge:
         raise AlstaveError(f"{where}: {path.edge} path ends with a {points[-1].edge}")
-    mapped._check_path(path.data_path(), where)
+    check_path(path.data_path(), where)
     if abs(path.whole_ns - (path.period_ns - path.slack_ns)) > ROUNDING_NS:
         raise AlstaveError(f"{where}: arrival {points[-1].arrival} ns and setup "
                            f"{path.setup_ns} ns do not add up to the period "
@@ -147,7 +149,7 @@ def parse_sta(text, where="OpenSTA"):
         if not line:
             continue
         header = PATH_LINE.fullmatch(line)
-        point = mapped.POINT_LINE.fullmatch(line)
+        point = POINT_LINE.fullmatch(line)
         check = CHECK_LINE.fullmatch(line)
         missing = NONE_LINE.fullmatch(line)
         if header and not none:
@@ -157,7 +159,7 @@ def parse_sta(text, where="OpenSTA"):
             arrival = _number(point["arrival"], "arrival", line, where)
             if arrival < 0:
                 raise AlstaveError(f"{where}: arrival is {point['arrival']}: {line}")
-            blocks[-1]["points"].append(mapped.Point(point["pin"], point["cell"], point["edge"],
+            blocks[-1]["points"].append(Point(point["pin"], point["cell"], point["edge"],
                                                      arrival))
         elif check and blocks and blocks[-1]["check"] is None:
             blocks[-1]["check"] = [_number(check[name], name, line, where)
@@ -208,14 +210,14 @@ def run_sta(liberty, netlist, run_dir):
 
 @dataclass(frozen=True)
 class Readout:
-    design: mapped.Design  # every register and gate
-    logic: mapped.Design  # the gates, with register outputs as inputs and register D as outputs
+    design: Design  # every register and gate
+    logic: Design  # the gates, with register outputs as inputs and register D as outputs
     registers: dict  # name to Instance
 
 
 def read_readout(path, library_cells, top=TOP):
     """The mapped readout, checked to be registers on one clock with logic between them."""
-    design = mapped.read_design(path, library_cells, top)
+    design = read_design(path, library_cells, top)
     where = Path(path)
     if CLOCK not in design.inputs:
         raise AlstaveError(f"{where}: no clock port {CLOCK}")
@@ -264,7 +266,7 @@ def read_readout(path, library_cells, top=TOP):
             raise AlstaveError(f"{where}: output {name} is not driven by a register")
     if not inputs or not outputs:
         raise AlstaveError(f"{where}: no logic between registers")
-    return Readout(design, mapped.Design(inputs, outputs, gates), registers)
+    return Readout(design, Design(inputs, outputs, gates), registers)
 
 
 def map_readout(liberty, library_cells, run_dir):
@@ -285,7 +287,7 @@ def words(readout, path, vector):
     design = readout.design
     data = path.data_path()
     ports = {net: name for name, net in design.inputs.items()}
-    levels = mapped.side_levels(readout.logic, data, vector)
+    levels = side_levels(readout.logic, data, vector)
     before, after = {}, {}
     for name in design.inputs:
         if name != CLOCK:
@@ -316,7 +318,7 @@ def sensitise(readout, paths):
     refused = []
     for edge, path in paths.items():
         try:
-            vectors[edge] = mapped.search(readout.logic, path.data_path())
+            vectors[edge] = search(readout.logic, path.data_path())
         except AlstaveError as error:
             refused.append(f"{path.describe()}: {error}")
     if refused:
@@ -481,7 +483,7 @@ def simulated(readout, path, level):
     they hold most of the devices."""
     design = readout.design
     ports = {net: name for name, net in design.inputs.items()}
-    path_nets = {mapped._point_net(design, point) for point in path.points}
+    path_nets = {point_net(design, point) for point in path.points}
     kept, held = {}, []
     for name, instance in design.instances.items():
         data = instance.pins.get(DATA_PIN)
@@ -491,15 +493,15 @@ def simulated(readout, path, level):
             held.append((instance.pins[STATE_PIN], level.before[ports[data]]))
         elif data in path_nets or data in ports:
             kept[name] = instance
-    return mapped.Design(design.inputs, design.outputs, kept), held
+    return Design(design.inputs, design.outputs, kept), held
 
 
 def edge_plan(corner, readout, path, vector, root=Path(".")):
     design = readout.design
-    nodes = mapped.spice_nodes(design, "")
+    nodes = spice_nodes(design, "")
     level = words(readout, path, vector)
     reduced, held = simulated(readout, path, level)
-    instances = mapped.spice_instances(reduced, "", nodes, root)
+    instances = spice_instances(reduced, "", nodes, root)
     netlists = sorted({str(KIT_CELLS[instance.cell].netlist(root).resolve())
                        for instance in reduced.instances.values()})
     driven = {net for instance in reduced.instances.values()
@@ -509,7 +511,7 @@ def edge_plan(corner, readout, path, vector, root=Path(".")):
     cells = len(path.data_path().stages) + 2
     step = min(RAMP.span * INPUT_SLEW_NS, path.whole_ns / cells) / STEPS_PER_STAGE
     capture = readout.registers[path.capture]
-    watch = [{"node": nodes[mapped._point_net(design, point)], "high": point.edge == "rise"}
+    watch = [{"node": nodes[point_net(design, point)], "high": point.edge == "rise"}
              for point in path.points[1::2]]
     context = {
         "corner": corner.name, "edge": path.edge, "capture_instance": path.capture,
@@ -651,21 +653,21 @@ def main(lib_dir="lib", corners=None, jobs=None):
         print(f"clocked: {error}", file=sys.stderr)
         return 1
     jobs = max(1, jobs or os.cpu_count() or 1)
-    written, not_timed, failures = mapped.corner_status([corner.name for corner in chosen],
+    written, not_timed, failures = corner_status([corner.name for corner in chosen],
                                                         lib_dir, pending_rows)
     failures += problems
     notes, times = [], []
 
-    libraries = mapped.written_libraries(chosen, written, lib_dir, failures)
+    libraries = written_libraries(chosen, written, lib_dir, failures)
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # YOSYS, OPENSTA AND SENSITISATION
-        corner_jobs = {name: pool.submit(_timed, time_corner, corner, liberty, cells, RUNS / name)
+        corner_jobs = {name: pool.submit(timed_call, time_corner, corner, liberty, cells, RUNS / name)
                        for name, (corner, liberty, cells) in libraries.items()}
         timed = collect(corner_jobs, failures, times, "map and time")
         for name, (readout, paths, none, vectors) in timed.items():
-            counts = ", ".join(f"{count} {mapped.short(cell)}"
-                               for cell, count in mapped.cell_counts(readout.design).items())
+            counts = ", ".join(f"{count} {short(cell)}"
+                               for cell, count in cell_counts(readout.design).items())
             notes.append(f"{name}: Yosys mapped {counts}")
             for edge, path in paths.items():
                 route = " ".join(stage.instance for stage in path.data_path().stages)
@@ -677,7 +679,7 @@ def main(lib_dir="lib", corners=None, jobs=None):
         # NGSPICE, ONE JOB PER CORNER AND EDGE
         edge_jobs = {}
         try:
-            mapped.ensure_netlists([readout.design for readout, _, _, _ in timed.values()],
+            ensure_netlists([readout.design for readout, _, _, _ in timed.values()],
                                    RUNS / "extract")
         except AlstaveError as error:
             failures.append(f"netlists: {error}")
@@ -691,7 +693,7 @@ def main(lib_dir="lib", corners=None, jobs=None):
                     continue
                 before, after = plan.context["words"]
                 notes.append(f"{name} {edge}: t moves from {before} to {after}")
-                edge_jobs[name, edge] = pool.submit(_timed, run_edge, plan,
+                edge_jobs[name, edge] = pool.submit(timed_call, run_edge, plan,
                                                     RUNS / name / f"ngspice_{edge}")
         results = {}
         for key, job in edge_jobs.items():

@@ -412,7 +412,7 @@ def choice_lines(figures, bounds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alstave.sizing")
+    parser = argparse.ArgumentParser(prog="python -m alstave.monitor.sizing")
     parser.add_argument("--pfet", choices=PFETS, default=PFET)
     parser.add_argument("--cell", action="append", choices=list(NFET_UM),
                         help="size only this stage (default: both)")
@@ -443,7 +443,7 @@ def main(argv=None):
             print(f"{get_cell(name).netlist()}: {state}"
                   f" (nfet {on_disk[0]} um, pfet {on_disk[1]} um {on_disk[2]})")
     except AlstaveError as error:
-        raise SystemExit(f"alstave.sizing: {error}")
+        raise SystemExit(f"alstave.monitor.sizing: {error}")
 
 
 if __name__ == "__main__":

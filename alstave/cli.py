@@ -128,14 +128,16 @@ def clocked(corners, lib_dir, jobs):
 
 
 @check.command()
+@click.option("--corner", "corners", multiple=True, help="Corner to check (default: all).")
 @click.option("--lib-dir", default="lib", show_default=True)
 @click.option("--jobs", type=int, help="ngspice runs at once (default: one per core).")
-def capacitance(lib_dir, jobs):
-    """Hold every input pin capacitance of the tt Liberty to a series ammeter in ngspice."""
+def capacitance(corners, lib_dir, jobs):
+    """Hold every input pin capacitance of the Liberty at each corner to a series ammeter in
+    ngspice."""
     from alstave.checks import capacitance as pin_capacitance
 
     try:
-        code = pin_capacitance.main(lib_dir=lib_dir, jobs=jobs)
+        code = pin_capacitance.main(lib_dir=lib_dir, jobs=jobs, corners=list(corners) or None)
     except AlstaveError as error:
         _fail(error)
     sys.exit(code)

@@ -15,11 +15,10 @@ from alstave.corners import LIMITS, load_corners, select
 from alstave.kit import kit_liberty, model_lines
 from alstave.library import LIBRARY, built_cells, get_cell, read_subckt
 
-CORNER = "tt_025C_1v80"
 RUNS = Path("build/runs/capacitance")
 EDGES = ("rise", "fall")
 
-# same definition, other deck and integrator, within 0.1 % at tt; a doubled value is +100 %
+# same definition by another deck and integrator, within 0.2 % at every corner; doubled is +100 %
 TOLERANCE_PCT = 0.5
 
 START_NS = 0.1
@@ -44,7 +43,7 @@ class LibertyCell:
     max_capacitance: dict  # output pin: pF
 
 
-def liberty_path(lib_dir, corner=CORNER):
+def liberty_path(lib_dir, corner):
     return Path(lib_dir) / f"{LIBRARY}__{corner}.lib"
 
 
@@ -88,7 +87,7 @@ def _capacitance(body, name, where):
     return value
 
 
-def read_liberty(path, corner=CORNER):
+def read_liberty(path, corner):
     """Input pin capacitances and output max_capacitance of every cell, by cell name."""
     path = Path(path)
     if not path.is_file():
@@ -442,30 +441,32 @@ def run_plan(plan, corner, run_dir, root=Path(".")):
     return figures
 
 
-def run_dir_of(plan, runs=RUNS):
-    return Path(runs) / plan.cell / plan.pin
+def run_dir_of(corner, plan, runs=RUNS):
+    return Path(runs) / corner.name / plan.cell / plan.pin
 
 
-def measure(chosen, corner, runs=RUNS, jobs=None, root=Path(".")):
-    """Figures by (cell, pin, edge), failures and run times of every plan."""
+def measure(work, runs=RUNS, jobs=None, root=Path(".")):
+    """Figures by (corner, cell, pin, edge), failures and run times of every (corner, plan)
+    pair. Each plan is one single-threaded ngspice run, and the runs of every corner share
+    the workers."""
     figures, failures, times = {}, [], []
 
-    def timed(plan):
+    def timed(corner, plan):
         begin = monotonic()
-        found = run_plan(plan, corner, run_dir_of(plan, runs), root)
+        found = run_plan(plan, corner, run_dir_of(corner, plan, runs), root)
         return found, monotonic() - begin
 
     with ThreadPoolExecutor(max_workers=max(1, jobs or os.cpu_count() or 1)) as pool:
-        jobs_by_plan = {plan: pool.submit(timed, plan) for plan in chosen}
-        for plan, job in jobs_by_plan.items():
+        submitted = [(corner, plan, pool.submit(timed, corner, plan)) for corner, plan in work]
+        for corner, plan, job in submitted:
             try:
                 found, seconds = job.result()
             except AlstaveError as error:
-                failures.append(f"{plan.name}: {error}")
+                failures.append(f"{corner.name} {plan.name}: {error}")
                 continue
-            times.append(f"{plan.name} {seconds:.1f} s")
+            times.append(f"{corner.name} {plan.name} {seconds:.1f} s")
             for edge, figure in found.items():
-                figures[plan.cell, plan.pin, edge] = figure
+                figures[corner.name, plan.cell, plan.pin, edge] = figure
     return figures, failures, times
 
 
@@ -473,6 +474,7 @@ def measure(chosen, corner, runs=RUNS, jobs=None, root=Path(".")):
 
 @dataclass(frozen=True)
 class Row:
+    corner: str
     cell: str
     pin: str
     edge: str
@@ -489,76 +491,120 @@ class Row:
         return abs(self.error_pct) <= TOLERANCE_PCT
 
 
-def compare(liberty, chosen, figures):
-    """Rows of every planned pin and edge that was measured, and a failure for each one that
-    was not."""
+def compare(corner, liberty, chosen, figures):
+    """Rows of every planned pin and edge that was measured at a corner, and a failure for
+    each one that was not."""
     rows, failures = [], []
     for plan in chosen:
         for edge in EDGES:
-            figure = figures.get((plan.cell, plan.pin, edge))
+            figure = figures.get((corner, plan.cell, plan.pin, edge))
             if figure is None:
-                failures.append(f"{plan.name} {edge}: no ammeter figure")
+                failures.append(f"{corner} {plan.name} {edge}: no ammeter figure")
                 continue
-            rows.append(Row(plan.cell, plan.pin, edge, liberty[plan.cell].inputs[plan.pin][edge],
-                            figure.value, plan.to_middle))
+            rows.append(Row(corner, plan.cell, plan.pin, edge,
+                            liberty[plan.cell].inputs[plan.pin][edge], figure.value,
+                            plan.to_middle))
     return rows, failures
 
 
 def judge(rows):
-    return [f"{row.cell} {row.pin} {row.edge}: Liberty {row.liberty * 1000:.4g} fF against "
-            f"ammeter {row.ammeter * 1000:.4g} fF, {row.error_pct:+.1f} %"
+    return [f"{row.corner} {row.cell} {row.pin} {row.edge}: Liberty {row.liberty * 1000:.4g} fF "
+            f"against ammeter {row.ammeter * 1000:.4g} fF, {row.error_pct:+.1f} %"
             for row in rows if not row.passed]
 
 
+def worst(rows):
+    """The row with the largest error in either direction."""
+    if not rows:
+        raise AlstaveError("no pin compared")
+    return max(rows, key=lambda row: abs(row.error_pct))
+
+
 def report(rows):
-    lines = [f"{'cell':<24} {'pin':<7} {'edge':<5} {'charge to':<9} {'Liberty fF':>10} "
-             f"{'ammeter fF':>10} {'error %':>8}"]
+    lines = [f"{'corner':<14} {'cell':<24} {'pin':<7} {'edge':<5} {'charge to':<9} "
+             f"{'Liberty fF':>10} {'ammeter fF':>10} {'error %':>8}"]
     for row in rows:
-        lines.append(f"{row.cell:<24} {row.pin:<7} {row.edge:<5} "
+        lines.append(f"{row.corner:<14} {row.cell:<24} {row.pin:<7} {row.edge:<5} "
                      f"{'50 %' if row.to_middle else 'settled':<9} {row.liberty * 1000:10.4f} "
                      f"{row.ammeter * 1000:10.4f} {row.error_pct:+8.2f}"
                      f"{'' if row.passed else '  FAIL'}")
     return "\n".join(lines)
 
 
-def whole_charges(chosen, figures):
+def whole_charges(work, figures):
     """Lines with the charge until settled of each pin counted to its middle, not compared."""
     lines = []
-    for plan in chosen:
+    for corner, plan in work:
         if not plan.to_middle:
             continue
         for edge in EDGES:
-            figure = figures.get((plan.cell, plan.pin, edge))
+            figure = figures.get((corner.name, plan.cell, plan.pin, edge))
             if figure is not None:
-                lines.append(f"{plan.name} {edge}: whole charge until settled over the swing "
-                             f"{figure.whole * 1000:.4f} fF, not compared")
+                lines.append(f"{corner.name} {plan.name} {edge}: whole charge until settled "
+                             f"over the swing {figure.whole * 1000:.4f} fF, not compared")
     return lines
 
 
-def corner_of(name=CORNER, limits=LIMITS):
+def corner_of(name, limits=LIMITS):
     return select(load_corners(limits), [name])[0]
 
 
-def main(lib_dir="lib", jobs=None, runs=RUNS):
-    failures = []
+def corner_plans(corner, lib_dir, root=Path(".")):
+    """Liberty and plans of one corner, and a failure for each cell or pin left unplanned."""
+    liberty = read_liberty(liberty_path(lib_dir, corner.name), corner.name)
+    pins, failures = chosen_pins(liberty, built_cells(LIBRARY))
+    chosen, unplanned = plans(liberty, pins, corner, root)
+    return liberty, chosen, [f"{corner.name} {failure}" for failure in failures + unplanned]
+
+
+def main(lib_dir="lib", jobs=None, runs=RUNS, corners=None):
     try:
-        corner = corner_of()
-        liberty = read_liberty(liberty_path(lib_dir))
-        pins, failures = chosen_pins(liberty, built_cells(LIBRARY))
-        chosen, unplanned = plans(liberty, pins, corner)
+        every = load_corners(LIMITS)
+        chosen_corners = select(every, corners)
     except AlstaveError as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1
 
-    figures, failed, times = measure(chosen, corner, runs, jobs)
-    rows, missing = compare(liberty, chosen, figures)
+    # LIBERTY AND PLANS BY CORNER
+    # a corner whose Liberty can't be read fails here, and the other corners are still run
+    failures, planned, work = [], {}, []
+    for corner in chosen_corners:
+        try:
+            liberty, chosen, unplanned = corner_plans(corner, lib_dir)
+        except AlstaveError as error:
+            failures.append(f"{corner.name}: {error}")
+            continue
+        failures += unplanned
+        planned[corner.name] = (liberty, chosen)
+        work += [(corner, plan) for plan in chosen]
+
+    # NGSPICE
+    figures, failed, times = measure(work, runs, jobs)
+    failures += failed
+
+    # COMPARISON
+    rows = []
+    for name, (liberty, chosen) in planned.items():
+        found, missing = compare(name, liberty, chosen, figures)
+        if not found:
+            missing.append(f"{name}: no pin compared")
+        rows += found
+        failures += missing
     if rows:
         print(report(rows))
-    for line in whole_charges(chosen, figures):
+        row = worst(rows)
+        print(f"worst: {row.corner} {row.cell} {row.pin} {row.edge} {row.error_pct:+.2f} % "
+              f"(tolerance {TOLERANCE_PCT:g} %)")
+    skipped = [corner.name for corner in every if corner not in chosen_corners]
+    if skipped:
+        print(f"not run, left out by --corner: {', '.join(skipped)}")
+    for line in whole_charges(work, figures):
         print(line)
     if times:
         print("times: " + ", ".join(times))
-    failures += unplanned + failed + missing + judge(rows)
+    failures += judge(rows)
+    if not rows:
+        failures.append("no pin compared at any corner")
     for failure in failures:
         print(f"capacitance: {failure}", file=sys.stderr)
     return 1 if failures else 0

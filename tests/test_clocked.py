@@ -1,6 +1,7 @@
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -319,6 +320,10 @@ def test_bad_trial_fails_with_its_run_folder(name, message):
 
 # BISECTION
 
+OLD_RESOLUTION = 1.5 / 2 ** 9  # of OpenSTA's path, from 0.5 to 2.0 in 9 halvings
+STA_NS = 0.64
+
+
 def fake(threshold, calls):
     def run(step, period):
         calls.append((step, period))
@@ -329,19 +334,147 @@ def fake(threshold, calls):
 @pytest.mark.parametrize("threshold", [0.6123, 1.271, 0.5001])
 def test_bisection_converges_on_the_threshold(threshold):
     calls = []
-    least = clocked.bisect(0.5, 1.5, fake(threshold, calls), steps=12)
+    missing, least = clocked.bisect(0.5, 1.5, fake(threshold, calls), steps=12)
     assert [step for step, _ in calls] == list(range(12))
-    assert threshold <= least <= threshold + 1.0 / 2 ** 12
+    assert missing < threshold <= least <= threshold + 1.0 / 2 ** 12
+    assert least - missing == pytest.approx(1.0 / 2 ** 12)
 
 
-def test_bracket_whose_ends_both_capture_or_both_miss_stops():
-    capturing = clocked.Trial(0.3, (1.8, 1.8), (0.0, 0.0), 0.33)
-    missing = clocked.Trial(1.2, (1.8, 1.8), (1.8, 1.8), None)
-    with pytest.raises(AlstaveError, match=r"short end 0\.3000 ns captures.*run folder here"):
-        clocked.open_bracket(capturing, capturing, 0.32, "here")
-    with pytest.raises(AlstaveError, match=r"long end 1\.2000 ns misses.*run folder here"):
-        clocked.open_bracket(missing, missing, 0.32, "here")
-    clocked.open_bracket(missing, capturing, 0.32, "here")
+def test_first_split_is_at_the_period_given():
+    calls = []
+    clocked.bisect(0.9, 1.2, fake(1.05, calls), steps=3, first=1.0)
+    assert [period for _, period in calls] == pytest.approx([1.0, 1.1, 1.05])
+
+
+def trial_at(period, captures):
+    return clocked.Trial(period, (1.8, 1.8), (0.0, 0.0) if captures else (1.8, 1.8),
+                         0.33 if captures else None)
+
+
+def test_ends_that_capture_at_the_short_end_or_miss_at_the_long_end_fail():
+    short, long = trial_at(0.576, False), trial_at(0.711, True)
+    assert clocked.beyond(short, long, 0.32) == ()
+    assert clocked.beyond(trial_at(0.576, True), long, 0.32) == ("short",)
+    assert clocked.beyond(short, trial_at(0.711, False), 0.32) == ("long",)
+    assert clocked.beyond(trial_at(0.576, True), trial_at(0.711, False), 0.32) == ("short", "long")
+
+
+def test_bracket_ends_are_past_the_ten_percent_bound():
+    # the error is over the ngspice figure, so a least period of 1.105 passes and 1.1 is no end
+    assert row_at(clocked.SHORT_END).error_pct > clocked.LIMIT_PCT
+    assert row_at(clocked.LONG_END).error_pct < -clocked.LIMIT_PCT
+    assert row_at(1.105).passed
+    assert clocked.LONG_END - 1 / 0.9 < 1e-3
+
+
+def row_at(share, beyond=(), missing=None):
+    return clocked.Row("tt_025C_1v80", "fall", STA_NS, share * STA_NS, 0.3, 0.21, 0.13, "run", 1.0,
+                       beyond, None if missing is None else missing * STA_NS)
+
+
+# errors of +10.13 % and +9.96 % at the missing ends 0.9080 and 0.9095, and of -9.91 % and
+# -10.03 % at the capturing ends 1.1100 and 1.1115
+@pytest.mark.parametrize("missing, capturing, passed", [
+    (0.9080, 0.9094, False), (0.9095, 0.9110, True), (1.1080, 1.1100, True),
+    (1.1100, 1.1115, False),
+])
+def test_bracket_across_the_bound_fails_as_undecided(missing, capturing, passed):
+    found = row_at(capturing, missing=missing)
+    assert found.passed is passed
+    failures = clocked.judge([found])
+    assert bool(failures) is not passed
+    if failures and abs(found.error_pct) <= clocked.LIMIT_PCT:
+        assert "can't tell whether the least period is within 10 %" in failures[0]
+
+
+def plan(sta_ns=STA_NS):
+    return clocked.EdgePlan("tt_025C_1v80", "fall", "tt", 1.8, 25.0, 0, sta_ns, 2.0, 1e-3,
+                            {"watch": [], "words": ("0", "1")})
+
+
+def sessions(threshold, calls, long_misses=False):
+    """Stands in for run_trials: a period of threshold times OpenSTA's path or more captures,
+    and with long_misses the long end misses all the same."""
+    def run(plan, trials, run_dir, purpose):
+        calls.append((Path(run_dir).name, [period for _, period, _ in trials]))
+        return {name: (None, trial_at(period, period >= threshold * plan.sta_ns
+                                      and not (long_misses and name == "long")))
+                for name, period, _ in trials}
+    return run
+
+
+def edge(monkeypatch, tmp_path, threshold, long_misses=False):
+    calls = []
+    monkeypatch.setattr(clocked, "run_trials", sessions(threshold, calls, long_misses))
+    return clocked.run_edge(plan(), tmp_path), calls
+
+
+@pytest.mark.parametrize("threshold, long_misses, ends, message", [
+    (0.899, False, ("short",), r"ngspice captures at the short end 0\.5760 ns, so it is faster "
+                               r"than OpenSTA by more than 10 % \(bracket 0\.9 to 1\.112 of "
+                               r"OpenSTA's 0\.6400 ns, run folder run\)"),
+    (1.1121, False, ("long",), r"ngspice misses at the long end 0\.7117 ns, so it is slower than "
+                               r"OpenSTA by more than 10 % \(bracket"),
+    (0.5, True, ("short", "long"), r"ngspice captures at the short end 0\.5760 ns, so it is "
+                                   r"faster than OpenSTA by more than 10 % and misses at the long "
+                                   r"end 0\.7117 ns, so it loses the capture at a longer period"),
+])
+def test_end_of_the_bracket_fails_the_bound_naming_it(monkeypatch, tmp_path, threshold,
+                                                      long_misses, ends, message):
+    result, calls = edge(monkeypatch, tmp_path, threshold, long_misses)
+    assert result.beyond == ends and result.missing_ns is None
+    assert [name for name, _ in calls] == ["bracket"]
+    end = clocked.SHORT_END if "short" in ends else clocked.LONG_END
+    assert result.spice_ns == pytest.approx(end * STA_NS)
+    failed = row_at(end, ends)
+    assert not failed.passed
+    assert re.fullmatch(f"tt_025C_1v80 fall: {message}.*", clocked.judge([failed])[0])
+    line = clocked.report([failed]).splitlines()[1]
+    assert line.endswith("FAIL")
+    assert ("<=0.5760 >=+11.11" if "short" in ends else ">0.7117 <-10.07") in " ".join(line.split())
+
+
+@pytest.mark.parametrize("threshold, passed", [(0.901, False), (0.9095, True), (1.099, True),
+                                               (1.11, True)])
+def test_least_period_just_inside_an_end_is_found(monkeypatch, tmp_path, threshold, passed):
+    result, calls = edge(monkeypatch, tmp_path, threshold)
+    assert result.beyond == ()
+    assert result.missing_ns < threshold * STA_NS <= result.spice_ns
+    assert result.spice_ns - result.missing_ns <= OLD_RESOLUTION * STA_NS
+    assert len(calls) == 1 + clocked.BISECTION_STEPS
+    # 0.901 is inside the bracket but an error of +10.99 %
+    assert row_at(result.spice_ns / STA_NS, missing=result.missing_ns / STA_NS).passed is passed
+
+
+def test_resolution_is_no_coarser_than_before(monkeypatch, tmp_path):
+    widths = []
+    for index in range(1, 400):
+        threshold = clocked.SHORT_END + (clocked.LONG_END - clocked.SHORT_END) * index / 400
+        result, _ = edge(monkeypatch, tmp_path, threshold)
+        assert result.missing_ns < threshold * STA_NS <= result.spice_ns
+        widths.append((result.spice_ns - result.missing_ns) / STA_NS)
+    assert max(widths) <= OLD_RESOLUTION
+    assert max(widths) == pytest.approx((clocked.LONG_END - 1) / 2 ** clocked.BISECTION_STEPS)
+    assert min(widths) == pytest.approx((1 - clocked.SHORT_END) / 2 ** clocked.BISECTION_STEPS)
+
+
+@pytest.mark.parametrize("threshold", [0.93, 0.999, 1.0, 1.001, 1.07])
+def test_trial_at_the_sta_period_is_the_first_split(monkeypatch, tmp_path, threshold):
+    result, calls = edge(monkeypatch, tmp_path, threshold)
+    assert calls[0] == ("bracket", [2.0, clocked.SHORT_END * STA_NS, clocked.LONG_END * STA_NS,
+                                    STA_NS])
+    steps = calls[1:]
+    assert [name for name, _ in steps] == [f"bisect_{step:02d}"
+                                           for step in range(1, clocked.BISECTION_STEPS + 1)]
+    assert all(periods != [STA_NS] for _, periods in steps)
+    # the same search with the OpenSTA period simulated as its own step
+    simulated = []
+    expected = clocked.bisect(clocked.SHORT_END * STA_NS, clocked.LONG_END * STA_NS,
+                              fake(threshold * STA_NS, simulated), clocked.BISECTION_STEPS + 1,
+                              STA_NS)
+    assert simulated[0] == (0, STA_NS)
+    assert [periods for _, periods in steps] == [[period] for _, period in simulated[1:]]
+    assert (result.missing_ns, result.spice_ns) == expected
 
 
 # SEQUENCE
@@ -457,3 +590,26 @@ def test_missing_liberty_fails(tmp_path, monkeypatch, capsys):
 def test_unknown_corner_fails(capsys):
     assert clocked.main(corners=["nokit_025C_1v80"], jobs=1) != 0
     assert "corner not in the limits file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("threshold, message", [
+    (0.85, "tt_025C_1v80 fall: ngspice captures at the short end 0.5760 ns, so it is faster"),
+    (1.2, "tt_025C_1v80 fall: ngspice misses at the long end 0.7117 ns, so it is slower"),
+])
+def test_end_of_the_bracket_fails_the_check(tmp_path, monkeypatch, capsys, threshold, message):
+    # Yosys and OpenSTA on the synthetic library, and the ngspice sessions stood in for
+    monkeypatch.setattr(clocked, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(clocked, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(clocked, "ensure_netlists", lambda designs, run_dir: None)
+    monkeypatch.setattr(clocked, "edge_plan",
+                        lambda corner, readout, path, vector: plan(path.whole_ns))
+    monkeypatch.setattr(clocked, "run_trials", sessions(threshold, []))
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(SYNTHETIC, folder)
+    code = clocked.main(lib_dir=folder, corners=["tt_025C_1v80"], jobs=1)
+    captured = capsys.readouterr()
+    assert code != 0
+    assert message in captured.err
+    assert "not compared" not in captured.err
+    assert re.search(r"^tt_025C_1v80 +fall .* [<>]=?0\.\d{4} .*FAIL$", captured.out, re.M)

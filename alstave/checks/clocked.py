@@ -37,9 +37,14 @@ ROUNDING_NS = 1e-5  # of three figures printed to 1e-6 ns
 # SEARCH
 # Periods are in units of OpenSTA's whole path. The reference period is also
 # the spacing of the preparing edges, so every node settles between them.
-BISECTION_STEPS = 9
-SHORT_END = 0.5
-LONG_END = 2.0
+# The bracket holds every answer within LIMIT_PCT. The error is taken over the ngspice
+# figure, so the long end is just past 1/0.9 and not 1.1. Capture at the short end is an
+# error of +11.1 % or more and a miss at the long end one below -10.07 %. The trial at
+# OpenSTA's own period splits the bracket first, and 6 halvings then leave at most
+# 0.112/64 = 0.00175 of the path.
+SHORT_END = 0.9
+LONG_END = 1.112
+BISECTION_STEPS = 6  # after the split at OpenSTA's period
 SETTLE = 3.0
 MIN_SETTLE_NS = 2.0
 HOLD_MARGIN_NS = 0.2  # from a clock edge to the start of the next input ramp, past any hold
@@ -57,6 +62,22 @@ class Row(PathRow):
     setup_ns: float
     run_dir: str
     seconds: float
+    beyond: tuple = ()  # ends of the bracket that fail, when spice_ns is an end
+    missing_ns: float = None  # last missing period of the search
+
+    @property
+    def missing_pct(self):
+        return (self.sta_ns - self.missing_ns) / self.missing_ns * 100
+
+    @property
+    def undecided(self):
+        """The least period lies above missing_ns, so its error may pass the bound even
+        where spice_ns is within it."""
+        return self.missing_ns is not None and self.missing_pct > LIMIT_PCT
+
+    @property
+    def passed(self):
+        return not self.beyond and not self.undecided and super().passed
 
 
 # OPENSTA
@@ -421,16 +442,14 @@ def captured(trial, reference):
     return trial.delay is not None and not degraded(trial.delay, reference)
 
 
-def open_bracket(short, long, reference, run_dir):
-    """The bracket must miss at its short end and capture at its long end."""
-    problems = []
+def beyond(short, long, reference):
+    """The ends that fail: a short end that captures and a long end that misses."""
+    ends = []
     if captured(short, reference):
-        problems.append(f"the short end {short.period:.4f} ns captures")
+        ends.append("short")
     if not captured(long, reference):
-        problems.append(f"the long end {long.period:.4f} ns misses")
-    if problems:
-        raise AlstaveError(f"{' and '.join(problems)}, so the bracket holds no threshold "
-                           f"(run folder {run_dir})")
+        ends.append("long")
+    return tuple(ends)
 
 
 def check_at_sta(trial, run_dir):
@@ -442,16 +461,17 @@ def check_at_sta(trial, run_dir):
                            f"period that the transistors miss (run folder {run_dir})")
 
 
-def bisect(missing, capturing, trial, steps=BISECTION_STEPS):
-    """The least capturing period after a fixed number of halvings. trial(step, period) says
-    whether a period captures."""
+def bisect(missing, capturing, trial, steps=BISECTION_STEPS, first=None):
+    """The last missing and the least capturing period after a fixed number of splits, the
+    first at the period given and the others halvings. trial(step, period) says whether a
+    period captures."""
     for step in range(steps):
-        middle = (missing + capturing) / 2
+        middle = first if step == 0 and first is not None else (missing + capturing) / 2
         if trial(step, middle):
             capturing = middle
         else:
             missing = middle
-    return capturing
+    return missing, capturing
 
 
 @dataclass(frozen=True)
@@ -470,10 +490,12 @@ class EdgePlan:
 
 @dataclass(frozen=True)
 class EdgeResult:
-    spice_ns: float
+    spice_ns: float  # least capturing period, or the failing end
+    missing_ns: float  # last missing period, or None at a failing end
     reference_ns: float
     at_sta: Trial
     run_dir: Path  # of the edge, with the bracket session in bracket/
+    beyond: tuple = ()
 
 
 def simulated(readout, path, level):
@@ -586,15 +608,22 @@ def run_edge(plan, run_dir):
     if reference.delay is None:
         raise AlstaveError(f"the reference trial of {plan.settle:.4f} ns does not capture "
                            f"(run folder {bracket_dir})")
-    open_bracket(found["short"][1], found["long"][1], reference.delay, bracket_dir)
+    short, long, at_sta = found["short"][1], found["long"][1], found["sta"][1]
+    failed = beyond(short, long, reference.delay)
+    if failed:
+        end = short if "short" in failed else long
+        return EdgeResult(end.period, None, reference.delay, at_sta, run_dir, failed)
 
+    # The first split takes the bracket session's trial at OpenSTA's period.
     def trial(step, period):
+        if step == 0:
+            return captured(at_sta, reference.delay)
         step_dir = run_dir / f"bisect_{step:02d}"
         result = run_trials(plan, [("step", period, False)], step_dir, f"bisection step {step}")
         return captured(result["step"][1], reference.delay)
 
-    least = bisect(found["short"][1].period, found["long"][1].period, trial)
-    return EdgeResult(least, reference.delay, found["sta"][1], run_dir)
+    missing, least = bisect(short.period, long.period, trial, BISECTION_STEPS + 1, at_sta.period)
+    return EdgeResult(least, missing, reference.delay, at_sta, run_dir)
 
 
 # CHECK
@@ -617,14 +646,53 @@ def compare(timed, results):
                 path = paths[edge]
                 result, seconds = results[name, edge]
                 rows.append(Row(name, edge, path.whole_ns, result.spice_ns, path.clock_to_q_ns,
-                                path.logic_ns, path.setup_ns, str(result.run_dir), seconds))
+                                path.logic_ns, path.setup_ns, str(result.run_dir), seconds,
+                                result.beyond, result.missing_ns))
     return rows
 
 
+def error_text(row):
+    """The error, or at a failing end of the bracket the bound that it lies beyond."""
+    if not row.beyond:
+        return f"{row.error_pct:+.2f}"
+    return f"{'>=' if 'short' in row.beyond else '<'}{row.error_pct:+.2f}"
+
+
+def spice_text(row):
+    if not row.beyond:
+        return f"{row.spice_ns:.4f}"
+    return f"{'<=' if 'short' in row.beyond else '>'}{row.spice_ns:.4f}"
+
+
+def end_failure(row):
+    """What the failing ends of a row's bracket mean, with their periods."""
+    parts = []
+    if "short" in row.beyond:
+        parts.append(f"captures at the short end {SHORT_END * row.sta_ns:.4f} ns, so it is "
+                     f"faster than OpenSTA by more than {LIMIT_PCT:g} %")
+    if "long" in row.beyond:
+        meaning = (f"is slower than OpenSTA by more than {LIMIT_PCT:g} %" if not parts
+                   else "loses the capture at a longer period")
+        parts.append(f"misses at the long end {LONG_END * row.sta_ns:.4f} ns, so it {meaning}")
+    return (f"{row.corner} {row.edge}: ngspice {' and '.join(parts)} (bracket {SHORT_END:g} "
+            f"to {LONG_END:g} of OpenSTA's {row.sta_ns:.4f} ns, run folder {row.run_dir})")
+
+
+def failure(row):
+    if row.beyond:
+        return end_failure(row)
+    if abs(row.error_pct) > LIMIT_PCT:
+        return (f"{row.corner} {row.edge}: OpenSTA {row.sta_ns:.4f} ns against ngspice "
+                f"{row.spice_ns:.4f} ns is {row.error_pct:+.2f} %, past {LIMIT_PCT:g} % "
+                f"(run folder {row.run_dir})")
+    return (f"{row.corner} {row.edge}: OpenSTA {row.sta_ns:.4f} ns against ngspice "
+            f"{row.spice_ns:.4f} ns is {row.error_pct:+.2f} %, but ngspice misses at "
+            f"{row.missing_ns:.4f} ns, {row.missing_pct:+.2f} %, so the search can't tell "
+            f"whether the least period is within {LIMIT_PCT:g} % (run folder {row.run_dir})")
+
+
 def judge(rows):
-    return [f"{row.corner} {row.edge}: OpenSTA {row.sta_ns:.4f} ns against ngspice "
-            f"{row.spice_ns:.4f} ns is {row.error_pct:+.2f} %, past {LIMIT_PCT:g} % "
-            f"(run folder {row.run_dir})" for row in rows if not row.passed]
+    return [failure(row) for row in rows if not row.passed]
 
 
 def report(rows):
@@ -633,7 +701,7 @@ def report(rows):
     for row in rows:
         lines.append(f"{row.corner:<14} {row.edge:<5} {row.clock_to_q_ns:8.4f} "
                      f"{row.logic_ns:8.4f} {row.setup_ns:8.4f} {row.sta_ns:8.4f} "
-                     f"{row.spice_ns:10.4f} {row.error_pct:+8.2f} {row.seconds:7.1f}"
+                     f"{spice_text(row):>10} {error_text(row):>8} {row.seconds:7.1f}"
                      f"{'' if row.passed else '  FAIL'}")
     return "\n".join(lines)
 
@@ -702,8 +770,12 @@ def main(lib_dir="lib", corners=None, jobs=None):
                 result = results[key][0]
                 at_sta = (f"{result.at_sta.delay:.4f} ns" if result.at_sta.delay is not None
                           else "no capture")
+                found = ("" if result.missing_ns is None else
+                         f", misses at {result.missing_ns:.4f} ns and captures at "
+                         f"{result.spice_ns:.4f} ns")
                 notes.append(f"{key[0]} {key[1]}: reference clock to Q {result.reference_ns:.4f} "
-                             f"ns, at OpenSTA's whole path {at_sta}, run folder {result.run_dir}")
+                             f"ns, at OpenSTA's whole path {at_sta}{found}, run folder "
+                             f"{result.run_dir}")
                 check_at_sta(result.at_sta, result.run_dir / "bracket")
             except AlstaveError as error:
                 failures.append(f"{key[0]} {key[1]}: {error}")
@@ -716,7 +788,7 @@ def main(lib_dir="lib", corners=None, jobs=None):
         print(f"{name:<14} not timed, no Liberty: {reason}")
     if rows:
         row = worst(rows)
-        print(f"worst: {row.corner} {row.edge} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %, "
+        print(f"worst: {row.corner} {row.edge} {error_text(row)} % (limit {LIMIT_PCT:g} %, "
               f"clock and input slew {INPUT_SLEW_NS:g} ns, load {OUTPUT_LOAD_PF:g} pF on every "
               f"output, capture within {DEGRADE_PCT:g} % of the reference clock to Q and "
               f"{BAND * 100:g} % of the supply)")

@@ -543,10 +543,60 @@ Building dlxtn_1 and dfxtp_1 of the kit reference with the latch code and a new 
    * - 8
      - The clocked-path check ran the whole mapped readout, 21 registers and 54 gates, in every trial, and took 13 min at tt and 20 min at ss on 2 cores per corner, past the CI budget of the own checks.
      - medium
-     - Registers off the path that hold their Q still are sources at their level, and output registers off the path are left out unless their D loads a path net. Nine bisection steps instead of twelve leave the figure within 0.3 percent of the path.
+     - Registers off the path that hold their Q still are sources at their level, and output registers off the path are left out unless their D loads a path net. Nine bisection steps instead of twelve leave the figure within 0.3 percent of the path. The bracket is now 0.9 to 1.112 times OpenSTA's figure with seven splits, within 0.18 percent (Package layout, case 6).
      - ``test_deck_holds_the_logic_and_the_registers_on_the_path`` in tests/test_clocked.py, and the whole and reduced runs on b94b1f7, which agree within 0.3 percent (Characterisation, section Clocked path).
    * - 9
      - A period found by ngspice with a looser capture rule than OpenSTA's setup, such as Q merely reaching its new level, would be shorter than OpenSTA's figure for the same cells, and the comparison would mix two definitions.
      - medium
      - The ngspice capture uses the kit's 10 percent push-out of clock to Q against a long-period reference, the same rule as our setup tables, and the figure compared is the least capturing launch-to-capture period against OpenSTA's arrival plus setup.
      - ``alstave check clocked`` in CI; the capture rule and the bracket are tested in tests/test_clocked.py.
+
+Package layout
+--------------
+
+The package was split into one folder for each stage of the flow (README, section Code). The layout's import rule was reviewed with the monitor bench amendment (Design review of the first plan, section Review of the monitor bench amendment), whose finding 25 is case 1 below as built. The other cases are findings of making the move and of the issue that asked for it.
+
+.. list-table:: Cases of the package layout
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The import rule of the layout broke the code as it stood. build.py and left_out.py import the Liberty writer and the Yosys mapping, cli.py imports every check, and the retention row of signoff/jm_cells.toml runs ``python -m alstave.retention``. (Finding 25 of the review of the monitor bench amendment.)
+     - medium
+     - The command line and the build driver form the top layer (cli.py and flow/), which may import every folder. The Liberty reader (liberty_cells.py) sits in the shared folder. The retention post line moved with its module to ``python -m alstave.monitor.retention``.
+     - ``test_package_imports_run_down_the_layout`` and ``test_planted_wrong_import_fails`` in tests/test_layout.py, with four patches under tests/cases/layout/ applied to copies of the package (a shared module, a characteriser, a check and an import inside a function). The retention row of ``signoff run signoff/jm_cells.toml`` in CI runs the moved entry point.
+   * - 2
+     - Checks at one level imported helpers of the build driver above them: mapped.py took ``extract`` and constraints.py ``written_corners`` from build.py.
+     - medium
+     - ``extract`` moved to library.py and ``written_corners`` with ``left_out_corners`` to corners.py, both shared.
+     - ``test_package_imports_run_down_the_layout`` in tests/test_layout.py.
+   * - 3
+     - Checks leaned on each other's internals. clocked.py took 20 names from mapped.py, and both took 14 from paths.py, among them the private ``_timed``.
+     - low
+     - What they share is in checks/gatelevel.py (the mapped gate-level design, its sensitisation, SPICE netlist and left-out kit corners) and checks/timing.py (the path comparison, OpenSTA runner, stimulus and job helpers). A check imports no other check.
+     - ``test_planted_wrong_import_fails`` with tests/cases/layout/check_imports_check.patch in tests/test_layout.py.
+   * - 4
+     - Five tests marked xfail in tests/test_figures.py had no row in signoff/pending, so three capacitance cases that fail stood on no list.
+     - medium
+     - Each has a row under ``alstave:xfail`` with its measured figure. xfail is strict, so a listed case that starts to pass fails the unit step.
+     - ``test_every_xfail_test_has_its_row_and_every_row_its_test`` and ``test_xfail_test_that_passes_fails_the_run`` in tests/test_listed_misses.py.
+   * - 5
+     - ``alstave check capacitance`` stood in for signoff's capacitance comparison at tt_025C_1v80 only.
+     - medium
+     - The check runs every input pin at all four corners. A corner with a missing or garbled Liberty, or one that lacks a built cell, fails by name.
+     - tests/test_capacitance.py, and the capacitance step of CI (largest error +0.17 percent, GATE_N fall of dynlatch_1 at ff_n40C_1v98, in ``alstave check capacitance --jobs 2`` on commit fca1ef2).
+   * - 6
+     - ``alstave check clocked`` bisected each path over 0.5 to 2 times OpenSTA's figure in nine steps, and took 366 s of the fresh-clone CI run on 2 cores. A bracket of 0.9 to 1.1 would have cut off passing answers, because the error is taken over the ngspice figure, so a least period of 1.105 times OpenSTA's is an error of -9.5 percent.
+     - low
+     - The bracket is 0.9 to 1.112 times OpenSTA's figure, both ends simulated first. An end that fails is a miss of the bound, with the end named, and a final bracket across the bound fails as undecided. The trial at OpenSTA's figure makes the first split, so an edge costs 7 ngspice sessions instead of 10, with a finer final step.
+     - ``test_end_of_the_bracket_fails_the_bound_naming_it``, ``test_bracket_ends_are_past_the_ten_percent_bound``, ``test_bracket_across_the_bound_fails_as_undecided``, ``test_resolution_is_no_coarser_than_before`` and ``test_trial_at_the_sta_period_is_the_first_split`` in tests/test_clocked.py, and ``alstave check clocked --jobs 2`` on commit 7d43e65 (Characterisation, section Clocked path).
+   * - 7
+     - The offset_ff row ran its nine supply and temperature points at ff_n40C_1v98 and again at ff_n55C_1v98, which differ only in temperature, and ``at`` sets the temperature.
+     - low
+     - The row runs at ff_n40C_1v98 alone, with that reason in the row.
+     - The offset_ff row of ``signoff run signoff/jm_cells.toml`` in CI.

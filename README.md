@@ -20,7 +20,7 @@ make test
 | paths | `alstave check paths` |
 | mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
 | clocked | `alstave check clocked`, the worst register-to-register path of rtl/therm_readout.v on dfxtp_1, OpenSTA's clock to Q, logic and setup against the least period that ngspice captures, with the same rule for a kit corner with no Liberty |
-| capacitance | `alstave check capacitance`, every input pin capacitance of the tt_025C_1v80 Liberty against a series ammeter in ngspice |
+| capacitance | `alstave check capacitance`, every input pin capacitance of the Liberty at every corner against a series ammeter in ngspice |
 | signoff | `signoff run signoff/jm_cells.toml` and `signoff run signoff/kit_reference.toml` |
 | pending | `alstave pending --check`, which prints signoff/pending |
 
@@ -35,7 +35,7 @@ The project needs signoff, the sign-off tool of the machine (`signoff help`). si
 | view | path | status |
 |---|---|---|
 | Liberty, one file per corner | lib/alstave_jm__CORNER.lib | built by `make` |
-| Input edge of the alstave_jm tables, a tap edge of the dlinv_2 chain | lib/chain_edge.json | built by `.venv/bin/python -m alstave.chain_edge`, before `make` when a chain cell changes |
+| Input edge of the alstave_jm tables, a tap edge of the dlinv_2 chain | lib/chain_edge.json | built by `.venv/bin/python -m alstave.characterise.chain_edge`, before `make` when a chain cell changes |
 | CI sample, dlinv_1 at every corner and dynlatch_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
 | Kit reference Liberty, one file per kit corner | lib/kit_reference__CORNER.lib | built by `make` |
 | CI sample of the kit reference, inv_1 and nand2_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
@@ -46,8 +46,24 @@ The project needs signoff, the sign-off tool of the machine (`signoff help`). si
 
 The corners are tt_025C_1v80, ss_125C_1v62, ff_n40C_1v98 and ff_n55C_1v98. ff_n55C_1v98 is a model extrapolation, because the device models are fitted down to -40 C only. The kit reference uses the kit's own corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the characterisation notes (Characterisation, section Kit reference) give its agreement with the kit's tables. After `signoff run signoff/kit_reference.toml`, `alstave report constraints` prints the worst setup, hold and pulse width errors of the kit reference against the kit's tables per corner, beside the median that signoff wrote to its report.json.
 
+## Code
+
+The package has one folder for each stage of the flow. Imports run one way, down the table, and tests/test_layout.py fails on an import against that order. Within checks/, a check imports only the shared modules of checks/ (gatelevel.py, timing.py and mapping.py), never another check.
+
+| folder | holds | may import |
+|---|---|---|
+| alstave/cli.py, alstave/flow/ | the command line, the build driver and the left-out kit corner | every folder |
+| alstave/checks/ | the path, mapped, clocked, capacitance and constraint checks, with the gate-level design, path timing and Yosys mapping that they share | monitor/, views/, characterise/, alstave/ |
+| alstave/monitor/ | sizing, the chain B offset, retention and mismatch figures | views/, characterise/, alstave/ |
+| alstave/views/ | the Liberty writer | characterise/, alstave/ |
+| alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules and the chain edge | alstave/ |
+| alstave/ | corners, kit paths, the cell registry, the pending list, the ngspice runner and readers, the Liberty reader, waveforms and logic | alstave/ only |
+| alstave/decks/ | Jinja2 deck templates | |
+
+Entry points that signoff runs keep their module path (`python -m alstave.monitor.retention` in signoff/jm_cells.toml).
+
 ## Open items
 
-signoff/pending lists every cell, corner, spec row, view, study and fault that is not built or not met yet, one row each with its reason. Rows under alstave: are our own, and the others are signoff's. A row may never excuse an accuracy check (arcs, the kit reference median, the scaling model at unseen supplies, timed paths, the power-noise prediction), because those must fail CI. `alstave pending --check` enforces this.
+signoff/pending lists every cell, corner, spec row, view, study and fault that is not built or not met yet, one row each with its reason. Rows under alstave: are our own, and the others are signoff's. A row may never excuse an accuracy check (arcs, the kit reference median, the scaling model at unseen supplies, timed paths, the power-noise prediction), because those must fail CI. `alstave pending --check` enforces this. A test case that fails stays in as a listed miss, marked xfail and strict, with its own row under alstave:xfail that gives the measured figure, and tests/test_listed_misses.py fails on an xfail test without its row or a row without its test.
 
 The rules for the monitor netlist and bench are in the monitor notes (Monitor, under doc/), and the review table is in Design review.

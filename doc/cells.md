@@ -48,11 +48,11 @@ Rise is the 50 percent delay of a stage with a rising output and fall that of a 
 | dlinv_2 | ff_n40C_1v98 | 1.52 | 0.857 | 31.7 | 22.3 | 26.3 | 27.6 | 0.953 | 27.0 | 13.5 | 0.048 |
 | dlinv_2 | ff_n55C_1v98 | 1.52 | 0.855 | 31.8 | 21.7 | 26.4 | 27.1 | 0.973 | 26.8 | 13.4 | 0.027 |
 
-These figures were made with ngspice-45, on the sources of commit 7133e8a, by
+These figures were made with ngspice-45, on the sources of commit 7133e8a, by the commands below (the module was alstave.sizing then)
 
 ```
-.venv/bin/python -m alstave.sizing --jobs 2
-.venv/bin/python -m alstave.sizing --cell alstave_jm__dlinv_2 --output-pfet W
+.venv/bin/python -m alstave.monitor.sizing --jobs 2
+.venv/bin/python -m alstave.monitor.sizing --cell alstave_jm__dlinv_2 --output-pfet W
 ```
 
 run from the repository root, the second once for each width of section Front end. The first runs 25 ngspice sessions in about 5 min on two cores, with run folders under `build/runs/sizing/sky130_fd_pr__pfet_01v8/`. ff_n55C_1v98 lies below the -40 C limit of the device models, so its rows are an extrapolation.
@@ -128,7 +128,7 @@ The storage node must stay within 10 percent of its rail for at least 20 ns at 1
 
 - The band has one edge, 0.9 VPWR for a stored 1 and 0.1 VPWR for a stored 0. When the gate closes, charge injection from the transmission gate pushes the node beyond its rail, by up to 0.17 V in the chosen design (a stored 0 at ff). That level is stronger for the output inverter, so it counts as inside the band.
 - The hold is run to 20 us, 2 ms and then 200 ms, and the deck stops at the first length in which both nodes have left the band. Each run has a maximum step of 1/10000 of its length.
-- `python -m alstave.retention` (from the project's environment) reads the waveforms that the deck writes (retention.txt in the run folder) and prints `retention_ns`. A node still inside its band at the end of the longest run, a missing or unreadable file, or a run without both a stored 0 and a stored 1 makes it exit non-zero without a value.
+- `python -m alstave.monitor.retention` (from the project's environment) reads the waveforms that the deck writes (retention.txt in the run folder) and prints `retention_ns`. A node still inside its band at the end of the longest run, a missing or unreadable file, or a run without both a stored 0 and a stored 1 makes it exit non-zero without a value.
 
 #### Designs tried
 

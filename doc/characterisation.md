@@ -25,7 +25,7 @@ pdinv_1 has one A to Y arc for each setting of S2 S1 S0, and each arc is charact
 
 ### Latch
 
-dynlatch_1 goes through the same steps, starting from the index points of sky130_fd_sc_hd__dlxtn_1, and through a few of its own (alstave/latch.py, with the deck template alstave/decks/sequence.sp.j2).
+dynlatch_1 goes through the same steps, starting from the index points of sky130_fd_sc_hd__dlxtn_1, and through a few of its own (alstave/characterise/latch.py, with the deck template alstave/decks/sequence.sp.j2).
 
 - D to Q_N is timed with GATE_N held low, like an inverter arc. GATE_N to Q_N (`falling_edge`, `non_unate`) is timed in a sequence: the old value is written while GATE_N is low, GATE_N rises and D moves to the new value, each by a 10 ps edge with 0.3 ns between them, and then GATE_N falls with the index slew. Energy and input charge are integrated from the start of that fall.
 - Setup and hold of D against GATE_N rising, and the shortest GATE_N low pulse, follow the definition that the kit's latch names in each constraint group (`violation_delay_degrade_pct` of 10), and ours carry the same attribute. D always moves to the level opposite the stored one. A trial passes when Q_N stays within 10 percent of the supply of the rail it should hold over a 1 ns window starting 0.5 ns after GATE_N's closing ramp (for hold, over the whole sequence). For setup and pulse width its delay, from D or from GATE_N falling, must also be no more than 10 percent longer than at the long end of the bracket.
@@ -40,7 +40,7 @@ Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds
 
 ### Flip-flop
 
-dfxtp_1 of the kit reference is characterised by alstave/flipflop.py, which reuses the latch code with its own sequences. Every sequence starts with a 10 ps clock pulse that stores the old level.
+dfxtp_1 of the kit reference is characterised by alstave/characterise/flipflop.py, which reuses the latch code with its own sequences. Every sequence starts with a 10 ps clock pulse that stores the old level.
 
 - CLK to Q (`rising_edge`, `non_unate`) is timed from a clock edge at the index slew. D moves to the new level by a 10 ps edge and settles for at least 0.3 ns before that clock edge starts. A sequence whose data edge comes later is refused. Under a heavy load Q needs time to reach the stored level after the storing pulse, so the timed edge waits 1 ns plus five expected output transitions after it, and the build stops if Q is not within 2 percent of the supply of that level when the timed edge starts. Energy and input charge are integrated from the start of the clock edge, and the leakage of the final state is taken off over that window.
 - Setup and hold of D against CLK rising, and the shortest CLK high and low pulses, use the kit's definition as for the latch. The clock-to-Q delay is timed in every trial, so each must store the level and push the delay out by no more than 10 percent over the long end of its bracket. A setup trial moves D to the new level gap before the clock edge. A hold trial first settles D at the other level and moves it back gap after the clock edge, so the table's rise_constraint is the trial whose returning D edge rises. A high pulse follows a settled new D. A low pulse follows a clock that stayed high after storing the old level, while D moved. rise_constraint of min_pulse_width is the high pulse and fall_constraint the low one, each the larger of the two data levels and never less than one whole input edge.
@@ -265,17 +265,17 @@ The two figures measure the same thing, the least clock period at which the capt
 
 - OpenSTA (sta/therm_readout.tcl) runs an ideal clock with no latency or uncertainty and a 50 ps clock and input slew. Its figure is the data arrival at the capture D pin, counted from the 50 percent point of the launch clock edge (clock to Q plus logic), plus the setup time that it looked up in our dfxtp_1 table. This equals the period less the slack, which the check confirms.
 - ngspice runs the mapped netlist from the extracted cells with a ramp of the same slew on the clock. Two clock pulses load the word before the move, the input word moves well clear of any clock edge, and the launch edge follows. The capture edge comes a period later, with the clock high for half of it. The capture register passes when its Q reaches within 10 percent of the supply of the new level and stays there, and its clock-to-Q delay is no more than 10 percent longer than in a reference trial whose period is three times OpenSTA's figure. That is the kit's `violation_delay_degrade_pct` of 10, which also defines our setup table. The capture Q must keep its old level until the capture edge, and every path net must move with the edge that OpenSTA reports.
-- The ngspice figure is the least passing period, found by nine bisection steps between 0.5 and 2 times OpenSTA's figure, whose two ends are simulated first. A trial at OpenSTA's own figure must capture, or the check fails with its run folder.
-- The gates, the launch and capture registers and any register whose D loads a path net are simulated. Every other input register holds its Q still, so a source at its level stands in for it, and the other output registers are left out, because the 21 registers hold most of the devices. On the sources of commit b94b1f7 the whole netlist and the reduced one gave the same figures within 0.3 percent (0.7404 and 0.7395 ns at tt rising, 1.4189 and 1.4222 ns at ss falling), and the check ran about five times faster, partly because it now takes nine bisection steps instead of twelve.
+- The ngspice figure is the least passing period. A bracket of 0.9 to 1.112 times OpenSTA's figure is simulated first at both ends, with the reference trial and a trial at OpenSTA's own figure, which must capture or the check fails with its run folder. The error is taken over the ngspice figure, so capture at the short end is an error of +11.1 percent or more and a miss at the long end one below -10 percent, and either fails the check with the end named. The trial at OpenSTA's figure makes the first split and six bisection steps follow. A final bracket that lies across the bound fails too.
+- The gates, the launch and capture registers and any register whose D loads a path net are simulated. Every other input register holds its Q still, so a source at its level stands in for it, and the other output registers are left out, because the 21 registers hold most of the devices. On the sources of commit b94b1f7 the whole netlist and the reduced one gave the same figures within 0.3 percent (0.7404 and 0.7395 ns at tt rising, 1.4189 and 1.4222 ns at ss falling), and the check ran about five times faster, partly because it took nine bisection steps instead of twelve.
 
-Only t[13] moves, and the worst path runs from g58/CLK to g73/D through six gates at both corners. The figures are from `alstave check clocked --jobs 4` on the library of commit b94b1f7 (224 s wall on 4 cores).
+Only t[13] moves, and the worst path runs from g58/CLK to g73/D through six gates at both corners. The figures are from `alstave check clocked --jobs 2` on commit 7d43e65 (125 s wall on 2 cores, against 159 s for the same command with the earlier bracket on commit 6dc2e0f).
 
 | corner | edge at D | clock to Q (ns) | logic (ns) | setup (ns) | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.3220 | 0.3616 | 0.0752 | 0.7588 | 0.7395 | +2.61 % |
-| tt_025C_1v80 | fall | 0.3238 | 0.4262 | 0.1214 | 0.8714 | 0.8493 | +2.61 % |
-| ss_100C_1v60 | rise | 0.5217 | 0.5434 | 0.1870 | 1.2520 | 1.2092 | +3.54 % |
-| ss_100C_1v60 | fall | 0.5352 | 0.6558 | 0.3088 | 1.4999 | 1.4222 | +5.46 % |
+| tt_025C_1v80 | rise | 0.3220 | 0.3616 | 0.0752 | 0.7588 | 0.7398 | +2.56 % |
+| tt_025C_1v80 | fall | 0.3238 | 0.4262 | 0.1214 | 0.8714 | 0.8496 | +2.56 % |
+| ss_100C_1v60 | rise | 0.5217 | 0.5434 | 0.1870 | 1.2520 | 1.2070 | +3.73 % |
+| ss_100C_1v60 | fall | 0.5352 | 0.6558 | 0.3088 | 1.4999 | 1.4202 | +5.61 % |
 | ff_n40C_1v95 | not timed, no Liberty | | | | | | |
 
-The bisection leaves the ngspice figure within 0.3 percent of the path (1.5 times OpenSTA's figure over 512). At OpenSTA's own figure the capture register took the new level in every case, with clock to Q 0.6 to 4.7 percent over the reference.
+The bisection leaves the ngspice figure within 0.16 percent of the path (0.1 times OpenSTA's figure over 64) where ngspice is faster than OpenSTA, as at every row here, and within 0.18 percent where it is slower. The earlier bracket of 0.5 to 2 times OpenSTA's figure and nine steps left 0.29 percent and gave 0.7395, 0.8493, 1.2092 and 1.4222 ns. Each earlier final bracket overlaps the new one of its row, so the two runs agree on where the least period lies. The ss rising figures differ by 0.0022 ns, more than the new step of 0.0020 ns, because each run reports the capturing end of its own bracket. At OpenSTA's own figure the capture register took the new level in every case, with clock to Q 0.6 to 4.7 percent over the reference.

@@ -554,7 +554,7 @@ Building dlxtn_1 and dfxtp_1 of the kit reference with the latch code and a new 
 Package layout
 --------------
 
-The package was split into one folder for each stage of the flow (README, section Code). The layout's import rule was reviewed with the monitor bench amendment (Design review of the first plan, section Review of the monitor bench amendment), whose finding 25 is case 1 below as built. The other cases are findings of making the move and of the issue that asked for it.
+The package was split into one folder for each stage of the flow (README, section Code). The layout's import rule came with the monitor bench amendment, and finding 25 of that amendment's review (Design review of the first plan, section Review of the monitor bench amendment) is case 1 below as built. The other cases are findings of making the move and of the issue that asked for it.
 
 .. list-table:: Cases of the package layout
    :header-rows: 1

@@ -22,6 +22,7 @@ step = @start=$$EPOCHREALTIME; $(2); status=$$?; \
 all: $(BIN)/alstave
 	$(call step,build,$(BIN)/alstave build --jobs $(JOBS))
 	$(call step,kit,$(BIN)/alstave build --library kit_reference --jobs $(JOBS))
+	$(call step,closed,$(BIN)/alstave closed --jobs $(JOBS))
 
 # VIRTUAL ENVIRONMENT
 $(BIN)/alstave: pyproject.toml
@@ -38,6 +39,7 @@ sample: $(BIN)/alstave
 	$(call step,sample,(status=0; \
 		$(BIN)/alstave build --sample --jobs $(JOBS) || status=1; \
 		$(BIN)/alstave build --library kit_reference --sample --jobs $(JOBS) || status=1; \
+		$(BIN)/alstave closed --out build/closed --jobs $(JOBS) || status=1; \
 		exit $$status))
 
 paths: $(BIN)/alstave

@@ -74,6 +74,21 @@ def build(library_name, cells, corners, sample, out, runs, jobs, limits):
         sys.exit(1)
 
 
+@main.command()
+@click.option("--corner", "corners", multiple=True, help="Corner to write (default: all).")
+@click.option("--lib-dir", default="lib", show_default=True, help="Folder of the open Liberty files.")
+@click.option("--out", default="lib", show_default=True, help="Folder for the closed views.")
+@click.option("--jobs", type=int, help="ngspice sessions at once (default: one per core).")
+def closed(corners, lib_dir, out, jobs):
+    """Write LIBRARY__CORNER_closed.lib: each corner's Liberty with the D capacitance of
+    the sampler measured with GATE_N high, which times the edges that run while the
+    samplers are closed."""
+    from alstave.views import closed as closed_view
+
+    sys.exit(closed_view.main(lib_dir=lib_dir, out=out, corners=list(corners) or None,
+                              jobs=jobs))
+
+
 @main.group()
 def check():
     """Own checks of the written views."""

@@ -405,6 +405,11 @@ The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform
      - low
      - The definition is stated in Characterisation, section Pin capacitance, and in the comment of signoff/jm_cells.toml. The Liberty file carries no comment on it.
      - None yet; named in the closing note of the change.
+   * - 27
+     - The falling CK edge meets closed samplers, but OpenSTA gave D its open load, so tap[15] read 25 to 31 percent slow.
+     - high
+     - A second view per corner, with D taken at GATE_N high.
+     - ``alstave check paths``, and ``test_falling_edge_timed_with_open_samplers_fails``.
 
 Input stage build
 -----------------

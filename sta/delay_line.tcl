@@ -1,4 +1,4 @@
-foreach name {liberty netlist top input_slew last_tap setting} {
+foreach name {liberty netlist top input_slew taps edges setting} {
   if {![info exists $name]} {
     error "delay_line.tcl: variable $name not set"
   }
@@ -26,22 +26,29 @@ foreach bit {2 1 0} {
   set_case_analysis [expr {($setting >> $bit) & 1}] [get_ports "s\[$bit\]"]
 }
 
-# WHOLE PATH
-foreach edge {rise fall} {
-  set paths [find_timing_paths -${edge}_from [get_ports in] -to [get_ports $last_tap] \
-               -unconstrained -path_delay max]
-  if {[llength $paths] != 1} {
-    error "delay_line.tcl: [llength $paths] $edge paths from in to $last_tap"
-  }
-  set stages 0
-  foreach point [get_property [lindex $paths 0] points] {
-    set pin [get_property $point pin]
-    if {[string first / [get_full_name $pin]] >= 0
-        && [get_property $pin direction] == "output"} {
-      incr stages
+# PATH TO EVERY TAP
+# Both analyses are printed. This Liberty holds the samplers in one state of
+# GATE_N, so it is run only for the edges of `in` that meet that state.
+foreach edge $edges {
+  for {set index 0} {$index < $taps} {incr index} {
+    set tap "tap\[$index\]"
+    foreach analysis {min max} {
+      set paths [find_timing_paths -${edge}_from [get_ports in] -to [get_ports $tap] \
+                   -unconstrained -path_delay $analysis]
+      if {[llength $paths] != 1} {
+        error "delay_line.tcl: [llength $paths] $edge $analysis paths from in to $tap"
+      }
+      set stages 0
+      foreach point [get_property [lindex $paths 0] points] {
+        set pin [get_property $point pin]
+        if {[string first / [get_full_name $pin]] >= 0
+            && [get_property $pin direction] == "output"} {
+          incr stages
+        }
+        set end $pin
+        set arrival [get_property $point arrival]
+      }
+      puts "ALSTAVE path $edge $analysis setting=$setting stages=$stages end=[get_full_name $end] arrival=$arrival"
     }
-    set end $pin
-    set arrival [get_property $point arrival]
   }
-  puts "ALSTAVE path $edge setting=$setting stages=$stages end=[get_full_name $end] arrival=$arrival"
 }

@@ -4,17 +4,32 @@ from pathlib import Path
 import pytest
 
 from alstave import AlstaveError, spice, waveform
-from alstave.checks import paths, timing
+from alstave.checks import capacitance, paths, timing
 from alstave.corners import load_corners
 from alstave.library import INPUT_STAGE, get_cell, read_subckt
 from alstave.spice import SpiceError
+from alstave.views.closed import closed_text
 
 REPO = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "paths"
 SYNTHETIC = CASES / "alstave_jm__tt_025C_1v80.lib"
+SYNTHETIC_CLOSED = CASES / "alstave_jm__tt_025C_1v80_closed.lib"
+TT = "tt_025C_1v80"
 
-REPORT = ("ALSTAVE path rise setting=4 stages=17 end=tap[15] arrival=0.795000\n"
-          "ALSTAVE path fall setting=4 stages=17 end=tap[15] arrival=0.800000\n")
+
+def report_text(setting=4, edges=paths.EDGES):
+    """Lines of sta/delay_line.tcl, every path of the edges given to each tap in both analyses."""
+    lines = []
+    for edge in edges:
+        for index, tap in enumerate(paths.TAPS):
+            for analysis in ("min", "max"):
+                arrival = 0.1 + 0.05 * index + (0.005 if edge == "fall" else 0.0)
+                lines.append(f"ALSTAVE path {edge} {analysis} setting={setting} "
+                             f"stages={index + 2} end={tap} arrival={arrival:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+REPORT = report_text()
 
 
 @pytest.fixture(autouse=True)
@@ -36,29 +51,62 @@ def test_limit_at_ten_percent(sta_ns, passed):
     assert bool(paths.judge([row])) is not passed
 
 
+def timed(value=1.05):
+    """OpenSTA delays of two settings at tt, every edge, analysis and tap the same."""
+    return {TT: {setting: {(edge, analysis, index): value for edge in paths.EDGES
+                           for analysis in ("min", "max") for index in range(paths.STAGES)}
+                 for setting in (2, 3)}}
+
+
+SPICE = {(TT, setting, edge, index): 1.0 for setting in (2, 3) for edge in paths.EDGES
+         for index in range(paths.STAGES)}
+
+
 def test_one_row_past_the_limit_fails_the_corner():
-    sta = {"tt_025C_1v80": {setting: {"rise": 1.05, "fall": 1.05} for setting in (2, 3)}}
-    sta["tt_025C_1v80"][3]["fall"] = 1.1001
-    rows = paths.compare(sta, {("tt_025C_1v80", setting, edge): 1.0
-                               for setting in (2, 3) for edge in paths.EDGES})
+    sta = timed()
+    sta[TT][3]["fall", "min", 6] = 1.1001
+    rows = paths.compare(sta, SPICE)
     failures = paths.judge(rows)
-    assert len(rows) == 4
-    assert len(failures) == 1 and "tt_025C_1v80 setting 3 fall" in failures[0]
+    assert len(rows) == 2 * (paths.STAGES + 1)
+    assert failures == [f"{TT} setting 3 fall min to tap[6]: OpenSTA 1.1001 ns against ngspice "
+                        f"1.0000 ns, +10.01 %, past 10 %"]
 
 
-def test_setting_without_both_edges_fails():
-    rows = [paths.SettingRow("tt_025C_1v80", edge, 1.0, 1.0, setting)
-            for setting in range(8) for edge in paths.EDGES if (setting, edge) != (5, "rise")]
-    assert paths.uncompared(rows, {"tt_025C_1v80": range(8)}) == [
-        "tt_025C_1v80: no comparison made at setting 5"]
+def test_falling_edge_is_judged_at_every_tap_in_min_and_rising_at_the_last_in_max():
+    rows = paths.compare(timed(), SPICE)
+    judged = {(row.edge, row.analysis, row.tap) for row in rows if row.setting == 2}
+    assert judged == ({("fall", "min", index) for index in range(paths.STAGES)}
+                      | {("rise", "max", paths.STAGES - 1)})
 
 
-def test_every_setting_at_tt_and_chain_b_elsewhere(monkeypatch):
-    # settings that differ by process, so that a corner taking another's would show
-    monkeypatch.setattr(paths, "CHAIN_B_SETTING", {"tt": 1, "ss": 2, "ff": 3})
-    assert paths.settings(corner("tt_025C_1v80")) == list(range(8))
-    assert paths.settings(corner("ss_125C_1v62")) == [2]
-    assert paths.settings(corner("ff_n55C_1v98")) == [3]
+@pytest.mark.parametrize("key", [("fall", "max", 6), ("rise", "min", 15), ("rise", "max", 0)])
+def test_paths_not_judged_leave_the_corner_passing(key):
+    sta = timed()
+    sta[TT][3][key] = 1.5
+    assert paths.judge(paths.compare(sta, SPICE)) == []
+
+
+def test_paths_not_judged_are_printed_with_their_worst_error_in_both_orders():
+    for order in ((5, 9), (9, 5)):
+        sta = timed()
+        sta[TT][2]["rise", "min", order[0]] = 1.13
+        sta[TT][3]["rise", "min", order[1]] = 0.88
+        lines = paths.unjudged(sta, SPICE, paths.compare(sta, SPICE))
+        assert f"not judged: rise min, 32 paths, worst +13.00 % at {TT} setting 2 tap[{order[0]}]" in lines
+        assert f"not judged: fall max, 32 paths, worst +5.00 % at {TT} setting 2 tap[0]" in lines
+        assert len(lines) == 3
+
+
+@pytest.mark.parametrize("missing", [("rise", 15), ("fall", 0), ("fall", 9)])
+def test_setting_without_every_judged_tap_fails(missing):
+    rows = [row for row in paths.compare(timed(), SPICE)
+            if (row.setting, row.edge, row.tap) != (3,) + missing]
+    assert paths.uncompared(rows, {TT: (2, 3)}) == [f"{TT}: no comparison made at setting 3"]
+
+
+def test_every_setting_at_every_corner():
+    for name in ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98", "ff_n55C_1v98"):
+        assert paths.settings(corner(name)) == list(range(8))
 
 
 @pytest.mark.parametrize("errors, expected", [((-12, 11), -12), ((12, -11), 12)])
@@ -77,18 +125,32 @@ def test_worst_of_nothing_fails():
 # OPENSTA
 
 def test_sta_report_is_read():
-    assert paths.parse_sta(REPORT, 4) == {"rise": 0.795, "fall": 0.8}
+    delays = paths.parse_sta(REPORT, 4)
+    assert len(delays) == 2 * 2 * paths.STAGES
+    assert delays["rise", "max", 15] == pytest.approx(0.85)
+    assert delays["fall", "min", 0] == pytest.approx(0.105)
+
+
+def test_sta_report_of_one_edge_is_read():
+    assert {edge for edge, _, _ in paths.parse_sta(report_text(4, ("fall",)), 4, ("fall",))} == {
+        "fall"}
+
+
+LAST_FALL = REPORT.splitlines()[-1]
 
 
 @pytest.mark.parametrize("text, message", [
-    (REPORT.splitlines()[0], "no fall path"),
-    ("", "no rise or fall path"),
+    (report_text(4, ("rise",)), "no min fall path to tap\\[0\\] and 31 more"),
+    ("", "no min rise path to tap\\[0\\] and 63 more"),
+    (REPORT.replace(LAST_FALL + "\n", ""), "no max fall path to tap\\[15\\]$"),
     (REPORT + "Warning: something\n", "not understood"),
-    (REPORT.replace("stages=17", "stages=16", 1), "16 stages"),
+    (REPORT.replace("stages=17", "stages=16", 1), "to tap\\[15\\] has 16 stages, expected 17"),
     (REPORT.replace("setting=4", "setting=5", 1), "at setting 5, expected 4"),
-    (REPORT.replace("end=tap[15]", "end=tap[14]", 1), r"ends at tap\[14\]"),
-    (REPORT.replace("0.800000", "nan"), "arrival is nan"),
-    (REPORT + REPORT.splitlines()[0], "twice"),
+    (REPORT.replace("stages=17 end=tap[15]", "stages=17 end=tap[16]", 1), r"ends at tap\[16\]"),
+    (REPORT.replace("stages=17 end=tap[15]", "stages=17 end=tap[14]", 1), "has 17 stages, expected 16"),
+    (REPORT.replace("arrival=0.855000", "arrival=nan"), "arrival is nan"),
+    (REPORT.replace("arrival=0.855000", "arrival=0.85.5"), "not a number"),
+    (REPORT + LAST_FALL, "max fall path to tap\\[15\\] twice"),
 ])
 def test_missing_or_garbled_sta_report_fails(text, message):
     with pytest.raises(AlstaveError, match=message):
@@ -97,17 +159,33 @@ def test_missing_or_garbled_sta_report_fails(text, message):
 
 def test_sta_times_the_synthetic_chain(tmp_path):
     # pdinv_1 at setting 0 falls in 0.104 ns at the 0.05 ns input slew and rises in
-    # 0.12 ns, then 16 dlinv_2 stages of 0.05 ns
+    # 0.12 ns, then dlinv_2 stages of 0.05 ns up to each tap
     delays = paths.run_sta(SYNTHETIC, 0, tmp_path / "sta")
-    assert delays["rise"] == pytest.approx(0.104 + 16 * 0.05, abs=1e-6)
-    assert delays["fall"] == pytest.approx(0.12 + 16 * 0.05, abs=1e-6)
+    for index in range(paths.STAGES):
+        for analysis in ("min", "max"):
+            assert delays["rise", analysis, index] == pytest.approx(0.104 + (index + 1) * 0.05,
+                                                                    abs=1e-6)
+            assert delays["fall", analysis, index] == pytest.approx(0.12 + (index + 1) * 0.05,
+                                                                    abs=1e-6)
 
 
 def test_sta_follows_the_setting(tmp_path):
     # one step of 10 ps from setting 1 to 2; two selects swapped give -1, -2 or +3 steps
-    delays = paths.run_settings(SYNTHETIC, (1, 2), tmp_path / "sta")
-    for edge in paths.EDGES:
-        assert delays[2][edge] - delays[1][edge] == pytest.approx(0.01, abs=1e-6)
+    views = {"rise": SYNTHETIC, "fall": SYNTHETIC_CLOSED}
+    delays = paths.run_settings(views, (1, 2), tmp_path / "sta")
+    for key in delays[1]:
+        assert delays[2][key] - delays[1][key] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_each_edge_is_timed_from_the_view_of_its_sampler_state(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(paths, "run_sta", lambda liberty, setting, run_dir, edges: calls.append(
+        (Path(liberty).name, edges)) or {})
+    paths.run_settings({"rise": SYNTHETIC, "fall": SYNTHETIC_CLOSED}, (3,), tmp_path)
+    assert sorted(calls) == [("alstave_jm__tt_025C_1v80.lib", ("rise",)),
+                             ("alstave_jm__tt_025C_1v80_closed.lib", ("fall",))]
+    assert [paths.liberty_path("lib", TT, paths.VIEWS[edge]).name for edge in paths.EDGES] == [
+        "alstave_jm__tt_025C_1v80.lib", "alstave_jm__tt_025C_1v80_closed.lib"]
 
 
 @pytest.mark.parametrize("liberty", ["alstave_jm__ss_125C_1v62.lib",
@@ -127,8 +205,25 @@ def test_sta_without_liberty_fails(tmp_path):
 def test_spice_times_the_chain(tmp_path):
     plan = paths.edge_plan(corner("tt_025C_1v80"), 4, 0.8, waveform.load())
     delays = paths.run_spice("tt", [plan], tmp_path / "ngspice")
-    assert set(delays) == {("tt_025C_1v80", 4, "rise"), ("tt_025C_1v80", 4, "fall")}
-    assert all(0.1 < delay < 5 for delay in delays.values())
+    assert set(delays) == {(TT, 4, edge, index) for edge in paths.EDGES
+                           for index in range(paths.STAGES)}
+    for edge in paths.EDGES:
+        arrivals = [delays[TT, 4, edge, index] for index in range(paths.STAGES)]
+        assert 0.03 < arrivals[0] and arrivals[-1] < 5
+        assert all(later > earlier for earlier, later in zip(arrivals, arrivals[1:]))
+
+
+def test_spice_deck_holds_every_sampler_open_for_a_rise_and_closed_for_a_fall(monkeypatch):
+    monkeypatch.setattr(paths.kit, "model_lines", lambda process: ["* models"])
+    tt = corner(TT)
+    deck = paths.render_deck("tt", [paths.edge_plan(tt, 4, 1.0, waveform.load())])
+    ports = read_subckt(get_cell(paths.SAMPLER))
+    samplers = re.findall(rf"^Xsample\S* (.*) {paths.SAMPLER}$", deck, re.MULTILINE)
+    assert len(samplers) == paths.STAGES + 1
+    assert {dict(zip(ports, nodes.split()))["GATE_N"] for nodes in samplers} == {"gate_n"}
+    levels = re.findall(r"^alter @vgate_n\[dc\] = (\S+)$", deck, re.MULTILINE)
+    edges = re.findall(r"^echo \"ALSTAVE begin \S+\.(rise|fall)\"$", deck, re.MULTILINE)
+    assert dict(zip(edges, map(float, levels))) == {"rise": 0.0, "fall": tt.vdd}
 
 
 @pytest.mark.parametrize("setting, levels", [(1, (0, 0, 1)), (2, (0, 1, 0))])
@@ -176,8 +271,9 @@ def canned(monkeypatch):
 
 def test_ff_session_is_read(canned):
     delays = canned("ff_good.log")
-    assert delays[("ff_n55C_1v98", 4, "fall")] == pytest.approx(0.610399)
-    assert len(delays) == 4
+    assert delays[("ff_n55C_1v98", 4, "fall", 15)] == pytest.approx(0.385519)
+    assert delays[("ff_n55C_1v98", 4, "fall", 0)] == pytest.approx(0.0806257)
+    assert len(delays) == 2 * 2 * paths.STAGES
 
 
 @pytest.mark.parametrize("name, message", [
@@ -210,11 +306,10 @@ def run_without_stage_cell(tmp_path, monkeypatch, pending, name="ss_125C_1v62"):
 def test_missing_stage_cell_with_pending_row_fails(tmp_path, monkeypatch, capsys, name, cell):
     assert run_without_stage_cell(tmp_path, monkeypatch, "pending_with_row", name) != 0
     err = capsys.readouterr().err
-    assert (f"paths: {name}: {cell} not in "
-            f"{CASES / f'alstave_jm__{name}.lib'}, no path timed "
-            f"(pending jm_cells:liberty:{cell}/{name}/present in "
-            f"{CASES / 'pending_with_row'})\n"
-            ) == err
+    assert "".join(f"paths: {name}: {cell} not in "
+                   f"{CASES / f'alstave_jm__{name}{suffix}.lib'}, no path timed "
+                   f"(pending jm_cells:liberty:{cell}/{name}/present in "
+                   f"{CASES / 'pending_with_row'})\n" for suffix in ("", "_closed")) == err
     assert not (tmp_path / "runs").exists()
 
 
@@ -226,16 +321,18 @@ def test_missing_stage_cell_leaves_other_corners_checked(tmp_path, monkeypatch, 
     out, err = capsys.readouterr()
     assert "ss_125C_1v62: alstave_jm__dlinv_2 not in" in err
     for setting in (2, 5):
-        for edge in paths.EDGES:
-            assert re.search(rf"^tt_025C_1v80 +{setting} {edge} ", out, re.MULTILINE)
+        assert re.search(rf"^tt_025C_1v80 +{setting} rise  max   15 ", out, re.MULTILINE)
+        for index in range(paths.STAGES):
+            assert re.search(rf"^tt_025C_1v80 +{setting} fall  min +{index} ", out, re.MULTILINE)
 
 
 @pytest.mark.parametrize("name, cell", LEFT_OUT)
 def test_missing_stage_cell_without_pending_row_fails(tmp_path, monkeypatch, capsys, name, cell):
     assert run_without_stage_cell(tmp_path, monkeypatch, "pending_without_row", name) != 0
     err = capsys.readouterr().err
-    assert (f"paths: {name}: {cell} not in "
-            f"{CASES / f'alstave_jm__{name}.lib'}, no path timed\n") == err
+    assert "".join(f"paths: {name}: {cell} not in "
+                   f"{CASES / f'alstave_jm__{name}{suffix}.lib'}, no path timed\n"
+                   for suffix in ("", "_closed")) == err
     assert not (tmp_path / "runs").exists()
 
 
@@ -261,3 +358,41 @@ def test_sta_failure_in_a_worker_fails_the_check(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err
     assert "tt_025C_1v80: OpenSTA exited" in err
     assert "tt_025C_1v80: no comparison made" in err
+
+
+# FALLING EDGE WITH THE SAMPLERS CLOSED
+
+def falling_run(tmp_path, monkeypatch, capsys, figures=None):
+    """The check at tt, setting 0, on the committed Liberty and its closed view, or on a
+    closed view whose D takes the figures given."""
+    lib_dir = tmp_path / "lib"
+    lib_dir.mkdir()
+    text = paths.open_path(REPO / "lib", TT).read_text()
+    paths.open_path(lib_dir, TT).write_text(text)
+    closed = paths.closed_path(REPO / "lib", TT).read_text()
+    if figures is not None:
+        closed = closed_text(text, TT, figures, "test")
+    paths.closed_path(lib_dir, TT).write_text(closed)
+    monkeypatch.setattr(paths, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(paths, "SETTINGS", (0,))
+    code = paths.main(lib_dir=lib_dir, corners=[TT], jobs=2)
+    return code, capsys.readouterr()
+
+
+def test_falling_edge_timed_with_open_samplers_fails(tmp_path, monkeypatch, capsys):
+    # D as the open view gives it, 2.04 fF rising and 1.32 fF falling, against the closed
+    # samplers that the falling edge meets: 30.5 percent slow at tap[15]
+    liberty = capacitance.read_liberty(paths.open_path(REPO / "lib", TT), TT)
+    code, output = falling_run(tmp_path, monkeypatch, capsys,
+                               liberty[paths.SAMPLER].inputs["D"])
+    assert code != 0
+    late = re.search(rf"{TT} setting 0 fall min to tap\[15\]: .* ([+-][\d.]+) %, past 10 %",
+                     output.err)
+    assert late and float(late[1]) > 20
+    assert "rise" not in output.err
+
+
+def test_falling_edge_timed_with_closed_samplers_passes(tmp_path, monkeypatch, capsys):
+    code, output = falling_run(tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    assert len(re.findall(rf"^{TT} +0 fall  min", output.out, re.MULTILINE)) == paths.STAGES

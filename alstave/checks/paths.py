@@ -14,33 +14,51 @@ from alstave.checks.timing import (EDGES, EXTENSIONS, INPUT_SLEW_NS, LIMIT_PCT, 
                                    stop_times, timed_call, worst)
 from alstave.corners import by_process, load_corners, select
 from alstave.liberty_cells import liberty_cells
-from alstave.library import (CHAIN_B_SETTING, CHAIN_STAGE, INPUT_STAGE, LIBRARY, SAMPLER, SELECTS,
+from alstave.library import (CHAIN_STAGE, INPUT_STAGE, LIBRARY, SAMPLER, SELECTS,
                              get_cell, read_subckt)
 from alstave.pending import PENDING, read_pending
+from alstave.views.closed import closed_path, open_path
 
 STAGE_CELL = CHAIN_STAGE
 STAGES = 16
 PATH_STAGES = STAGES + 1  # pdinv_1 ahead of the dlinv_2 stages
 SETTINGS = range(2 ** len(SELECTS))
-SWEEP_CORNER = "tt_025C_1v80"  # pdinv_1 runs at every setting here, at chain B's elsewhere
 NETLIST = Path("netlist/delay_line.v")
 TOP = "delay_line"
-LAST_TAP = f"tap[{STAGES - 1}]"
+TAPS = tuple(f"tap[{index}]" for index in range(STAGES))
 STA_SCRIPT = Path("sta/delay_line.tcl")
 RUNS = Path("build/runs/paths")
 
-STA_LINE = re.compile(r"ALSTAVE path (?P<edge>rise|fall) setting=(?P<setting>\d+) "
-                      r"stages=(?P<stages>\d+) "
+STA_LINE = re.compile(r"ALSTAVE path (?P<edge>rise|fall) (?P<analysis>min|max) "
+                      r"setting=(?P<setting>\d+) stages=(?P<stages>\d+) "
                       r"end=(?P<end>\S+) arrival=(?P<arrival>\S+)")
+
+# SAMPLER STATE
+# The rising CK edge runs down the line while GATE_N is low and every sampler is
+# transparent. The falling edge enters `in` after GATE_N has risen, so every
+# sampler is closed and D loads its tap with junction and overlap charge alone.
+# Each state has its own Liberty view, and each edge is timed with the view of
+# the state it meets, in the analysis that the monitor's checks of it use.
+VIEWS = {"rise": "open", "fall": "closed"}
+GATE_N_HIGH = {"rise": False, "fall": True}
+ANALYSES = {"rise": ("max",), "fall": ("min",)}
+# The rising edge is judged at its last tap. At its first taps OpenSTA gives pdinv_1's
+# output the slew of another setting's arc, which is a fault of its own.
+JUDGED_TAPS = {"rise": (STAGES - 1,), "fall": tuple(range(STAGES))}
+EVERY_ANALYSIS = {edge: ("min", "max") for edge in EDGES}
+EVERY_TAP = {edge: tuple(range(STAGES)) for edge in EDGES}
 
 
 @dataclass(frozen=True)
 class SettingRow(Row):
     setting: int
+    tap: int = STAGES - 1
+    analysis: str = "max"
 
 
-def liberty_path(lib_dir, corner):
-    return Path(lib_dir) / f"{LIBRARY}__{corner}.lib"
+def liberty_path(lib_dir, corner, view="open"):
+    """The Liberty of one corner with its samplers open (GATE_N low) or closed."""
+    return (open_path if view == "open" else closed_path)(lib_dir, corner)
 
 
 def pending_key(corner, cell=STAGE_CELL):
@@ -49,17 +67,16 @@ def pending_key(corner, cell=STAGE_CELL):
 
 
 def settings(corner):
-    if corner.name == SWEEP_CORNER:
-        return list(SETTINGS)
-    return [CHAIN_B_SETTING[corner.process]]
+    """Every setting at every corner: a path's error grows toward setting 0 at each of them."""
+    return list(SETTINGS)
 
 
 
 
 # OPENSTA
 
-def parse_sta(text, setting, last_tap=LAST_TAP, stages=PATH_STAGES):
-    """Whole-path delays in ns at one setting from the report lines of sta/delay_line.tcl."""
+def parse_sta(text, setting, edges=EDGES, taps=TAPS):
+    """Path delays in ns at one setting, by (edge, analysis, tap index)."""
     delays = {}
     for line in text.splitlines():
         if not line.strip():
@@ -67,46 +84,61 @@ def parse_sta(text, setting, last_tap=LAST_TAP, stages=PATH_STAGES):
         match = STA_LINE.fullmatch(line.strip())
         if not match:
             raise AlstaveError(f"OpenSTA line not understood: {line.strip()}")
-        edge = match["edge"]
-        if edge in delays:
-            raise AlstaveError(f"OpenSTA reported the {edge} path twice")
+        edge, analysis, end = match["edge"], match["analysis"], match["end"]
+        if edge not in edges:
+            raise AlstaveError(f"OpenSTA timed a {edge} path, asked for {' and '.join(edges)}")
+        if end not in taps:
+            raise AlstaveError(f"OpenSTA {edge} path ends at {end}, not at a tap")
+        index = taps.index(end)
+        if int(match["stages"]) != index + 2:
+            raise AlstaveError(f"OpenSTA {edge} path to {end} has {match['stages']} stages, "
+                               f"expected {index + 2}")
+        key = (edge, analysis, index)
+        if key in delays:
+            raise AlstaveError(f"OpenSTA reported the {analysis} {edge} path to {end} twice")
         if int(match["setting"]) != setting:
             raise AlstaveError(f"OpenSTA {edge} path is at setting {match['setting']}, "
                                f"expected {setting}")
-        if int(match["stages"]) != stages:
-            raise AlstaveError(f"OpenSTA {edge} path has {match['stages']} stages, "
-                               f"expected {stages}")
-        if match["end"] != last_tap:
-            raise AlstaveError(f"OpenSTA {edge} path ends at {match['end']}, not {last_tap}")
         try:
-            delays[edge] = float(match["arrival"])
+            delays[key] = float(match["arrival"])
         except ValueError:
             raise AlstaveError(f"OpenSTA {edge} arrival is not a number: "
                                f"{match['arrival']!r}") from None
-        if not 0 < delays[edge] < float("inf"):
+        if not 0 < delays[key] < float("inf"):
             raise AlstaveError(f"OpenSTA {edge} arrival is {match['arrival']}")
-    missing = [edge for edge in EDGES if edge not in delays]
+    missing = [f"{analysis} {edge} path to {tap}" for edge in edges
+               for index, tap in enumerate(taps) for analysis in ("min", "max")
+               if (edge, analysis, index) not in delays]
     if missing:
-        raise AlstaveError(f"OpenSTA reported no {' or '.join(missing)} path")
+        raise AlstaveError(f"OpenSTA reported no {missing[0]}"
+                           + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return delays
 
 
-
-
-def run_sta(liberty, setting, run_dir, netlist=NETLIST, top=TOP):
+def run_sta(liberty, setting, run_dir, edges=EDGES, netlist=NETLIST, top=TOP):
     variables = {"liberty": Path(liberty), "netlist": Path(netlist), "top": top,
-                 "input_slew": INPUT_SLEW_NS, "last_tap": LAST_TAP, "setting": setting}
+                 "input_slew": INPUT_SLEW_NS, "taps": len(TAPS), "edges": " ".join(edges),
+                 "setting": setting}
     output = run_script(STA_SCRIPT, variables, run_dir)
     try:
-        return parse_sta(output, setting)
+        return parse_sta(output, setting, edges)
     except AlstaveError as error:
         raise AlstaveError(f"{error} (run folder {run_dir})") from None
 
 
-def run_settings(liberty, chosen, run_dir):
-    """OpenSTA delays of each setting chosen, by setting, one run folder each."""
-    return {setting: run_sta(liberty, setting, Path(run_dir) / f"setting{setting}")
-            for setting in chosen}
+def run_settings(libraries, chosen, run_dir):
+    """OpenSTA delays of each setting chosen, by setting, one run folder for each view.
+
+    libraries maps each edge to the Liberty of the sampler state that it meets.
+    """
+    delays = {}
+    for setting in chosen:
+        delays[setting] = {}
+        for liberty in dict.fromkeys(libraries.values()):
+            edges = tuple(edge for edge in EDGES if libraries[edge] == liberty)
+            folder = Path(run_dir) / f"setting{setting}_{'_'.join(edges)}"
+            delays[setting].update(run_sta(liberty, setting, folder, edges))
+    return delays
 
 
 # NGSPICE
@@ -116,7 +148,7 @@ SELECT_NODES = {pin: pin.lower() for pin in SELECTS}  # each driven to a rail by
 
 
 def chain_stages(cell_name=STAGE_CELL, stages=STAGES, sampler=SAMPLER, first=INPUT_STAGE):
-    """Stage and sampler instances of the delay line, every sampler transparent.
+    """Stage and sampler instances of the delay line, GATE_N of every sampler on gate_n.
 
     The pdinv_1 is the first stage of a monitor chain, so its output carries a sampler too.
     """
@@ -125,7 +157,7 @@ def chain_stages(cell_name=STAGE_CELL, stages=STAGES, sampler=SAMPLER, first=INP
     nodes = {"A": "in", "Y": "start"} | SELECT_NODES | RAILS
     instances = [{"name": "stage0", "cell": first, "output": "start",
                   "nodes": [nodes[port] for port in ports]}]
-    nodes = {"D": "start", "GATE_N": "0", "Q_N": "start_n"} | RAILS
+    nodes = {"D": "start", "GATE_N": "gate_n", "Q_N": "start_n"} | RAILS
     instances.append({"name": "sample_start", "cell": sampler, "output": "start_n",
                       "nodes": [nodes[port] for port in sampler_ports]})
 
@@ -135,7 +167,7 @@ def chain_stages(cell_name=STAGE_CELL, stages=STAGES, sampler=SAMPLER, first=INP
         nodes = {"A": "start" if index == 0 else f"tap{index - 1}", "Y": f"tap{index}"} | RAILS
         instances.append({"name": f"stage{index + 1}", "cell": cell.name,
                           "output": f"tap{index}", "nodes": [nodes[port] for port in ports]})
-        nodes = {"D": f"tap{index}", "GATE_N": "0", "Q_N": f"word{index}"} | RAILS
+        nodes = {"D": f"tap{index}", "GATE_N": "gate_n", "Q_N": f"word{index}"} | RAILS
         instances.append({"name": f"sample{index}", "cell": sampler, "output": f"word{index}",
                           "nodes": [nodes[port] for port in sampler_ports]})
     return instances
@@ -149,8 +181,9 @@ def edge_plan(corner, setting, expected_ns, shape, stages=PATH_STAGES):
     """Stimulus, select levels and stop times of both edges at one corner and setting."""
     even = stages % 2 == 0
     stops = stop_times(expected_ns, shape)
-    edges = [edge_stimulus(corner, edge, shape) | {"last_high": (edge == "rise") == even,
-                                                    "stops": stops}
+    edges = [edge_stimulus(corner, edge, shape)
+             | {"last_high": (edge == "rise") == even, "stops": stops,
+                "gate_n": corner.vdd if GATE_N_HIGH[edge] else 0.0}
              for edge in EDGES]
     bits = f"{setting:0{len(SELECTS)}b}"
     levels = {SELECT_NODES[pin]: corner.vdd if bit == "1" else 0.0
@@ -168,6 +201,7 @@ def render_deck(process, plans, stages=None, shape=None):
     stage_ns = min(plan["expected_ns"] for plan in plans) / len(timed)
     return spice.render("delay_line.sp.j2", process=process, models=kit.model_lines(process),
                         netlists=netlists, stages=stages, last=timed[-1]["output"],
+                        taps=[stage["output"] for stage in timed[1:]],
                         selects=list(SELECT_NODES.values()), plans=plans,
                         step=min(INPUT_SLEW_NS, stage_ns) / STEPS_PER_STAGE)
 
@@ -188,7 +222,7 @@ def sessions(groups, jobs):
 
 
 def run_spice(process, plans, run_dir):
-    """Whole-path delays in ns from one ngspice session, by (corner, setting, edge)."""
+    """Delays in ns to every tap from one ngspice session, by (corner, setting, edge, tap)."""
     log = spice.run(render_deck(process, plans), run_dir)
     records = spice.parse(log, run_dir)
     keys = {f"{plan['name']}.{edge['name']}": (plan, edge["name"])
@@ -200,8 +234,9 @@ def run_spice(process, plans, run_dir):
         if spice.number(record, "crossed", run_dir) != 1:
             raise spice.SpiceError(run_dir, f"{key}: the last tap did not cross within "
                                             f"{EXTENSIONS} extensions of the stop time")
-        delays[plan["corner"], plan["setting"], edge] = (
-            spice.number(record, "delay", run_dir) * 1e9)
+        for index in range(STAGES):
+            delays[plan["corner"], plan["setting"], edge, index] = (
+                spice.number(record, f"delay{index}", run_dir) * 1e9)
     return delays
 
 
@@ -221,50 +256,69 @@ def missing_stage_cell(corner, liberty, rows, cell=STAGE_CELL):
     return message
 
 
-def compare(sta_delays, spice_delays):
-    """Rows of every (corner, setting, edge) that both tools timed."""
+def compare(sta_delays, spice_delays, analyses=ANALYSES, taps=JUDGED_TAPS):
+    """Rows of every judged (corner, setting, edge, tap) that both tools timed, in each edge's
+    analyses."""
     rows = []
     for corner, by_setting in sta_delays.items():
         for setting, delays in by_setting.items():
             for edge in EDGES:
-                if (corner, setting, edge) in spice_delays:
-                    rows.append(SettingRow(corner, edge, delays[edge],
-                                           spice_delays[corner, setting, edge], setting))
+                for index in taps[edge]:
+                    if (corner, setting, edge, index) not in spice_delays:
+                        continue
+                    for analysis in analyses[edge]:
+                        if (edge, analysis, index) in delays:
+                            rows.append(SettingRow(corner, edge, delays[edge, analysis, index],
+                                                   spice_delays[corner, setting, edge, index],
+                                                   setting, index, analysis))
     return rows
 
 
-def uncompared(rows, planned):
-    """A failure for each corner with a setting not compared at both edges."""
-    compared = {(row.corner, row.setting, row.edge) for row in rows}
+def uncompared(rows, planned, analyses=ANALYSES, taps=JUDGED_TAPS):
+    """A failure for each corner with a setting whose judged taps were not all compared."""
+    compared = {(row.corner, row.setting, row.edge, row.tap, row.analysis) for row in rows}
     failures = []
     for corner, chosen in planned.items():
         missing = [str(setting) for setting in chosen
-                   if not all((corner, setting, edge) in compared for edge in EDGES)]
+                   if not all((corner, setting, edge, index, analysis) in compared
+                              for edge in EDGES for analysis in analyses[edge]
+                              for index in taps[edge])]
         if missing:
             failures.append(f"{corner}: no comparison made at setting {', '.join(missing)}")
     return failures
 
 
 def judge(rows):
-    return [f"{row.corner} setting {row.setting} {row.edge}: OpenSTA {row.sta_ns:.4f} ns "
-            f"against ngspice {row.spice_ns:.4f} ns, {row.error_pct:+.2f} %, "
-            f"past {LIMIT_PCT:g} %" for row in rows if not row.passed]
+    return [f"{row.corner} setting {row.setting} {row.edge} {row.analysis} to {TAPS[row.tap]}: "
+            f"OpenSTA {row.sta_ns:.4f} ns against ngspice {row.spice_ns:.4f} ns, "
+            f"{row.error_pct:+.2f} %, past {LIMIT_PCT:g} %" for row in rows if not row.passed]
 
 
 def report(rows):
-    lines = [f"{'corner':<14} {'setting':>7} {'edge':<5} {'STA ns':>8} {'ngspice ns':>11} "
-             f"{'error %':>8}"]
+    lines = [f"{'corner':<14} {'setting':>7} {'edge':<5} {'path':<4} {'tap':>3} {'STA ns':>8} "
+             f"{'ngspice ns':>11} {'error %':>8}"]
     for row in rows:
-        lines.append(f"{row.corner:<14} {row.setting:>7} {row.edge:<5} {row.sta_ns:8.4f} "
-                     f"{row.spice_ns:11.4f} {row.error_pct:+8.2f}"
+        lines.append(f"{row.corner:<14} {row.setting:>7} {row.edge:<5} {row.analysis:<4} "
+                     f"{row.tap:>3} {row.sta_ns:8.4f} {row.spice_ns:11.4f} {row.error_pct:+8.2f}"
                      f"{'' if row.passed else '  FAIL'}")
     return "\n".join(lines)
 
 
-
-
-
-
+def unjudged(sta_delays, spice_delays, rows):
+    """A line for each edge and analysis with paths outside the judged rows: its worst error."""
+    judged = {(row.corner, row.setting, row.edge, row.tap, row.analysis) for row in rows}
+    others = [row for row in compare(sta_delays, spice_delays, EVERY_ANALYSIS, EVERY_TAP)
+              if (row.corner, row.setting, row.edge, row.tap, row.analysis) not in judged]
+    lines = []
+    for edge in EDGES:
+        for analysis in ("min", "max"):
+            found = [row for row in others if (row.edge, row.analysis) == (edge, analysis)]
+            if found:
+                row = worst(found)
+                lines.append(f"not judged: {edge} {analysis}, {len(found)} paths, worst "
+                             f"{row.error_pct:+.2f} % at {row.corner} setting {row.setting} "
+                             f"{TAPS[row.tap]}")
+    return lines
 
 
 def main(lib_dir="lib", corners=None, jobs=None):
@@ -277,35 +331,42 @@ def main(lib_dir="lib", corners=None, jobs=None):
     failures = []
     notes = []
 
-    # LIBERTY PER CORNER
+    # LIBERTY PER CORNER AND SAMPLER STATE
     libraries = {}
     pending_rows = None
     for corner in chosen:
-        liberty = liberty_path(lib_dir, corner.name)
+        views = {edge: liberty_path(lib_dir, corner.name, VIEWS[edge]) for edge in EDGES}
         try:
-            cells = liberty_cells(liberty, f"{LIBRARY}__{corner.name}")
-            missing = [cell for cell in (INPUT_STAGE, STAGE_CELL) if cell not in cells]
-            if missing:
-                if pending_rows is None:
-                    pending_rows, _ = read_pending(PENDING)
-                failures += [missing_stage_cell(corner.name, liberty, pending_rows, cell)
-                             for cell in missing]
-                shutil.rmtree(RUNS / corner.name, ignore_errors=True)  # drop an earlier run
-                continue
+            cells = {liberty: liberty_cells(liberty, liberty.stem)
+                     for liberty in dict.fromkeys(views.values())}
         except AlstaveError as error:
             failures.append(f"{corner.name}: {error}")
             continue
-        libraries[corner.name] = (corner, liberty, cells)
+        missing = [(liberty, cell) for liberty, found in cells.items()
+                   for cell in (INPUT_STAGE, STAGE_CELL) if cell not in found]
+        if missing:
+            try:
+                if pending_rows is None:
+                    pending_rows, _ = read_pending(PENDING)
+            except AlstaveError as error:
+                failures.append(f"{corner.name}: {error}")
+                continue
+            failures += [missing_stage_cell(corner.name, liberty, pending_rows, cell)
+                         for liberty, cell in missing]
+            shutil.rmtree(RUNS / corner.name, ignore_errors=True)  # drop an earlier run
+            continue
+        libraries[corner.name] = (corner, views, cells[views["rise"]])
 
     times = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # OPENSTA AND YOSYS
         sta_jobs = {}
         map_jobs = {}
-        for name, (corner, liberty, cells) in libraries.items():
-            sta_jobs[name] = pool.submit(timed_call, run_settings, liberty, settings(corner),
+        for name, (corner, views, cells) in libraries.items():
+            sta_jobs[name] = pool.submit(timed_call, run_settings, views, settings(corner),
                                          RUNS / name / "sta")
-            map_jobs[name] = pool.submit(timed_call, map_chain, liberty, cells, RUNS / name / "yosys")
+            map_jobs[name] = pool.submit(timed_call, map_chain, views["rise"], cells,
+                                         RUNS / name / "yosys")
 
         sta_delays = collect(sta_jobs, failures, times, "OpenSTA")
 
@@ -336,8 +397,10 @@ def main(lib_dir="lib", corners=None, jobs=None):
     if rows:
         print(report(rows))
         row = worst(rows)
-        print(f"worst: {row.corner} setting {row.setting} {row.edge} {row.error_pct:+.2f} % "
-              f"(limit {LIMIT_PCT:g} %)")
+        print(f"worst: {row.corner} setting {row.setting} {row.edge} {row.analysis} to "
+              f"{TAPS[row.tap]} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %)")
+        for line in unjudged(sta_delays, spice_delays, rows):
+            print(line)
     planned = {name: settings(corner) for name, (corner, _, _) in libraries.items()}
     return finish("paths", rows, notes, times, failures + judge(rows) + uncompared(rows, planned),
                   {})

@@ -18,6 +18,11 @@ Vvpwr vpwr 0 {supply}
 V{{ node }} {{ node }} 0 0
 {% endfor %}
 
+* SAMPLER GATE
+* Held at its level through each transient, so the edge enters `in` with the
+* samplers already open or already closed.
+Vgate_n gate_n 0 0
+
 * INPUT EDGE
 Vin in 0 pwl(0 0 1n 0)
 
@@ -37,6 +42,7 @@ alter @v{{ node }}[dc] = {{ level | si }}
 
 {% for edge in plan.edges %}
 echo "ALSTAVE begin {{ plan.name }}.{{ edge.name }}"
+alter @vgate_n[dc] = {{ edge.gate_n | si }}
 alter @vin[pwl] = [ {% for time, level in edge.points %}{{ time | si }}n {{ level | si }} {% endfor %}]
 set crossed = 0
 {% for stop in edge.stops %}
@@ -50,8 +56,10 @@ if $crossed = 0
 end
 {% endfor %}
 if $crossed = 1
-  meas tran delay trig v(in) val={{ plan.middle | si }} cross=1 targ v({{ last }}) val={{ plan.middle | si }} cross=1
-  echo "ALSTAVE value crossed=1 delay=$&delay"
+{% for tap in taps %}
+  meas tran delay{{ loop.index0 }} trig v(in) val={{ plan.middle | si }} cross=1 targ v({{ tap }}) val={{ plan.middle | si }} cross=1
+{% endfor %}
+  echo "ALSTAVE value crossed=1{% for tap in taps %} delay{{ loop.index0 }}=$&delay{{ loop.index0 }}{% endfor %}"
 else
   echo "ALSTAVE value crossed=0"
 end

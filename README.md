@@ -11,13 +11,13 @@ make
 make test
 ```
 
-`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner, and then `alstave build --library kit_reference`, which characterises the kit reference sample. A kit corner left out of signoff/kit_reference.toml is characterised too, into build/left_out/, and judged by signoff's reference check alone. The build prints its median and the row for signoff/pending, and copies its Liberty into lib/ only when the median meets the bound. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
+`make` creates the virtual environment in .venv with the pinned packages of pyproject.toml and runs `alstave build`, which characterises the library at every corner, `alstave build --library kit_reference`, which characterises the kit reference sample, and `alstave closed`, which writes each corner's view with the samplers closed. A kit corner left out of signoff/kit_reference.toml is characterised too, into build/left_out/, and judged by signoff's reference check alone. The build prints its median and the row for signoff/pending, and copies its Liberty into lib/ only when the median meets the bound. `make test` creates the same environment if needed and runs the steps below. Each step prints its wall time, every step runs even after another has failed, and `make test` fails if any step failed.
 
 | step | command |
 |---|---|
 | unit | pytest |
-| sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/ |
-| paths | `alstave check paths` |
+| sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/, and `alstave closed --out build/closed` |
+| paths | `alstave check paths`, the delay line in OpenSTA against ngspice, a rising `in` with the samplers open and a falling `in` with them closed |
 | mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
 | clocked | `alstave check clocked`, the worst register-to-register path of rtl/therm_readout.v on dfxtp_1, OpenSTA's clock to Q, logic and setup against the least period that ngspice captures, with the same rule for a kit corner with no Liberty |
 | capacitance | `alstave check capacitance`, every input pin capacitance of the Liberty at every corner against a series ammeter in ngspice |
@@ -35,6 +35,7 @@ The project needs signoff, the sign-off tool of the machine (`signoff help`). si
 | view | path | status |
 |---|---|---|
 | Liberty, one file per corner | lib/alstave_jm__CORNER.lib | built by `make` |
+| Liberty with the samplers closed (GATE_N high), one file per corner | lib/alstave_jm__CORNER_closed.lib | written by `alstave closed` from lib/alstave_jm__CORNER.lib, the last step of `make`; written again into build/closed/ by `make test` |
 | Input edge of the alstave_jm tables, a tap edge of the dlinv_2 chain | lib/chain_edge.json | built by `.venv/bin/python -m alstave.characterise.chain_edge`, before `make` when a chain cell changes |
 | CI sample, dlinv_1 at every corner and dynlatch_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
 | Kit reference Liberty, one file per kit corner | lib/kit_reference__CORNER.lib | built by `make` |
@@ -55,8 +56,8 @@ The package has one folder for each stage of the flow. Imports run one way, down
 | alstave/cli.py, alstave/flow/ | the command line, the build driver and the left-out kit corner | every folder |
 | alstave/checks/ | the path, mapped, clocked, capacitance and constraint checks, with the gate-level design, path timing and Yosys mapping that they share | monitor/, views/, characterise/, alstave/ |
 | alstave/monitor/ | sizing, the chain B offset, retention and mismatch figures | views/, characterise/, alstave/ |
-| alstave/views/ | the Liberty writer | characterise/, alstave/ |
-| alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules and the chain edge | alstave/ |
+| alstave/views/ | the Liberty writer and the view with the samplers closed | characterise/, alstave/ |
+| alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules, the chain edge and the D capacitance of the closed sampler | alstave/ |
 | alstave/ | corners, kit paths, the cell registry, the pending list, the ngspice runner and readers, the Liberty reader, waveforms and logic | alstave/ only |
 | alstave/decks/ | Jinja2 deck templates | |
 

@@ -181,7 +181,7 @@ A unit test (tests/test_retention.py) runs the testbench at tt_025C_1v80 and a s
 
 ### Characterised figures
 
-The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falling_edge` arc, setup and hold of D against GATE_N rising, the shortest GATE_N low pulse, the capacitance of both inputs, GATE_N's internal energy and the leakage of all six states (Characterisation, section Latch). Setup and hold are given at the middle point of both slew axes (0.5 ns, and 0.755 ns at ss where the axis is capped at 1.5 ns), for D rising and D falling. The D capacitance is the charge to the 50 percent point of a chain tap edge, over half the swing (Characterisation, section Pin capacitance), and the whole charge of section D capacitance is 2.83 to 3.04 fF. The cell is marked `dont_use : true`, because a latch that holds its state for 310.9 ns at ff and 125 C must not be picked by synthesis, and the samplers are placed by name.
+The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falling_edge` arc, setup and hold of D against GATE_N rising, the shortest GATE_N low pulse, the capacitance of both inputs, GATE_N's internal energy and the leakage of all six states (Characterisation, section Latch). Setup and hold are given at the middle point of both slew axes (0.5 ns, and 0.755 ns at ss where the axis is capped at 1.5 ns), for D rising and D falling. The D capacitance is the charge to the 50 percent point of a chain tap edge, over half the swing (Characterisation, section Pin capacitance), and the whole charge of section D capacitance is 2.83 to 3.04 fF. With GATE_N high the gate's devices are off, and D's load falls to 0.50 to 0.63 fF. That figure is in a second Liberty view of each corner, lib/alstave_jm__CORNER_closed.lib, which times the edges that run while the samplers are closed (Characterisation, section D with the samplers closed). The cell is marked `dont_use : true`, because a latch that holds its state for 310.9 ns at ff and 125 C must not be picked by synthesis, and the samplers are placed by name.
 
 | corner | D cap. rise / fall (fF) | GATE_N cap. (fF) | setup rise / fall (ps) | hold rise / fall (ps) | min_pulse_width at 0.01 ns (ps) |
 |---|---|---|---|---|---|

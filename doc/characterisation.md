@@ -130,9 +130,39 @@ signoff compares pin capacitance as the charge over the swing within a factor of
 
 The table is from `alstave check capacitance --jobs 2` on commit 6ef7785. The whole D charge until settled, over the full swing, was 2.9257 fF rising and 2.9255 fF falling in the same run.
 
+#### D with the samplers closed
+
+Once GATE_N has risen, both devices of the transmission gate are off and D loads its tap with their junction and overlap charge alone. In the monitor the falling CK edge runs down the line in this state, so each corner has a second Liberty view, lib/alstave_jm__CORNER_closed.lib (library alstave_jm__CORNER_closed). It is the corner's Liberty with the rise, fall and mean D capacitance of dynlatch_1 taken with GATE_N high, by the same definition as above. `alstave closed` writes it from the corner's Liberty with one ngspice session per process (alstave/decks/closed_input.sp.j2). GATE_N is low at first, so the store takes D's starting level, rises at 0.5 ns and stays high, and D makes its tap edge 1 ns later.
+
+| corner | closed D rise / fall (fF) | open D rise / fall (fF) |
+|---|---|---|
+| tt_025C_1v80 | 0.5650 / 0.5612 | 2.0429 / 1.3165 |
+| ss_125C_1v62 | 0.6295 / 0.6218 | see lib/alstave_jm__ss_125C_1v62.lib |
+| ff_n40C_1v98 | 0.5019 / 0.5031 | see lib/alstave_jm__ff_n40C_1v98.lib |
+| ff_n55C_1v98 | 0.5002 / 0.5012 | see lib/alstave_jm__ff_n55C_1v98.lib |
+
+The closed figures are from `alstave closed --jobs 4` on the Liberty files of commit 4041450. With the store at the level opposite D's start, as in a sampler that closed before the rising edge reached its tap, a scratch run of the same deck gave figures within 0.6 percent of these (ss fall, 0.6256 fF). tests/test_closed.py holds the tt figures to a deck of its own (tests/cases/closed/d_charge.sp), which reads the drive source's current and integrates it with NumPy. The two agree within 0.03 percent and the test allows 0.2 percent, so a doubled value or swapped edges (0.7 percent apart at tt) fail. CI writes the closed views again into build/closed/, and a `[[rebuilt]]` entry of signoff/jm_cells.toml holds the committed ones to them. signoff's other checks read only the open views, and `alstave check paths` is the only reader of the closed ones.
+
+The open view times the rising CK edge and everything else that happens while GATE_N is low. The closed view times the falling CK edge, and with it the capture margin. OpenSTA must read the two views in separate sessions, or in one session with `define_corners` and `read_liberty -corner`. A plain `read_liberty` of both files reports the cells under the first library and times them with the last one, without a warning.
+
 ## Timed path
 
-netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1 whose GATE_N is low. `alstave check paths` times it with OpenSTA and our Liberty (sta/delay_line.tcl) and runs the same chain with the same samplers in ngspice, driven by the chain edge at the 50 ps input slew that OpenSTA is given. The whole-path delay must agree within 10 percent at every corner.
+netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1. In the monitor the rising CK edge runs down the line while GATE_N is low and every sampler is transparent, and the falling edge runs after GATE_N has risen and every sampler is closed. `alstave check paths` times each edge of `in` with OpenSTA (sta/delay_line.tcl) from the view of the state it meets, the open view for a rise and the closed view for a fall (section Pin capacitance), and runs the same chain with the same samplers in ngspice. There GATE_N is held low through a rising transient and high from before a falling `in` enters, and `in` is driven by the chain edge at the 50 ps input slew that OpenSTA is given. Every setting of pdinv_1 is run at every corner.
+
+The falling edge is judged at every tap in min analysis, because the capture margin is a min-delay check of that edge at the first tap. The rising edge is judged at tap[15] in max analysis. Every judged path must agree within 10 percent. OpenSTA gives pdinv_1's output the slew of another setting's arc, the largest in max analysis and the smallest in min analysis, so the other analysis of each edge and the first taps of the rising edge miss by up to 21 percent. The check prints the worst of those paths as not judged.
+
+| corner | rise to tap[15], ngspice / OpenSTA max (ns), setting 0 | error | fall to tap[15], ngspice / OpenSTA min (ns), setting 0 | error | fall, worst tap over all settings | fall, tap[0] |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.6111 / 0.6505 | +6.46 % | 0.4976 / 0.5431 | +9.14 % | +9.43 % (setting 0, tap[13]) | -4.7 to +2.3 ps |
+| ss_125C_1v62 | 0.8787 / 0.9245 | +5.21 % | 0.7117 / 0.7729 | +8.60 % | +8.85 % (setting 0, tap[13]) | -10.7 to +2.4 ps |
+| ff_n40C_1v98 | 0.4511 / 0.4765 | +5.62 % | 0.3662 / 0.3970 | +8.41 % | +8.75 % (setting 0, tap[13]) | -2.8 to +1.2 ps |
+| ff_n55C_1v98 | 0.4470 / 0.4738 | +6.00 % | 0.3642 / 0.3956 | +8.63 % | +8.96 % (setting 0, tap[13]) | -2.5 to +1.1 ps |
+
+The table is from `alstave check paths --jobs 4` on the sources of this change, with the Liberty files of commit 4041450 and their closed views. The falling edge's error is largest at tap[13] or tap[14] and a little smaller at tap[15], whose stage drives its sampler alone. It lies between -6.73 and +9.43 percent over every tap and setting. Its error at tap[0] sets how far an STA capture margin can be trusted. It lies between -10.7 and +2.4 ps, and it is most optimistic at setting 7, where min analysis takes setting 0's slew at pdinv_1's output (-10.7 ps at ss_125C_1v62). With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
+
+Every row is inside the bound, but OpenSTA sees a smaller step between settings than ngspice does: from setting 0 to 7 the rising path grows by 16.6 ps in OpenSTA and by 38.9 ps in ngspice at tt. The switched loads sit behind transmission gates inside pdinv_1, so a higher setting gives its output a longer tail than the chain edge the tables assume, and the next stage runs slower than its table says. The offset of chain B must therefore be taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
+
+The D figure of section Pin capacitance was chosen on the whole path of the delay line, both edges with GATE_N low, before pdinv_1 was added:
 
 | corner | edge | before, ngspice / OpenSTA (ns) | before, error | chain edge, D as whole charge | after, ngspice / OpenSTA (ns) | after, error |
 |---|---|---|---|---|---|---|
@@ -144,24 +174,6 @@ netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every s
 | ff_n40C_1v98 | fall | 0.6104 / 0.5894 | -3.44 % | +19.79 % | 0.4367 / 0.4488 | +2.77 % |
 | ff_n55C_1v98 | rise | 0.6012 / 0.5816 | -3.26 % | +20.95 % | 0.4212 / 0.4356 | +3.44 % |
 | ff_n55C_1v98 | fall | 0.6104 / 0.5901 | -3.33 % | +20.09 % | 0.4337 / 0.4470 | +3.07 % |
-
-With pdinv_1 ahead of the chain (the `alstave check paths` of commit 0720cda, pdinv_1 then 16 dlinv_2 with every stage's output sampled), the check runs pdinv_1 at every setting at tt_025C_1v80 and at chain B's setting 4 at the other corners:
-
-| corner | setting | rise, ngspice / OpenSTA (ns) | rise error | fall, ngspice / OpenSTA (ns) | fall error |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0.6111 / 0.6505 | +6.46 % | 0.6265 / 0.6619 | +5.66 % |
-| tt_025C_1v80 | 1 | 0.6167 / 0.6527 | +5.83 % | 0.6338 / 0.6671 | +5.25 % |
-| tt_025C_1v80 | 2 | 0.6223 / 0.6550 | +5.26 % | 0.6404 / 0.6718 | +4.91 % |
-| tt_025C_1v80 | 3 | 0.6280 / 0.6573 | +4.66 % | 0.6476 / 0.6771 | +4.55 % |
-| tt_025C_1v80 | 4 | 0.6332 / 0.6596 | +4.18 % | 0.6531 / 0.6812 | +4.31 % |
-| tt_025C_1v80 | 5 | 0.6389 / 0.6621 | +3.63 % | 0.6602 / 0.6865 | +3.98 % |
-| tt_025C_1v80 | 6 | 0.6444 / 0.6645 | +3.13 % | 0.6666 / 0.6912 | +3.69 % |
-| tt_025C_1v80 | 7 | 0.6500 / 0.6671 | +2.63 % | 0.6736 / 0.6964 | +3.38 % |
-| ss_125C_1v62 | 4 | 0.9095 / 0.9376 | +3.09 % | 0.9230 / 0.9531 | +3.26 % |
-| ff_n40C_1v98 | 4 | 0.4682 / 0.4837 | +3.33 % | 0.4888 / 0.5050 | +3.32 % |
-| ff_n55C_1v98 | 4 | 0.4639 / 0.4808 | +3.66 % | 0.4855 / 0.5030 | +3.62 % |
-
-Every row is inside the bound, but OpenSTA sees a smaller step between settings than ngspice does: from setting 0 to 7 the rising path grows by 16.6 ps in OpenSTA and by 38.9 ps in ngspice at tt. The switched loads sit behind transmission gates inside pdinv_1, so a higher setting gives its output a longer tail than the chain edge the tables assume, and the next stage runs slower than its table says. The offset of chain B must therefore be taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
 
 "Before" is the chain of 16 dlinv_1 with 3 fF capacitors in place of the samplers and tables made with the ramp (`alstave check paths` on commit 2b72fd1). The middle column is the chain of dlinv_2 with its samplers and tables made with the chain edge, but with the whole D charge as the D capacitance (the library built by `alstave build --jobs 6` on the sources of commit 7133e8a, 888 s on 6 cores). "After" adds the D capacitance of section Pin capacitance (the library built by `alstave build --jobs 6` on the sources of commit 58b9ed3, 794 s on 6 cores, which is the committed one). OpenSTA is now 2.4 to 3.8 percent slow at every corner. The rest is the charge until settled on the A pins of the next stages, which the probe of section Driver waveform put at +2.2 percent. Yosys maps the chain written as RTL (rtl/delay_chain.v) to 16 alstave_jm__dlinv_1 at every corner with its `cellmatch` pass, because ABC refuses a library whose cells all have the same function.
 

@@ -158,7 +158,7 @@ The falling edge is judged at every tap in min analysis, because the capture mar
 | ff_n40C_1v98 | 0.4511 / 0.4765 | +5.62 % | 0.3662 / 0.3970 | +8.41 % | +8.75 % (setting 0, tap[13]) | -2.8 to +1.2 ps |
 | ff_n55C_1v98 | 0.4470 / 0.4738 | +6.00 % | 0.3642 / 0.3956 | +8.63 % | +8.96 % (setting 0, tap[13]) | -2.5 to +1.1 ps |
 
-The table is from `alstave check paths --jobs 4` on the sources of this change, with the Liberty files of commit 4041450 and their closed views. The falling edge's error is largest at tap[13] or tap[14] and a little smaller at tap[15], whose stage drives its sampler alone. It lies between -6.73 and +9.43 percent over every tap and setting. Its error at tap[0] sets how far an STA capture margin can be trusted. It lies between -10.7 and +2.4 ps, and it is most optimistic at setting 7, where min analysis takes setting 0's slew at pdinv_1's output (-10.7 ps at ss_125C_1v62). With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
+The table is from `alstave check paths --jobs 4` on commit a8781f9, whose Liberty files are those of commit 4041450 with their closed views. The falling edge's error is largest at tap[13] or tap[14] and a little smaller at tap[15], whose stage drives its sampler alone. It lies between -6.73 and +9.43 percent over every tap and setting. Its error at tap[0] sets how far an STA capture margin can be trusted. It lies between -10.7 and +2.4 ps, and it is most optimistic at setting 7, where min analysis takes setting 0's slew at pdinv_1's output (-10.7 ps at ss_125C_1v62). With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
 
 Every row is inside the bound, but OpenSTA sees a smaller step between settings than ngspice does: from setting 0 to 7 the rising path grows by 16.6 ps in OpenSTA and by 38.9 ps in ngspice at tt. The switched loads sit behind transmission gates inside pdinv_1, so a higher setting gives its output a longer tail than the chain edge the tables assume, and the next stage runs slower than its table says. The offset of chain B must therefore be taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
 

@@ -363,7 +363,7 @@ The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform
    * - 18
      - The whole-path bound hides stage errors of opposite sign on rising and falling taps, and tap slews that come out fast.
      - medium
-     - Not built. ``alstave check paths`` compares only the whole path.
+     - Partly built. ``alstave check paths`` judges the falling edge at every tap and the rising edge at tap[15] alone.
      - None yet; named in the closing note of the change.
    * - 19
      - With GATE_N high the gate is off and D is about 0.6 fF, so a figure taken in the wrong state would time the chain fast.

@@ -14,7 +14,7 @@ from alstave.checks.timing import (EDGES, EXTENSIONS, INPUT_SLEW_NS, LIMIT_PCT, 
                                    stop_times, timed_call, worst)
 from alstave.corners import by_process, load_corners, select
 from alstave.liberty_cells import liberty_cells
-from alstave.library import (CHAIN_STAGE, INPUT_STAGE, LIBRARY, SAMPLER, SELECTS,
+from alstave.library import (CHAIN_STAGE, INPUT_STAGE, SAMPLER, SELECTS,
                              get_cell, read_subckt)
 from alstave.pending import PENDING, read_pending
 from alstave.views.closed import closed_path, open_path

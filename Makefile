@@ -9,7 +9,7 @@ BIN := $(VENV)/bin
 # non-zero if any of them failed.
 MAKEFLAGS += --keep-going
 .NOTPARALLEL:
-.PHONY: all test unit sample paths mapped clocked capacitance signoff pending
+.PHONY: all test unit sample paths mapped clocked capacitance loads signoff pending
 
 # STEP TIMING
 # $(call step,NAME,COMMAND)
@@ -30,7 +30,7 @@ $(BIN)/alstave: pyproject.toml
 		$(BIN)/python -m pip install --quiet --editable '.[test]' && touch $@)
 
 # TESTS
-test: unit sample paths mapped clocked capacitance signoff pending
+test: unit sample paths mapped clocked capacitance loads signoff pending
 
 unit: $(BIN)/alstave
 	$(call step,unit,$(BIN)/python -m pytest -q -p no:cacheprovider)
@@ -53,6 +53,9 @@ clocked: $(BIN)/alstave
 
 capacitance: $(BIN)/alstave
 	$(call step,capacitance,$(BIN)/alstave check capacitance --jobs $(JOBS))
+
+loads: $(BIN)/alstave
+	$(call step,loads,$(BIN)/alstave check loads --jobs $(JOBS))
 
 signoff: $(BIN)/alstave
 	$(call step,signoff,(status=0; \

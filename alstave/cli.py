@@ -158,6 +158,19 @@ def capacitance(corners, lib_dir, jobs):
     sys.exit(code)
 
 
+@check.command()
+@click.option("--corner", "corners", multiple=True, help="Corner to check (default: all).")
+@click.option("--lib-dir", default="lib", show_default=True)
+@click.option("--jobs", type=int, help="Worker processes (default: one per core).")
+def loads(corners, lib_dir, jobs):
+    """Search the setup, hold and pulse width of dynlatch_1 again with loads on Q_N between those
+    of its tables, and with a kit gate, and hold the Liberty to them."""
+    from alstave.checks import loads as sampler_loads
+
+    code = sampler_loads.main(lib_dir=lib_dir, corners=list(corners) or None, jobs=jobs)
+    sys.exit(code)
+
+
 @main.group("report")
 def report_group():
     """Reports on the written views."""

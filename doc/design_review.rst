@@ -224,7 +224,7 @@ Two failing cases came out of the first kit reference build. They are findings o
 Latch build
 -----------
 
-Five failing cases came out of building and checking the latch method for dynlatch_1. They are findings of the runs and of the unit tests written with it, not of a review.
+Six failing cases came out of building and checking the latch method for dynlatch_1. They are findings of the runs and of the unit tests written with it, not of a review.
 
 .. list-table:: Cases of the latch build
    :header-rows: 1
@@ -260,6 +260,11 @@ Five failing cases came out of building and checking the latch method for dynlat
      - high
      - The push-out is taken as the delay less the reference, against 10 percent of the reference's size. For a positive reference nothing changes, and every bracket at tt and ss had one.
      - ``test_degradation_of_a_negative_reference`` in tests/test_latch.py, and the ff sessions of the rebuild.
+   * - 6
+     - Constraints were searched with 0.5 fF on Q_N, and an inv_1 there needs 438.0 ps of setup at tt against 313.6 ps shipped.
+     - high
+     - The longest over 0 to 5 fF, with max_capacitance 5 fF.
+     - ``alstave check loads``, tests/test_loads.py.
 
 Chain build
 -----------

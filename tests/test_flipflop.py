@@ -42,14 +42,14 @@ def stub_root(tmp_path_factory):
 @pytest.fixture(scope="module")
 def flop(stub_root):
     characteriser = FlipFlopCharacteriser(FLOP, kit_corner(), Path("unused"), stub_root)
-    characteriser.light_load[CORNER] = 0.0005
+    characteriser.constraint_loads[CORNER] = (0.0005,)
     return characteriser
 
 
 @pytest.fixture(scope="module")
 def latch(stub_root):
     characteriser = LatchCharacteriser(LATCH, kit_corner(), Path("unused"), stub_root)
-    characteriser.light_load[CORNER] = 0.0005
+    characteriser.constraint_loads[CORNER] = (0.0005,)
     return characteriser
 
 

@@ -176,12 +176,12 @@ def test_ngspice_sweep_finds_the_bisected_setup(tmp_path):
     root = project(tmp_path / "root")
 
     characteriser = FlipFlopCharacteriser(CELL, [corner], tmp_path / "engine", root)
-    characteriser.light_load[CORNER] = LIGHT_LOAD
+    characteriser.constraint_loads[CORNER] = (LIGHT_LOAD,)
     # Only setup is searched, to keep the run short. Every trial sets all of its sources, so
     # its figure does not depend on the other trials in its session.
     characteriser.purposes = lambda: (("setup", True),)
     search = characteriser.search_constraints({CORNER: ([SLEW], [SLEW])})
-    bisected = search[(CORNER, "setup", SLEW, SLEW, 1)]
+    bisected = search[(CORNER, "setup", SLEW, SLEW, 1, LIGHT_LOAD)]
 
     offsets = sweep_offsets(bisected.passing)
     log = run_sweep(corner, root, tmp_path / "sweep", offsets)

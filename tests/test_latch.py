@@ -26,7 +26,7 @@ SPAN = SHAPE.span  # full length of an input edge over its 20-80 time
 def characteriser():
     corners = select(load_corners(ROOT / "signoff" / "jm_cells.limits.toml"), [CORNER])
     latch = LatchCharacteriser(CELL, corners, Path("unused"), ROOT)
-    latch.light_load[CORNER] = 0.0005
+    latch.constraint_loads[CORNER] = (0.0005,)
     return latch
 
 
@@ -298,3 +298,59 @@ def test_constraint_index_of_a_broken_liberty_fails(name, cell, message):
 def test_constraint_index_with_a_garbled_index_fails_with_a_message(cell):
     with pytest.raises(AlstaveError, match="index_2"):
         kitlib.constraint_index(CASES / "garbled.lib", cell)
+
+
+# LOADS ON Q_N
+
+@pytest.mark.parametrize("light, heavy", [(0.30, 0.42), (0.42, 0.30)])
+def test_each_table_entry_is_the_worst_over_the_loads(characteriser, light, heavy):
+    state = {}
+    for load, base in ((0.0, light), (0.005, heavy)):
+        for key, search in searches(base + 0.2, base + 0.1).items():
+            state[key + (load,)] = Search(search.failing, search.passing + base)
+    setup, hold, pulse = characteriser.constraint_tables(state, {CORNER: (SLEWS, SLEWS)})[CORNER]
+    worse = max(light, heavy)
+    assert setup.rise[1][2] == pytest.approx(0.1 + 0.02 + 0.001 + worse)
+    assert hold.fall[0][1] == pytest.approx(0.5 + 0.01 + worse)
+    assert pulse.fall[0] == pytest.approx(2 * worse + 0.2)
+
+
+def test_a_point_without_a_search_fails(characteriser):
+    state = {key + (0.0,): search for key, search in searches(0.3, 0.2).items()
+             if key[1] != "hold" or key[2] != 0.5}
+    with pytest.raises(AlstaveError, match="no hold search"):
+        characteriser.constraint_tables(state, {CORNER: (SLEWS, SLEWS)})
+
+
+def characterised(monkeypatch, cell, corner):
+    """characterise() of a latch with the delay tables and the searches faked, so that only the
+    loads and the output's bound are its own."""
+    from alstave.characterise import engine
+    from alstave.characterise.engine import CellCorner
+
+    limits = "kit_reference" if cell.startswith("sky130") else "jm_cells"
+    corners = select(load_corners(ROOT / "signoff" / f"{limits}.limits.toml"), [corner])
+    # the kit latch's netlist is extracted only by a build
+    monkeypatch.setattr(engine, "read_subckt", lambda cell, root: ())
+    latch = LatchCharacteriser(cell, corners, Path("unused"), ROOT)
+    output = latch.output
+    monkeypatch.setattr(engine.Characteriser, "characterise",
+                        lambda self: {corner: CellCorner(cell, corner,
+                                                         max_capacitance={output: 0.077})})
+    monkeypatch.setattr(latch, "search_constraints", lambda indexes, loads=None: {})
+    monkeypatch.setattr(latch, "constraint_tables", lambda state, indexes: {corner: []})
+    return latch, latch.characterise()[corner]
+
+
+def test_our_latch_is_searched_over_its_loads_and_bounded_by_the_last(monkeypatch):
+    from alstave.characterise.latch import CONSTRAINT_LOADS_PF
+
+    latch, result = characterised(monkeypatch, CELL, CORNER)
+    assert latch.constraint_loads[CORNER] == CONSTRAINT_LOADS_PF
+    assert result.max_capacitance == {"Q_N": CONSTRAINT_LOADS_PF[-1]}
+
+
+def test_the_kit_latch_keeps_the_kit_load_and_its_own_bound(monkeypatch):
+    latch, result = characterised(monkeypatch, "sky130_fd_sc_hd__dlxtn_1", CORNER)
+    assert latch.constraint_loads[CORNER] == (0.0005,)
+    assert result.max_capacitance == {"Q": 0.077}

@@ -15,7 +15,7 @@ PACKAGE = "alstave"
 # bottom import nothing but each other.
 ORDER = ("flow", "checks", "monitor", "views", "characterise", "")
 TOP_MODULES = {"cli": "flow"}  # alstave/cli.py
-CHECKS = {"paths", "mapped", "clocked", "capacitance", "constraints"}  # share only helpers
+CHECKS = {"paths", "mapped", "clocked", "capacitance", "constraints", "loads"}  # share only helpers
 
 
 def module_files(root):

@@ -166,7 +166,7 @@ class FlipFlopCharacteriser(LatchCharacteriser):
         self.clock = self.gate
         self.inverted = 0
         self.output = next(iter(self.cell.outputs))
-        self.light_load = {}
+        self.constraint_loads = {}
         self.searches = 0
 
     # REQUESTS
@@ -235,13 +235,14 @@ class FlipFlopCharacteriser(LatchCharacteriser):
             energy -= request.load * vdd * measurement.output_swing
         return energy
 
-    def _trial(self, purpose, corner, related_slew, constrained_slew, level, gap):
+    def _trial(self, purpose, corner, related_slew, constrained_slew, level, gap, load=None):
         """A trial whose data edge ends at level; a hold trial's output must keep the level
         stored before that edge."""
         captured = 1 - level if purpose == "hold" else level
+        load = self.constraint_loads[corner][0] if load is None else load
         return Sequence("sequence", corner, self.data if purpose in ("setup", "hold") else self.clock,
                         self.output, "rise" if level else "fall", "rise" if captured else "fall",
-                        round(related_slew, 9), self.light_load[corner], 0.0, (),
+                        round(related_slew, 9), round(load, 9), 0.0, (),
                         purpose=purpose, gap=round(gap, 9), other_slew=round(constrained_slew, 9),
                         level=level, stored=1 - captured)
 

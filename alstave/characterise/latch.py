@@ -22,6 +22,11 @@ HELD_STEPS = 20
 BISECTION_STEPS = 12
 BRACKET_MARGIN_NS = 0.3
 CONSTRAINTS = ("setup", "hold")
+# A dynamic store follows its own output, so its setup, hold and pulse width change with the load
+# on that output, and a constraint table has no load axis. Our own latch takes each constraint as
+# the worst over these loads, and the last one bounds max_capacitance. Q_N drives one thermenc_1
+# input in the product.
+CONSTRAINT_LOADS_PF = (0.0, 0.001, 0.0025, 0.005)
 
 
 @dataclass(frozen=True)
@@ -218,7 +223,7 @@ class LatchCharacteriser(Characteriser):
         self.data_arc, self.edge_arc = self.cell.arcs
         self.data, self.gate, self.inverted = latch_pins(self.cell)
         self.output = next(iter(self.cell.outputs))
-        self.light_load = {}
+        self.constraint_loads = {}
         self.searches = 0
 
     # REQUESTS
@@ -326,14 +331,15 @@ class LatchCharacteriser(Characteriser):
         return super()._energy(measurement, replace(moved, pin=self.gate,
                                                      state=((self.data, request.level),)))
 
-    def _trial(self, purpose, corner, related_slew, constrained_slew, level, gap):
+    def _trial(self, purpose, corner, related_slew, constrained_slew, level, gap, load=None):
         new = level
+        load = self.constraint_loads[corner][0] if load is None else load
         # setup and pulse trials write the new level, hold trials must keep the old one
         target = (new if purpose in ("setup", "pulse") else 1 - new) ^ self.inverted
         return Sequence("sequence", corner, self.data if purpose != "pulse" else self.gate,
                         self.output,
                         "rise" if new else "fall", "rise" if target else "fall",
-                        round(related_slew, 9), self.light_load[corner], 0.0, (),
+                        round(related_slew, 9), round(load, 9), 0.0, (),
                         purpose=purpose, gap=round(gap, 9), other_slew=round(constrained_slew, 9),
                         level=new, stored=1 - new)
 
@@ -449,9 +455,12 @@ class LatchCharacteriser(Characteriser):
             return -ramps - BRACKET_MARGIN_NS - 0.5, ramps + BRACKET_MARGIN_NS
         return 0.0, related * self.shape.span + 1.0
 
-    def search_constraints(self, indexes):
-        """Every constraint and pulse width by bisection, every point of every corner in one
-        session per step. indexes maps a corner to its related and constrained slews."""
+    def search_constraints(self, indexes, loads=None):
+        """Every constraint and pulse width by bisection, at every point and load of every corner
+        in one session per step. indexes maps a corner to its related and constrained slews, and
+        loads a corner to its loads on the output (default: constraint_loads). The searches are
+        keyed by corner, purpose, related slew, constrained slew, data level and load."""
+        loads = loads or self.constraint_loads
         brackets = {}
         for corner in self.corners:
             related_axis, constrained_axis = indexes[corner]
@@ -459,14 +468,16 @@ class LatchCharacteriser(Characteriser):
                 for x in related_axis:
                     for y in (constrained_axis if both else (0.0,)):
                         for level in (1, 0):
-                            brackets[(corner, purpose, x, y, level)] = self._bracket(purpose, x, y)
+                            for load in loads[corner]:
+                                brackets[(corner, purpose, x, y, level, load)] = \
+                                    self._bracket(purpose, x, y)
 
-        ends = {(key, end): self._trial(key[1], key[0], key[2], key[3], key[4], gap)
+        ends = {(key, end): self._trial(key[1], key[0], key[2], key[3], key[4], gap, key[5])
                 for key, gaps in brackets.items() for end, gap in zip(("short", "long"), gaps)}
         run_dir, records = self._trial_session("bracket", list(ends.values()))
         searches = {}
         for key, (short, long) in brackets.items():
-            corner, purpose, x, y, level = key
+            corner, purpose, x, y, level, load = key
             vdd = self.corners[corner].vdd
             timed = self.timed(purpose)
             long_window, reference = read_trial(records[ends[(key, "long")]], run_dir, timed)
@@ -476,12 +487,13 @@ class LatchCharacteriser(Characteriser):
             short_ok = judge(short_window, delay, timed, _target(ends[(key, "short")]), vdd,
                              reference)
             open_bracket(f"{self.cell.name} {corner} {purpose} at slews {x} and {y} ns, "
-                         f"{self.data} {'rising' if level else 'falling'}", short_ok, long_ok,
-                         run_dir)
+                         f"{self.data} {'rising' if level else 'falling'}, "
+                         f"{load * 1000:g} fF on {self.output}", short_ok, long_ok, run_dir)
             searches[key] = Search(short, long, reference if timed else math.nan)
 
         for step in range(BISECTION_STEPS):
-            requests = {key: self._trial(key[1], key[0], key[2], key[3], key[4], search.middle)
+            requests = {key: self._trial(key[1], key[0], key[2], key[3], key[4], search.middle,
+                                         key[5])
                         for key, search in searches.items()}
             run_dir, records = self._trial_session(f"bisect_{step:02d}", list(requests.values()))
             for key, request in requests.items():
@@ -505,7 +517,7 @@ class LatchCharacteriser(Characteriser):
                                      list(constrained_axis))
             for level, rows in ((1, table.rise), (0, table.fall)):
                 for x in related_axis:
-                    rows.append([state[(corner, purpose, x, y, level)].passing
+                    rows.append([worst(state, corner, purpose, x, y, level)
                                  for y in constrained_axis])
             tables.append(table)
         return tables
@@ -513,7 +525,7 @@ class LatchCharacteriser(Characteriser):
     def pulse_widths(self, state, corner, purpose, related_axis):
         """The kit states no pulse shorter than its own edge, which a pulse must span to reach
         the rail, and either stored level must be written."""
-        return [max(max(state[(corner, purpose, x, 0.0, level)].passing for level in (0, 1)),
+        return [max(max(worst(state, corner, purpose, x, 0.0, level) for level in (0, 1)),
                     x * self.shape.span) for x in related_axis]
 
     def constraint_tables(self, state, indexes):
@@ -530,13 +542,18 @@ class LatchCharacteriser(Characteriser):
     def characterise(self):
         for corner in self.corners:
             _, loads = self.index_points(corner)
-            self.light_load[corner] = loads[0]
+            # a kit cell's tables compare with the kit's, which are taken at its smallest load
+            self.constraint_loads[corner] = (loads[0],) if self.cell.kit else CONSTRAINT_LOADS_PF
         results = super().characterise()
         indexes = {corner: self._constraint_index(corner) for corner in self.corners}
         state = self.search_constraints(indexes)
         tables = self.constraint_tables(state, indexes)
         for corner, result in results.items():
             result.constraints = tables[corner]
+            if not self.cell.kit:
+                heaviest = max(self.constraint_loads[corner])
+                result.max_capacitance = {pin: min(load, heaviest)
+                                          for pin, load in result.max_capacitance.items()}
         return results
 
 
@@ -551,6 +568,16 @@ def latch_pins(cell):
         raise AlstaveError(f"{cell.name}: output function {function!r} is neither {state} nor "
                            f"{inverted}")
     return data, enable[1:], int(function == inverted)
+
+
+def worst(state, corner, purpose, related, constrained, level):
+    """The longest passing end over the loads searched at one point."""
+    found = [search.passing for key, search in state.items()
+             if key[:5] == (corner, purpose, related, constrained, level)]
+    if not found:
+        raise AlstaveError(f"no {purpose} search at {corner}, slews {related} and {constrained} "
+                           f"ns, data level {level}")
+    return max(found)
 
 
 def _target(request):

@@ -21,6 +21,7 @@ make test
 | mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
 | clocked | `alstave check clocked`, the worst register-to-register path of rtl/therm_readout.v on dfxtp_1, OpenSTA's clock to Q, logic and setup against the least period that ngspice captures, with the same rule for a kit corner with no Liberty |
 | capacitance | `alstave check capacitance`, every input pin capacitance of the Liberty at every corner against a series ammeter in ngspice |
+| loads | `alstave check loads`, the setup, hold and pulse width of dynlatch_1 at every corner searched again with 0.5, 1.6 and 3.5 fF, an inv_1 and an xor2_1 on Q_N, none of which the tables were taken with |
 | signoff | `signoff run signoff/jm_cells.toml` and `signoff run signoff/kit_reference.toml` |
 | pending | `alstave pending --check`, which prints signoff/pending |
 
@@ -54,7 +55,7 @@ The package has one folder for each stage of the flow. Imports run one way, down
 | folder | holds | may import |
 |---|---|---|
 | alstave/cli.py, alstave/flow/ | the command line, the build driver and the left-out kit corner | every folder |
-| alstave/checks/ | the path, mapped, clocked, capacitance and constraint checks, with the gate-level design, path timing and Yosys mapping that they share | monitor/, views/, characterise/, alstave/ |
+| alstave/checks/ | the path, mapped, clocked, capacitance, load and constraint checks, with the gate-level design, path timing, Yosys mapping and Liberty constraint tables that they share | monitor/, views/, characterise/, alstave/ |
 | alstave/monitor/ | sizing, the chain B offset, retention and mismatch figures | views/, characterise/, alstave/ |
 | alstave/views/ | the Liberty writer and the view with the samplers closed | characterise/, alstave/ |
 | alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules, the chain edge and the D capacitance of the closed sampler | alstave/ |

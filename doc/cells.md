@@ -124,7 +124,7 @@ Every diffusion is drawn as contacted, 0.29 um long, so ad = as = 0.29 um times 
 
 ### Retention
 
-The storage node must stay within 10 percent of its rail for at least 20 ns at 125 C at every corner (row `retention` of signoff/jm_cells.toml). The testbench (benches/retention.sp) writes a 1 into one latch and a 0 into another through the open gate. GATE_N rises over 100 ps at 1 ns, and 200 ps after it has reached the rail D is driven to the opposite rail over 100 ps and stays there. The 200 ps lies well past the hold time. At the 0.01 ns point of both slews the hold tables of the four Liberty files give -20 to -1 ps (Characterised figures below). The retention figure is the shorter of the two times from the D switch (its 50 percent crossing) until the storage node leaves its band.
+The storage node must stay within 10 percent of its rail for at least 20 ns at 125 C at every corner (row `retention` of signoff/jm_cells.toml). The testbench (benches/retention.sp) writes a 1 into one latch and a 0 into another through the open gate. GATE_N rises over 100 ps at 1 ns, and 200 ps after it has reached the rail D is driven to the opposite rail over 100 ps and stays there. The 200 ps lies well past the hold time. At the 0.01 ns point of both slews the hold tables of the four Liberty files give -8.8 to +5.1 ps (Characterised figures below). The retention figure is the shorter of the two times from the D switch (its 50 percent crossing) until the storage node leaves its band.
 
 - The band has one edge, 0.9 VPWR for a stored 1 and 0.1 VPWR for a stored 0. When the gate closes, charge injection from the transmission gate pushes the node beyond its rail, by up to 0.17 V in the chosen design (a stored 0 at ff). That level is stronger for the output inverter, so it counts as inside the band.
 - The hold is run to 20 us, 2 ms and then 200 ms, and the deck stops at the first length in which both nodes have left the band. Each run has a maximum step of 1/10000 of its length.
@@ -185,12 +185,12 @@ The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falli
 
 | corner | D cap. rise / fall (fF) | GATE_N cap. (fF) | setup rise / fall (ps) | hold rise / fall (ps) | min_pulse_width at 0.01 ns (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.04 / 1.32 | 1.51 | 313.6 / 163.4 | -28.1 / -122.8 | 50.0 |
-| ss_125C_1v62 | 2.01 / 1.46 | 1.48 | 715.0 / 379.6 | -179.5 / -173.8 | 67.1 |
-| ff_n40C_1v98 | 2.06 / 1.25 | 1.56 | 151.2 / 147.2 | -2.4 / -118.8 | 44.4 |
-| ff_n55C_1v98 | 2.05 / 1.23 | 1.55 | 148.5 / 145.8 | -3.8 / -118.8 | 44.4 |
+| tt_025C_1v80 | 2.04 / 1.32 | 1.51 | 484.0 / 171.5 | -20.0 / -122.8 | 63.0 |
+| ss_125C_1v62 | 2.01 / 1.46 | 1.48 | 734.1 / 455.8 | -164.2 / -173.8 | 84.1 |
+| ff_n40C_1v98 | 2.06 / 1.25 | 1.56 | 224.3 / 158.0 | 1.6 / -118.8 | 46.4 |
+| ff_n55C_1v98 | 2.05 / 1.23 | 1.55 | 225.6 / 159.4 | 1.6 / -118.8 | 46.9 |
 
-At the slower GATE_N slews the pulse width is the length of one whole input edge (2220.5 ps at 0.5 ns). These come from `alstave build --jobs 6` on the sources of commit 58b9ed3 (6 cores, 794 s wall, with dynlatch_1 at ff taking 789 s of CPU), and signoff's liberty, logic and arcs checks pass for dynlatch_1 at all four corners (`signoff run -j 6 signoff/jm_cells.toml` on those files, arcs 197 of 197 items, capacitance not compared).
+At the slower GATE_N slews the pulse width is the length of one whole input edge (2220.5 ps at 0.5 ns). Setup, hold and pulse width are the longest over 0, 1, 2.5 and 5 fF on Q_N, and Q_N's `max_capacitance` is 5 fF (Characterisation, section Latch). They come from `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit COMMIT36. The other figures come from `alstave build --jobs 6` on the sources of commit 58b9ed3, and the later build gave them again unchanged. signoff's liberty, logic and arcs checks passed for dynlatch_1 at all four corners on the files of 58b9ed3 (`signoff run -j 6 signoff/jm_cells.toml`, arcs 197 of 197 items, capacitance not compared), and its arcs check passed again on the new constraints (`signoff run -j 3 signoff/jm_cells.toml --only liberty,arcs`, 473 of 473 items over all cells).
 
 ### Runs
 

@@ -6,7 +6,7 @@
 
 A cell at one process (tt, ss or ff) is characterised in a handful of sessions, one per step below. Each session loops over every supply and temperature point of its process with `alterparam`, `reset` and `option temp`, so ff_n40C_1v98 and ff_n55C_1v98 share the ff sessions. Every analysis must report the corner's own temperature in its log, or the build stops.
 
-1. The load at which the slower output edge reaches max_transition (1.5 ns) is found by secant steps on the load, at the smallest slew, to within 1 percent. It becomes the last load point and `max_capacitance`.
+1. The load at which the slower output edge reaches max_transition (1.5 ns) is found by secant steps on the load, at the smallest slew, to within 1 percent. It becomes the last load point and, except for Q_N of dynlatch_1 (section Latch), `max_capacitance`.
 2. Leakage is taken from an operating point with the inputs held, for every input state, as the power of all sources. Pin capacitance is the charge drawn from the ideal input source from the start of the input edge until the output has settled (the transient's stop time), divided by VDD, at the third slew and second load point. Stopping at the end of a ramp would miss the Miller charge that flows while the output is still moving. D of dynlatch_1 is the exception of section Pin capacitance.
 3. The grid starts from the kit's index points for the kit cell of the same drive (sky130_fd_sc_hd inv_1 for dlinv_1, inv_2 for dlinv_2) at the matching kit corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95). Slews stop at 1.5 ns and loads at the max_transition load.
 4. Every edge midpoint and rectangle centre of the grid is simulated and compared with the bilinear interpolation that OpenSTA does. Where a delay or transition misses by more than 2.5 percent or 1 ps, whichever is larger (half of signoff's bound), a midpoint is added to that interval. At most three rounds are run. A cell that still misses signoff's bound of 5 percent or 2 ps afterwards is left out of that corner's Liberty and listed by name with its error.
@@ -29,7 +29,8 @@ dynlatch_1 goes through the same steps, starting from the index points of sky130
 
 - D to Q_N is timed with GATE_N held low, like an inverter arc. GATE_N to Q_N (`falling_edge`, `non_unate`) is timed in a sequence: the old value is written while GATE_N is low, GATE_N rises and D moves to the new value, each by a 10 ps edge with 0.3 ns between them, and then GATE_N falls with the index slew. Energy and input charge are integrated from the start of that fall.
 - Setup and hold of D against GATE_N rising, and the shortest GATE_N low pulse, follow the definition that the kit's latch names in each constraint group (`violation_delay_degrade_pct` of 10), and ours carry the same attribute. D always moves to the level opposite the stored one. A trial passes when Q_N stays within 10 percent of the supply of the rail it should hold over a 1 ns window starting 0.5 ns after GATE_N's closing ramp (for hold, over the whole sequence). For setup and pulse width its delay, from D or from GATE_N falling, must also be no more than 10 percent longer than at the long end of the bracket.
-- Each search simulates both ends of its bracket first. The short end must fail and the long end pass, or the build stops and names the run folder. Twelve bisection steps follow, and the table takes the passing end of the last bracket. All points of all corners of a process share one session per step. The points are the kit's constraint slews (0.01, 0.5 and 1.5 ns at tt and ff) capped at 1.5 ns, with their middle added where the cap leaves two, at the kit's smallest load.
+- Each search simulates both ends of its bracket first. The short end must fail and the long end pass, or the build stops and names the run folder. Twelve bisection steps follow, and the table takes the passing end of the last bracket. All points of all corners of a process share one session per step. The points are the kit's constraint slews (0.01, 0.5 and 1.5 ns at tt and ff) capped at 1.5 ns, with their middle added where the cap leaves two.
+- The store of dynlatch_1 follows Q_N through the gate to drain capacitance of the output inverter, and a store written close to the inverter's threshold drives a heavier load more slowly into the band. Setup, hold and pulse width therefore change with the load on Q_N, while a constraint table has no load axis. Every search is run with 0, 1, 2.5 and 5 fF on Q_N, and the table takes the longest of the four. `max_capacitance` of Q_N is 5 fF at every corner, which must hold one thermenc_1 input and its wire. The delay tables keep their load axis up to the max_transition load. The kit's latch and flip-flop are searched at the kit's smallest load alone, as the kit's own tables that they are compared with.
 - The pulse width is the larger of the two stored levels, and never less than the length of one whole input edge (4.44 times the slew for the chain edge), which is the shortest pulse that reaches the rail, as the kit's tables do with their ramp. A shorter pulse is the sum of its falling and rising edges held between the rails, which is also how signoff builds one.
 - With GATE_N high the store of dynlatch_1 floats, and an operating point lets it drift to the level at which its leakage currents balance, near mid-rail, where the output inverter conducts. The leakage of the four held states is therefore taken from an operating point in which a source holds the store at its rail, as the power of VPWR and the input sources. The transparent states use a plain operating point.
 - D capacitance is taken with GATE_N low, by the definition of section Pin capacitance. GATE_N capacitance and internal energy come from GATE_N edges with D at the stored level, so Q_N holds still, as the mean over both stored levels.
@@ -37,6 +38,19 @@ dynlatch_1 goes through the same steps, starting from the index points of sky130
 The same code serves any latch whose enable is active low (`enable : "!PIN"` in its latch group), with the data pin, the enable and the output's polarity taken from that group and the output's function. A latch with a static store (dlxtn_1 of the kit reference) has no storage node named, so its held states are written through the open latch, which then closes before D moves to the state's level. The supply power is averaged over the last tenth of a 1 ms transient whose steps grow to 50 us. The store's internal nodes are charged only by leakage. In probe runs of dfxtp_1 at tt (decks not kept), one held state read 13 nW 3 ns after the last edge and 1.5 nW after 20 ns, and another read 32 pW after 1 us, 12.7 pW after 0.1 ms and 12.5 pW after 1 ms. The output must still show the stored level at the end, or the build stops.
 
 Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds at a light load. The gate starts to close early in a slow GATE_N edge, so the setup time at the 1.5 ns GATE_N slew approaches the part of that ramp before its 50 percent point.
+
+#### Loads on Q_N
+
+`alstave check loads` searches every setup, hold and pulse width entry of dynlatch_1 again at every corner, with the same bisection and criterion. The loads on Q_N lie between those of the tables: 0.5, 1.6 and 3.5 fF, and the A input of an extracted sky130_fd_sc_hd__inv_1 or sky130_fd_sc_hd__xor2_1 with its other input low. An entry fails where the direct figure is longer than the shipped one by more than 5 percent of the direct figure or 2 ps, whichever is larger. CI runs the check, and it also prints how much longer each shipped figure is than the direct one. In `alstave check loads --jobs 6` on the sources of commit COMMIT36 (205 s wall), all 780 entries held:
+
+| corner | largest shortfall of the table | largest surplus of the table |
+|---|---|---|
+| tt_025C_1v80 | 1.9 ps (setup, D rising, GATE_N 1.5 ns, D 0.01 ns, 0.5 fF) | 736.0 ps (setup, D rising, GATE_N 1.5 ns, D 0.5 ns, 0.5 fF) |
+| ss_125C_1v62 | none | 570.4 ps (setup, D falling, GATE_N 1.5 ns, D 1.5 ns, xor2_1) |
+| ff_n40C_1v98 | 1.6 ps (setup, D rising, GATE_N 0.5 ns, D 0.01 ns, xor2_1) | 202.0 ps (setup, D rising, GATE_N 1.5 ns, D 0.01 ns, 0.5 fF) |
+| ff_n55C_1v98 | 0.8 ps (setup, D rising, GATE_N 0.5 ns, D 0.01 ns, 3.5 fF) | 217.3 ps (setup, D rising, GATE_N 1.5 ns, D 0.01 ns, 0.5 fF) |
+
+The surplus is the price of one table for every load, and it stands in signoff/pending (alstave:cells:constraint_surplus). tests/test_loads.py keeps the fault that the light load hid. The tt setup of 313.6 ps at GATE_N and D slews of 0.5 ns, D rising, which was searched with 0.5 fF on Q_N, fails the criterion with an inv_1 on Q_N (Q_N stands at 0.479 V in the window, against 0.18 V allowed), and the committed 484.0 ps passes. signoff notes that the 5 fF `max_capacitance` lies far below the last load of the tables.
 
 ### Flip-flop
 
@@ -51,9 +65,9 @@ tests/test_flipflop_sweep.py finds the setup of dfxtp_1 at tt for a rising D, wi
 
 ## Results
 
-The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv and dynlatch_1 tables are those of the build on commit 58b9ed3, which the CPU figures below come from for those cells. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners. The library was built again by `alstave build --jobs 5 --out build/full/lib` on the sources of commit 93e6403, which mark pdinv_1 and dynlatch_1 `dont_use`. Every table came out the same, and the `dont_use` lines are the only difference (2 h 46 min wall on a loaded machine, pdinv_1 at ff taking 9,362 CPU s).
+The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv tables are those of the build on commit 58b9ed3. dynlatch_1 was built again by `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit COMMIT36, with its constraints taken over the loads of section Latch (908 s wall on 3 cores). Its delay, transition, energy, capacitance and leakage tables came out the same as in the 58b9ed3 build, and only its constraint tables and `max_capacitance` differ. The CPU figures below come from these two builds. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners. The library was built again by `alstave build --jobs 5 --out build/full/lib` on the sources of commit 93e6403, which mark pdinv_1 and dynlatch_1 `dont_use`. Every table came out the same, and the `dont_use` lines are the only difference (2 h 46 min wall on a loaded machine, pdinv_1 at ff taking 9,362 CPU s).
 
-| cell | corner | grid (slews x loads) | max_capacitance (pF) | worst between-point error after refinement |
+| cell | corner | grid (slews x loads) | last load point (pF) | worst between-point error after refinement |
 |---|---|---|---|---|
 | dlinv_1 | tt_025C_1v80 | 11 x 12 | 0.1610 | cell_fall, 2.99 ps at 0.863 ns and 5.1 fF |
 | dlinv_1 | ss_125C_1v62 | 11 x 13 | 0.1293 | cell_rise, 1.01 ps at 54 ps and 1.3 fF |
@@ -86,9 +100,9 @@ CPU seconds per table entry, counting every session of the cell at its process (
 | dlinv_2 | tt | 5 | 880 | 53.9 | 0.224 |
 | dlinv_2 | ss | 7 | 807 | 34.9 | 0.159 |
 | dlinv_2 | ff | 6 | 2280 | 124.7 | 0.202 |
-| dynlatch_1 | tt | 22 | 2741 | 249.1 | 0.432 |
-| dynlatch_1 | ss | 22 | 1508 | 118.5 | 0.470 |
-| dynlatch_1 | ff | 22 | 7514 | 789.3 | 0.470 |
+| dynlatch_1 | tt | 22 | 4505 | 305.2 | 0.530 |
+| dynlatch_1 | ss | 22 | 3272 | 195.7 | 0.777 |
+| dynlatch_1 | ff | 22 | 11042 | 901.8 | 0.537 |
 | pdinv_1 | tt | 7 | 7084 | 1446.6 | 0.747 |
 | pdinv_1 | ss | 6 | 5812 | 892.8 | 0.558 |
 | pdinv_1 | ff | 7 | 18178 | 5506.5 | 1.117 |

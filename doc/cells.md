@@ -190,7 +190,7 @@ The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falli
 | ff_n40C_1v98 | 2.06 / 1.25 | 1.56 | 224.3 / 158.0 | 1.6 / -118.8 | 46.4 |
 | ff_n55C_1v98 | 2.05 / 1.23 | 1.55 | 225.6 / 159.4 | 1.6 / -118.8 | 46.9 |
 
-At the slower GATE_N slews the pulse width is the length of one whole input edge (2220.5 ps at 0.5 ns). Setup, hold and pulse width are the longest over 0, 1, 2.5 and 5 fF on Q_N, and Q_N's `max_capacitance` is 5 fF (Characterisation, section Latch). They come from `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit COMMIT36. The other figures come from `alstave build --jobs 6` on the sources of commit 58b9ed3, and the later build gave them again unchanged. signoff's liberty, logic and arcs checks passed for dynlatch_1 at all four corners on the files of 58b9ed3 (`signoff run -j 6 signoff/jm_cells.toml`, arcs 197 of 197 items, capacitance not compared), and its arcs check passed again on the new constraints (`signoff run -j 3 signoff/jm_cells.toml --only liberty,arcs`, 473 of 473 items over all cells).
+At the slower GATE_N slews the pulse width is the length of one whole input edge (2220.5 ps at 0.5 ns). Setup, hold and pulse width are the longest over 0, 1, 2.5 and 5 fF on Q_N, and Q_N's `max_capacitance` is 5 fF (Characterisation, section Latch). They come from `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit 49c7e6d. The other figures come from `alstave build --jobs 6` on the sources of commit 58b9ed3, and the later build gave them again unchanged. signoff's liberty, logic and arcs checks passed for dynlatch_1 at all four corners on the files of 58b9ed3 (`signoff run -j 6 signoff/jm_cells.toml`, arcs 197 of 197 items, capacitance not compared), and its arcs check passed again on the new constraints (`signoff run -j 3 signoff/jm_cells.toml --only liberty,arcs`, 473 of 473 items over all cells).
 
 ### Runs
 

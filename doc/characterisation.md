@@ -41,7 +41,7 @@ Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds
 
 #### Loads on Q_N
 
-`alstave check loads` searches every setup, hold and pulse width entry of dynlatch_1 again at every corner, with the same bisection and criterion. The loads on Q_N lie between those of the tables: 0.5, 1.6 and 3.5 fF, and the A input of an extracted sky130_fd_sc_hd__inv_1 or sky130_fd_sc_hd__xor2_1 with its other input low. An entry fails where the direct figure is longer than the shipped one by more than 5 percent of the direct figure or 2 ps, whichever is larger. CI runs the check, and it also prints how much longer each shipped figure is than the direct one. In `alstave check loads --jobs 6` on the sources of commit COMMIT36 (205 s wall), all 780 entries held:
+`alstave check loads` searches every setup, hold and pulse width entry of dynlatch_1 again at every corner, with the same bisection and criterion. The loads on Q_N lie between those of the tables: 0.5, 1.6 and 3.5 fF, and the A input of an extracted sky130_fd_sc_hd__inv_1 or sky130_fd_sc_hd__xor2_1 with its other input low. An entry fails where the direct figure is longer than the shipped one by more than 5 percent of the direct figure or 2 ps, whichever is larger. CI runs the check, and it also prints how much longer each shipped figure is than the direct one. In `alstave check loads --jobs 6` on the sources of commit 49c7e6d (205 s wall), all 780 entries held:
 
 | corner | largest shortfall of the table | largest surplus of the table |
 |---|---|---|
@@ -65,7 +65,7 @@ tests/test_flipflop_sweep.py finds the setup of dfxtp_1 at tt for a rising D, wi
 
 ## Results
 
-The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv tables are those of the build on commit 58b9ed3. dynlatch_1 was built again by `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit COMMIT36, with its constraints taken over the loads of section Latch (908 s wall on 3 cores). Its delay, transition, energy, capacitance and leakage tables came out the same as in the 58b9ed3 build, and only its constraint tables and `max_capacitance` differ. The CPU figures below come from these two builds. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners. The library was built again by `alstave build --jobs 5 --out build/full/lib` on the sources of commit 93e6403, which mark pdinv_1 and dynlatch_1 `dont_use`. Every table came out the same, and the `dont_use` lines are the only difference (2 h 46 min wall on a loaded machine, pdinv_1 at ff taking 9,362 CPU s).
+The committed library was built by `alstave build --jobs 6` on the sources of commit 0720cda, with ngspice-45 on 6 cores of an 8-core machine (5,633 s wall, most of it pdinv_1 at ff in one session), and judged by `signoff run -j 6 signoff/jm_cells.toml`. Its liberty, logic and arcs checks pass for every cell that is built, arcs with 473 of 473 items, and the arcs were replayed with the chain edge. The dlinv tables are those of the build on commit 58b9ed3. dynlatch_1 was built again by `alstave build --cell alstave_jm__dynlatch_1 --jobs 3` on the sources of commit 49c7e6d, with its constraints taken over the loads of section Latch (908 s wall on 3 cores). Its delay, transition, energy, capacitance and leakage tables came out the same as in the 58b9ed3 build, and only its constraint tables and `max_capacitance` differ. The CPU figures below come from these two builds. pdinv_1's A capacitance is 4.61 to 4.72 fF and its S0 capacitance 1.31 to 1.37 fF over the corners. The library was built again by `alstave build --jobs 5 --out build/full/lib` on the sources of commit 93e6403, which mark pdinv_1 and dynlatch_1 `dont_use`. Every table came out the same, and the `dont_use` lines are the only difference (2 h 46 min wall on a loaded machine, pdinv_1 at ff taking 9,362 CPU s).
 
 | cell | corner | grid (slews x loads) | last load point (pF) | worst between-point error after refinement |
 |---|---|---|---|---|

@@ -20,7 +20,6 @@ GATES = (KIT_PREFIX + "inv_1", KIT_PREFIX + "xor2_1")
 LIMIT_PCT = 5.0
 LIMIT_PS = 2.0
 PURPOSES = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse"}
-LEVELS = {"rise_constraint": 1, "fall_constraint": 0}
 
 
 @dataclass(frozen=True)

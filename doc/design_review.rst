@@ -261,9 +261,9 @@ Six failing cases came out of building and checking the latch method for dynlatc
      - The push-out is taken as the delay less the reference, against 10 percent of the reference's size. For a positive reference nothing changes, and every bracket at tt and ss had one.
      - ``test_degradation_of_a_negative_reference`` in tests/test_latch.py, and the ff sessions of the rebuild.
    * - 6
-     - Constraints were searched with 0.5 fF on Q_N, and an inv_1 there needs 438.0 ps of setup at tt against 313.6 ps shipped.
+     - Searched with 0.5 fF on Q_N, the tt setup was 313.6 ps, and an inv_1 on Q_N needs 438.0 ps (``alstave check loads`` on 72e8683's Liberty).
      - high
-     - The longest over 0 to 5 fF, with max_capacitance 5 fF.
+     - Longest over 0 to 5 fF, max_capacitance 5 fF.
      - ``alstave check loads``, tests/test_loads.py.
 
 Chain build

@@ -50,7 +50,7 @@ Note that 10 percent of the transparent D to Q_N delay is only a few picoseconds
 | ff_n40C_1v98 | 1.6 ps (setup, D rising, GATE_N 0.5 ns, D 0.01 ns, xor2_1) | 202.0 ps (setup, D rising, GATE_N 1.5 ns, D 0.01 ns, 0.5 fF) |
 | ff_n55C_1v98 | 0.8 ps (setup, D rising, GATE_N 0.5 ns, D 0.01 ns, 3.5 fF) | 217.3 ps (setup, D rising, GATE_N 1.5 ns, D 0.01 ns, 0.5 fF) |
 
-The surplus is the price of one table for every load, and it stands in signoff/pending (alstave:cells:constraint_surplus). tests/test_loads.py keeps the fault that the light load hid. The tt setup of 313.6 ps at GATE_N and D slews of 0.5 ns, D rising, which was searched with 0.5 fF on Q_N, fails the criterion with an inv_1 on Q_N (Q_N stands at 0.479 V in the window, against 0.18 V allowed), and the committed 484.0 ps passes. signoff notes that the 5 fF `max_capacitance` lies far below the last load of the tables.
+The surplus is the price of one table for every load, and it stands in signoff/pending (alstave:cells:constraint_surplus). tests/test_loads.py keeps the fault that the light load hid. The tt setup of 313.6 ps at GATE_N and D slews of 0.5 ns, D rising, which was searched with 0.5 fF on Q_N, fails the criterion with an inv_1 on Q_N, and the committed 484.0 ps passes. In `alstave check loads --corner tt_025C_1v80` on the sources of f23baf9 with the Liberty of 72e8683, 38 of 195 entries failed, and that setup needed 438.0 ps. A single trial at 313.6 ps (`trial_verdict` of alstave/checks/loads.py, same sources) left Q_N at 0.479 V in the window, against 0.18 V allowed. signoff notes that the 5 fF `max_capacitance` lies far below the last load of the tables.
 
 ### Flip-flop
 

@@ -21,9 +21,26 @@ set_cmd_units -time ns -digits 6
 
 # PDINV_1 SETTING
 # Each A to Y arc of pdinv_1 has a when condition on S2 S1 S0, and the constants
-# disable every arc but the one of this setting.
+# disable every arc but the one of this setting for the arrival search. OpenSTA's
+# delay calculation still merges the output slews of the arcs that they disable, the
+# largest in max analysis and the smallest in min analysis, and the next stage takes
+# that slew. So every edge that the constants disable is disabled outright as well.
 foreach bit {2 1 0} {
   set_case_analysis [expr {($setting >> $bit) & 1}] [get_ports "s\[$bit\]"]
+}
+foreach edge [concat {*}[get_timing_edges -of_objects [get_cells *]]] {
+  if {[$edge is_disabled_constant]} {
+    set_disable_timing $edge
+  }
+}
+set live 0
+foreach edge [get_timing_edges -from [get_pins stage0/A] -to [get_pins stage0/Y]] {
+  if {![$edge is_disabled_constant]} {
+    incr live
+  }
+}
+if {$live != 1} {
+  error "delay_line.tcl: setting $setting leaves $live pdinv_1 arcs from A to Y, expected 1"
 }
 
 # PATH TO EVERY TAP

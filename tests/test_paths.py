@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -67,40 +69,31 @@ def test_one_row_past_the_limit_fails_the_corner():
     sta[TT][3]["fall", "min", 6] = 1.1001
     rows = paths.compare(sta, SPICE)
     failures = paths.judge(rows)
-    assert len(rows) == 2 * (paths.STAGES + 1)
+    assert len(rows) == 2 * 2 * 2 * paths.STAGES
     assert failures == [f"{TT} setting 3 fall min to tap[6]: OpenSTA 1.1001 ns against ngspice "
                         f"1.0000 ns, +10.01 %, past 10 %"]
 
 
-def test_falling_edge_is_judged_at_every_tap_in_min_and_rising_at_the_last_in_max():
+def test_every_tap_of_both_edges_is_judged_in_both_analyses():
     rows = paths.compare(timed(), SPICE)
     judged = {(row.edge, row.analysis, row.tap) for row in rows if row.setting == 2}
-    assert judged == ({("fall", "min", index) for index in range(paths.STAGES)}
-                      | {("rise", "max", paths.STAGES - 1)})
+    assert judged == {(edge, analysis, index) for edge in paths.EDGES
+                      for analysis in ("min", "max") for index in range(paths.STAGES)}
 
 
 @pytest.mark.parametrize("key", [("fall", "max", 6), ("rise", "min", 15), ("rise", "max", 0)])
-def test_paths_not_judged_leave_the_corner_passing(key):
+def test_a_first_tap_or_other_analysis_past_the_limit_fails(key):
     sta = timed()
     sta[TT][3][key] = 1.5
-    assert paths.judge(paths.compare(sta, SPICE)) == []
+    failures = paths.judge(paths.compare(sta, SPICE))
+    assert len(failures) == 1
+    assert failures[0].startswith(f"{TT} setting 3 {key[0]} {key[1]} to tap[{key[2]}]: ")
 
 
-def test_paths_not_judged_are_printed_with_their_worst_error_in_both_orders():
-    for order in ((5, 9), (9, 5)):
-        sta = timed()
-        sta[TT][2]["rise", "min", order[0]] = 1.13
-        sta[TT][3]["rise", "min", order[1]] = 0.88
-        lines = paths.unjudged(sta, SPICE, paths.compare(sta, SPICE))
-        assert f"not judged: rise min, 32 paths, worst +13.00 % at {TT} setting 2 tap[{order[0]}]" in lines
-        assert f"not judged: fall max, 32 paths, worst +5.00 % at {TT} setting 2 tap[0]" in lines
-        assert len(lines) == 3
-
-
-@pytest.mark.parametrize("missing", [("rise", 15), ("fall", 0), ("fall", 9)])
-def test_setting_without_every_judged_tap_fails(missing):
+@pytest.mark.parametrize("missing", [("rise", 15, "max"), ("rise", 0, "min"), ("fall", 9, "max")])
+def test_setting_without_every_tap_fails(missing):
     rows = [row for row in paths.compare(timed(), SPICE)
-            if (row.setting, row.edge, row.tap) != (3,) + missing]
+            if (row.setting, row.edge, row.tap, row.analysis) != (3,) + missing]
     assert paths.uncompared(rows, {TT: (2, 3)}) == [f"{TT}: no comparison made at setting 3"]
 
 
@@ -175,6 +168,62 @@ def test_sta_follows_the_setting(tmp_path):
     delays = paths.run_settings(views, (1, 2), tmp_path / "sta")
     for key in delays[1]:
         assert delays[2][key] - delays[1][key] == pytest.approx(0.01, abs=1e-6)
+
+
+def setting_slews(text):
+    """SYNTHETIC with pdinv_1's rise transition at setting k made 0.11 + 0.1 k ns, so that the
+    falling stage after it, linear in its input slew, takes 0.05 + 0.01 k ns."""
+    head, cell = text.split('cell ("alstave_jm__pdinv_1")')
+    cell, tail = cell.split("\n    cell (", 1)
+    groups = cell.split("timing () {")
+    for index, group in enumerate(groups[1:], 1):
+        when = re.search(r'when : "([^"]+)";', group)[1]
+        setting = sum(1 << int(bit) for bit in re.findall(r"(?<!!)S(\d)", when))
+        start = group.index("rise_transition")
+        end = group.index("}", start)
+        table = group[start:end].replace("0.1100000000", f"{0.11 + 0.1 * setting:.10f}")
+        groups[index] = group[:start] + table + group[end:]
+    return (head + 'cell ("alstave_jm__pdinv_1")' + "timing () {".join(groups)
+            + "\n    cell (" + tail)
+
+
+def patched_script(tmp_path, patch):
+    script = tmp_path / paths.STA_SCRIPT
+    script.parent.mkdir(parents=True)
+    shutil.copy(REPO / paths.STA_SCRIPT, script)
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(CASES / patch)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return script
+
+
+@pytest.mark.parametrize("setting", [0, 7])
+def test_stage_after_pdinv_1_takes_the_slew_of_the_setting_in_both_analyses(tmp_path, setting):
+    liberty = tmp_path / SYNTHETIC.name
+    liberty.write_text(setting_slews(SYNTHETIC.read_text()))
+    delays = paths.run_sta(liberty, setting, tmp_path / "sta", ("fall",))
+    for analysis in ("min", "max"):
+        assert delays["fall", analysis, 0] == pytest.approx(0.17 + 0.02 * setting, abs=1e-6)
+
+
+def test_stage_after_pdinv_1_takes_a_merged_slew_with_case_analysis_alone(tmp_path, monkeypatch):
+    # max analysis takes setting 7's 0.81 ns and min analysis setting 0's 0.11 ns
+    liberty = tmp_path / SYNTHETIC.name
+    liberty.write_text(setting_slews(SYNTHETIC.read_text()))
+    monkeypatch.setattr(paths, "STA_SCRIPT", patched_script(tmp_path, "merged_slews.patch"))
+    for setting, analysis, own, merged in ((0, "max", 0.17, 0.24), (7, "min", 0.31, 0.24)):
+        delays = paths.run_sta(liberty, setting, tmp_path / "run", ("fall",))
+        assert delays["fall", analysis, 0] == pytest.approx(merged, abs=1e-6)
+        assert delays["fall", analysis, 0] != pytest.approx(own, abs=1e-3)
+
+
+def test_pdinv_1_arcs_without_their_conditions_fail(tmp_path):
+    liberty = tmp_path / SYNTHETIC.name
+    liberty.write_text(re.sub(r' *when : "[^"]*";\n', "", SYNTHETIC.read_text()))
+    with pytest.raises(AlstaveError, match="OpenSTA exited"):
+        paths.run_sta(liberty, 3, tmp_path / "sta")
+    assert ("setting 3 leaves 8 pdinv_1 arcs from A to Y, expected 1"
+            in (tmp_path / "sta" / "sta.out").read_text())
 
 
 def test_each_edge_is_timed_from_the_view_of_its_sampler_state(tmp_path, monkeypatch):
@@ -392,7 +441,38 @@ def test_falling_edge_timed_with_open_samplers_fails(tmp_path, monkeypatch, caps
     assert "rise" not in output.err
 
 
-def test_falling_edge_timed_with_closed_samplers_passes(tmp_path, monkeypatch, capsys):
+def test_every_path_timed_with_closed_samplers_passes(tmp_path, monkeypatch, capsys):
     code, output = falling_run(tmp_path, monkeypatch, capsys)
     assert code == 0, output.err
-    assert len(re.findall(rf"^{TT} +0 fall  min", output.out, re.MULTILINE)) == paths.STAGES
+    for edge, analysis in (("rise", "min"), ("rise", "max"), ("fall", "min"), ("fall", "max")):
+        rows = re.findall(rf"^{TT} +0 {edge:<5} {analysis} ", output.out, re.MULTILINE)
+        assert len(rows) == paths.STAGES
+
+
+# PDINV_1 SLEWS MERGED OVER THE SETTINGS
+
+def merged_run(tmp_path, monkeypatch, capsys):
+    """The check at tt, settings 0 and 7, on the committed Liberty, with a copy of
+    sta/delay_line.tcl that fixes the setting by case analysis alone."""
+    script = patched_script(tmp_path, "merged_slews.patch")
+    monkeypatch.setattr(paths, "STA_SCRIPT", script)
+    monkeypatch.setattr(paths, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(paths, "SETTINGS", (0, 7))
+    code = paths.main(lib_dir=REPO / "lib", corners=[TT], jobs=2)
+    return code, capsys.readouterr()
+
+
+def test_first_taps_timed_with_merged_pdinv_1_slews_fail(tmp_path, monkeypatch, capsys):
+    # Setting 0 in max analysis takes setting 7's slew at the pdinv_1 output and setting 7 in
+    # min analysis takes setting 0's, and the stage after it is timed with that slew: +20.8
+    # and -15.0 percent at tap[0] for a rising `in`.
+    code, output = merged_run(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    error = {}
+    for setting, analysis in ((0, "max"), (7, "min")):
+        found = re.search(rf"{TT} setting {setting} rise {analysis} to tap\[0\]: .* "
+                          rf"([+-][\d.]+) %, past 10 %$", output.err, re.MULTILINE)
+        assert found, output.err
+        error[setting] = float(found[1])
+    assert error[0] > 20 and error[7] < -10
+

@@ -38,15 +38,10 @@ STA_LINE = re.compile(r"ALSTAVE path (?P<edge>rise|fall) (?P<analysis>min|max) "
 # transparent. The falling edge enters `in` after GATE_N has risen, so every
 # sampler is closed and D loads its tap with junction and overlap charge alone.
 # Each state has its own Liberty view, and each edge is timed with the view of
-# the state it meets, in the analysis that the monitor's checks of it use.
+# the state it meets. Every tap is judged in both analyses.
 VIEWS = {"rise": "open", "fall": "closed"}
 GATE_N_HIGH = {"rise": False, "fall": True}
-ANALYSES = {"rise": ("max",), "fall": ("min",)}
-# The rising edge is judged at its last tap. At its first taps OpenSTA gives pdinv_1's
-# output the slew of another setting's arc, which is a fault of its own.
-JUDGED_TAPS = {"rise": (STAGES - 1,), "fall": tuple(range(STAGES))}
-EVERY_ANALYSIS = {edge: ("min", "max") for edge in EDGES}
-EVERY_TAP = {edge: tuple(range(STAGES)) for edge in EDGES}
+ANALYSES = ("min", "max")
 
 
 @dataclass(frozen=True)
@@ -256,17 +251,16 @@ def missing_stage_cell(corner, liberty, rows, cell=STAGE_CELL):
     return message
 
 
-def compare(sta_delays, spice_delays, analyses=ANALYSES, taps=JUDGED_TAPS):
-    """Rows of every judged (corner, setting, edge, tap) that both tools timed, in each edge's
-    analyses."""
+def compare(sta_delays, spice_delays):
+    """Rows of every (corner, setting, edge, tap) that both tools timed, in both analyses."""
     rows = []
     for corner, by_setting in sta_delays.items():
         for setting, delays in by_setting.items():
             for edge in EDGES:
-                for index in taps[edge]:
+                for index in range(STAGES):
                     if (corner, setting, edge, index) not in spice_delays:
                         continue
-                    for analysis in analyses[edge]:
+                    for analysis in ANALYSES:
                         if (edge, analysis, index) in delays:
                             rows.append(SettingRow(corner, edge, delays[edge, analysis, index],
                                                    spice_delays[corner, setting, edge, index],
@@ -274,15 +268,15 @@ def compare(sta_delays, spice_delays, analyses=ANALYSES, taps=JUDGED_TAPS):
     return rows
 
 
-def uncompared(rows, planned, analyses=ANALYSES, taps=JUDGED_TAPS):
-    """A failure for each corner with a setting whose judged taps were not all compared."""
+def uncompared(rows, planned):
+    """A failure for each corner with a setting whose taps were not all compared."""
     compared = {(row.corner, row.setting, row.edge, row.tap, row.analysis) for row in rows}
     failures = []
     for corner, chosen in planned.items():
         missing = [str(setting) for setting in chosen
                    if not all((corner, setting, edge, index, analysis) in compared
-                              for edge in EDGES for analysis in analyses[edge]
-                              for index in taps[edge])]
+                              for edge in EDGES for analysis in ANALYSES
+                              for index in range(STAGES))]
         if missing:
             failures.append(f"{corner}: no comparison made at setting {', '.join(missing)}")
     return failures
@@ -302,23 +296,6 @@ def report(rows):
                      f"{row.tap:>3} {row.sta_ns:8.4f} {row.spice_ns:11.4f} {row.error_pct:+8.2f}"
                      f"{'' if row.passed else '  FAIL'}")
     return "\n".join(lines)
-
-
-def unjudged(sta_delays, spice_delays, rows):
-    """A line for each edge and analysis with paths outside the judged rows: its worst error."""
-    judged = {(row.corner, row.setting, row.edge, row.tap, row.analysis) for row in rows}
-    others = [row for row in compare(sta_delays, spice_delays, EVERY_ANALYSIS, EVERY_TAP)
-              if (row.corner, row.setting, row.edge, row.tap, row.analysis) not in judged]
-    lines = []
-    for edge in EDGES:
-        for analysis in ("min", "max"):
-            found = [row for row in others if (row.edge, row.analysis) == (edge, analysis)]
-            if found:
-                row = worst(found)
-                lines.append(f"not judged: {edge} {analysis}, {len(found)} paths, worst "
-                             f"{row.error_pct:+.2f} % at {row.corner} setting {row.setting} "
-                             f"{TAPS[row.tap]}")
-    return lines
 
 
 def main(lib_dir="lib", corners=None, jobs=None):
@@ -399,8 +376,6 @@ def main(lib_dir="lib", corners=None, jobs=None):
         row = worst(rows)
         print(f"worst: {row.corner} setting {row.setting} {row.edge} {row.analysis} to "
               f"{TAPS[row.tap]} {row.error_pct:+.2f} % (limit {LIMIT_PCT:g} %)")
-        for line in unjudged(sta_delays, spice_delays, rows):
-            print(line)
     planned = {name: settings(corner) for name, (corner, _, _) in libraries.items()}
     return finish("paths", rows, notes, times, failures + judge(rows) + uncompared(rows, planned),
                   {})

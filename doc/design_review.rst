@@ -368,7 +368,7 @@ The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform
    * - 18
      - The whole-path bound hides stage errors of opposite sign on rising and falling taps, and tap slews that come out fast.
      - medium
-     - Partly built. ``alstave check paths`` judges the falling edge at every tap and the rising edge at tap[15] alone.
+     - Partly built. ``alstave check paths`` judges every tap of both edges in both analyses. Tap slews are not compared.
      - None yet; named in the closing note of the change.
    * - 19
      - With GATE_N high the gate is off and D is about 0.6 fF, so a figure taken in the wrong state would time the chain fast.
@@ -456,10 +456,10 @@ Building pdinv_1 and choosing chain B's setting raised the cases below. They are
      - pdinv_1 carries ``dont_use : true`` (Landing the parked work, case 5).
      - tests/test_dont_use.py.
    * - 6
-     - OpenSTA sees a setting step of about 2.4 ps at tt where ngspice sees 5.6 ps, because a higher setting gives pdinv_1's output a longer tail than the chain edge of the tables and the next stage runs slower than its table. An offset taken from OpenSTA or the SDF would be less than half the real one.
-     - medium
-     - Not fixed. The chain B offset is taken from ngspice (rows offset_tt, offset_ss and offset_ff), and the whole path stays within +2.6 to +6.5 percent.
-     - ``alstave check paths`` at every setting at tt; named in the closing note.
+     - Case analysis left the disabled pdinv_1 arcs' slews in OpenSTA's delay calculation: tap[0] read 20.8 percent slow, the setting step 2.4 ps against 5.6 ps.
+     - high
+     - sta/delay_line.tcl disables those arcs; every tap is judged in both analyses.
+     - ``test_first_taps_timed_with_merged_pdinv_1_slews_fail``
 
 Landing the parked work
 -----------------------

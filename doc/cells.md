@@ -101,7 +101,7 @@ The subcircuit pin order is `A S0 S1 S2 VGND VNB VPB VPWR Y`. All devices have L
 
 A setting step is 4.80 ps at tt_025C_1v80, 5.58 ps at ss and 4.13 ps at ff, at 1.8 V and 25 C and read at the second tap after pdinv_1, which is 1.04 to 1.06 times t/8 of the chain (Monitor, section Chain B setting). The sizes were set on that bench with trial cells that were not committed: a first cell of the size of dlinv_2 with 0.6 um units gave steps of 2.4 t/8, an inverter of twice dlinv_2 with 0.42 um units 0.8 t/8 at tt, and one and a half times (1.26/2.28 um) 1.07 t/8 at ff, which put setting 4 up to 0.139 LSB late at 1.98 V and 125 C. The committed 1.30/2.35 um inverter centres setting 4 on the range.
 
-The Liberty gives one A to Y arc for each setting, with `when` and `sdf_cond`. S0, S1 and S2 have a capacitance, taken with A low and the other selects low, and no arc. The build refuses the cell at a corner where any delay table entry is not longer at the next setting than at the one before (alstave/settings.py). The cell is marked `dont_use : true`, so that synthesis can't place it as a plain inverter with open selects. The delay line and the monitor place it by name.
+The Liberty gives one A to Y arc for each setting, with `when` and `sdf_cond`. OpenSTA's delay calculation merges the output slews of the arcs that case analysis on S2 S1 S0 disables, so a script that fixes the setting that way must disable those arcs too, as sta/delay_line.tcl does (Characterisation, section Timed path). S0, S1 and S2 have a capacitance, taken with A low and the other selects low, and no arc. The build refuses the cell at a corner where any delay table entry is not longer at the next setting than at the one before (alstave/settings.py). The cell is marked `dont_use : true`, so that synthesis can't place it as a plain inverter with open selects. The delay line and the monitor place it by name.
 
 ## Tap sampler (dynlatch_1)
 

@@ -163,18 +163,25 @@ The open view times the rising CK edge and everything else that happens while GA
 
 netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1. In the monitor the rising CK edge runs down the line while GATE_N is low and every sampler is transparent, and the falling edge runs after GATE_N has risen and every sampler is closed. `alstave check paths` times each edge of `in` with OpenSTA (sta/delay_line.tcl) from the view of the state it meets, the open view for a rise and the closed view for a fall (section Pin capacitance), and runs the same chain with the same samplers in ngspice. There GATE_N is held low through a rising transient and high from before a falling `in` enters, and `in` is driven by the chain edge at the 50 ps input slew that OpenSTA is given. Every setting of pdinv_1 is run at every corner.
 
-The falling edge is judged at every tap in min analysis, because the capture margin is a min-delay check of that edge at the first tap. The rising edge is judged at tap[15] in max analysis. Every judged path must agree within 10 percent. OpenSTA gives pdinv_1's output the slew of another setting's arc, the largest in max analysis and the smallest in min analysis, so the other analysis of each edge and the first taps of the rising edge miss by up to 21 percent. The check prints the worst of those paths as not judged.
+Every path is judged: every tap of both edges, at every setting and corner, in min and in max analysis, and each must agree within 10 percent. Each A to Y arc of pdinv_1 has a `when` condition on S2 S1 S0, and sta/delay_line.tcl fixes the setting by case analysis on s[2:0]. The constants disable the other seven arcs for OpenSTA's arrival search, but its delay calculation still merges their output slews at pdinv_1's Y, the largest (setting 7's) in max analysis and the smallest (setting 0's) in min analysis, and times the next stage with that slew. The Liberty can't prevent that, because the delay calculation skips only an arc whose from pin is constant, whose function has no sense, or which set_disable_timing disables; a `when` or `mode` made false by the constants does not count. So the script then disables every edge that the constants disable, and it stops unless exactly one pdinv_1 arc from A to Y is left. A flow that fixes the setting by case analysis needs the same lines. With case analysis alone, the path to tap[0] of a rising `in` at tt is 20.8 percent slow at setting 0 in max analysis and 15.0 percent fast at setting 7 in min analysis (tests/test_paths.py, `test_first_taps_timed_with_merged_pdinv_1_slews_fail`).
 
-| corner | rise to tap[15], ngspice / OpenSTA max (ns), setting 0 | error | fall to tap[15], ngspice / OpenSTA min (ns), setting 0 | error | fall, worst tap over all settings | fall, tap[0] |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.6111 / 0.6505 | +6.46 % | 0.4976 / 0.5431 | +9.14 % | +9.43 % (setting 0, tap[13]) | -4.7 to +2.3 ps |
-| ss_125C_1v62 | 0.8787 / 0.9245 | +5.21 % | 0.7117 / 0.7729 | +8.60 % | +8.85 % (setting 0, tap[13]) | -10.7 to +2.4 ps |
-| ff_n40C_1v98 | 0.4511 / 0.4765 | +5.62 % | 0.3662 / 0.3970 | +8.41 % | +8.75 % (setting 0, tap[13]) | -2.8 to +1.2 ps |
-| ff_n55C_1v98 | 0.4470 / 0.4738 | +6.00 % | 0.3642 / 0.3956 | +8.63 % | +8.96 % (setting 0, tap[13]) | -2.5 to +1.1 ps |
+| corner | rise, every tap and setting | fall, every tap and setting | tap[0], rise / fall (ps) | rise to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) | fall to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | -3.72 to +4.58 % | +2.72 to +9.43 % | -4.3 to +3.3 / +2.3 to +4.0 | 32.8 / 38.9 | 46.7 / 44.7 |
+| ss_125C_1v62 | -2.51 to +3.23 % | +1.95 to +8.85 % | -3.9 to +3.0 / +2.3 to +5.2 | 47.7 / 53.5 | 58.5 / 56.7 |
+| ff_n40C_1v98 | -4.41 to +4.52 % | +1.73 to +8.75 % | -3.9 to +2.6 / +1.2 to +1.7 | 24.6 / 30.1 | 39.2 / 37.8 |
+| ff_n55C_1v98 | -4.43 to +4.71 % | +1.78 to +8.96 % | -3.9 to +2.7 / +1.1 to +1.7 | 24.2 / 29.8 | 39.2 / 37.7 |
 
-The table is from `alstave check paths --jobs 4` on commit a8781f9, whose Liberty files are those of commit 4041450 with their closed views. The falling edge's error is largest at tap[13] or tap[14] and a little smaller at tap[15], whose stage drives its sampler alone. It lies between -6.73 and +9.43 percent over every tap and setting. Its error at tap[0] sets how far an STA capture margin can be trusted. It lies between -10.7 and +2.4 ps, and it is most optimistic at setting 7, where min analysis takes setting 0's slew at pdinv_1's output (-10.7 ps at ss_125C_1v62). With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
+The table is from `alstave check paths --jobs 6` on commit ca5677b, whose Liberty files are those of commit 4041450 with dynlatch_1's constraints of commit 49c7e6d and their closed views. Min and max analysis give the same delay on every path. The falling edge's error is largest at tap[13] of setting 0 at every corner, and a little smaller at tap[15], whose stage drives its sampler alone. The error at tap[0] sets how far an STA capture margin can be trusted. The rising edge is fastest at tap[0] of setting 7 and slowest at tap[0] or tap[1] of setting 0. With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
 
-Every row is inside the bound, but OpenSTA sees a smaller step between settings than ngspice does: from setting 0 to 7 the rising path grows by 16.6 ps in OpenSTA and by 38.9 ps in ngspice at tt. The switched loads sit behind transmission gates inside pdinv_1, so a higher setting gives its output a longer tail than the chain edge the tables assume, and the next stage runs slower than its table says. The offset of chain B must therefore be taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
+From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps, because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
+
+| setting | pdinv_1 delay, ngspice / OpenSTA (ps) | its output slew, 20 to 80 %, ngspice / OpenSTA (ps) | next stage delay, ngspice / OpenSTA (ps) |
+|---|---|---|---|
+| 0 | 38.0 / 38.6 | 29.2 / 28.4 | 40.5 / 43.2 |
+| 7 | 55.2 / 55.2 | 70.5 / 66.8 | 60.5 / 56.3 |
+
+From setting 0 to 7 pdinv_1's own arc grows by 17.2 ps in ngspice and 16.6 ps in OpenSTA, and the next stage by 20.0 ps and 13.1 ps. At setting 7 OpenSTA gives that stage a slew 3.7 ps short and times it 4.2 ps fast, where at setting 0 it times it 2.7 ps slow. The run does not separate the part that comes from the shorter slew from the part that comes from the shape of the edge. The falling path's step is 1.4 to 2.0 ps larger in OpenSTA than in ngspice at every corner. The offset of chain B is taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
 
 The D figure of section Pin capacitance was chosen on the whole path of the delay line, both edges with GATE_N low, before pdinv_1 was added:
 

@@ -226,6 +226,17 @@ def test_pdinv_1_arcs_without_their_conditions_fail(tmp_path):
             in (tmp_path / "sta" / "sta.out").read_text())
 
 
+@pytest.mark.parametrize("setting, live", [(3, 0), (7, 2)])
+def test_setting_with_no_arc_or_two_arcs_fails(tmp_path, setting, live):
+    # setting 3's arc carries setting 7's condition
+    liberty = tmp_path / SYNTHETIC.name
+    liberty.write_text(SYNTHETIC.read_text().replace('when : "!S2&S1&S0";', 'when : "S2&S1&S0";'))
+    with pytest.raises(AlstaveError, match="OpenSTA exited"):
+        paths.run_sta(liberty, setting, tmp_path / "sta")
+    assert (f"setting {setting} leaves {live} pdinv_1 arcs from A to Y, expected 1"
+            in (tmp_path / "sta" / "sta.out").read_text())
+
+
 def test_each_edge_is_timed_from_the_view_of_its_sampler_state(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(paths, "run_sta", lambda liberty, setting, run_dir, edges: calls.append(

@@ -163,7 +163,7 @@ The open view times the rising CK edge and everything else that happens while GA
 
 netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1. In the monitor the rising CK edge runs down the line while GATE_N is low and every sampler is transparent, and the falling edge runs after GATE_N has risen and every sampler is closed. `alstave check paths` times each edge of `in` with OpenSTA (sta/delay_line.tcl) from the view of the state it meets, the open view for a rise and the closed view for a fall (section Pin capacitance), and runs the same chain with the same samplers in ngspice. There GATE_N is held low through a rising transient and high from before a falling `in` enters, and `in` is driven by the chain edge at the 50 ps input slew that OpenSTA is given. Every setting of pdinv_1 is run at every corner.
 
-Every path is judged: every tap of both edges, at every setting and corner, in min and in max analysis, and each must agree within 10 percent. Each A to Y arc of pdinv_1 has a `when` condition on S2 S1 S0, and sta/delay_line.tcl fixes the setting by case analysis on s[2:0]. The constants disable the other seven arcs for OpenSTA's arrival search, but its delay calculation still merges their output slews at pdinv_1's Y, the largest (setting 7's) in max analysis and the smallest (setting 0's) in min analysis, and times the next stage with that slew. The Liberty can't prevent that, because the delay calculation skips only an arc whose from pin is constant, whose function has no sense, or which set_disable_timing disables; a `when` or `mode` made false by the constants does not count. So the script then disables every edge that the constants disable, and it stops unless exactly one pdinv_1 arc from A to Y is left. A flow that fixes the setting by case analysis needs the same lines. With case analysis alone, the path to tap[0] of a rising `in` at tt is 20.8 percent slow at setting 0 in max analysis and 15.0 percent fast at setting 7 in min analysis (tests/test_paths.py, `test_first_taps_timed_with_merged_pdinv_1_slews_fail`).
+Every path is judged: every tap of both edges, at every setting and corner, in min and in max analysis, and each must agree within 10 percent. Each A to Y arc of pdinv_1 has a `when` condition on S2 S1 S0, and sta/delay_line.tcl fixes the setting by case analysis on s[2:0]. The constants disable the other seven arcs for OpenSTA's arrival search, but its delay calculation still merges their output slews at pdinv_1's Y, the largest (setting 7's) in max analysis and the smallest (setting 0's) in min analysis, and times the next stage with that slew. The Liberty can't prevent that, because the delay calculation skips only an arc whose from pin is constant, whose function has no sense, or which set_disable_timing disables; a `when` or `mode` made false by the constants does not count. So the script then disables every edge that the constants disable, and it stops unless exactly one pdinv_1 arc from A to Y is left. A flow that fixes the setting by case analysis needs the same lines. With case analysis alone, the path to tap[0] of a rising `in` at tt is 20.8 percent slow at setting 0 in max analysis and 15.0 percent fast at setting 7 in min analysis (tests/test_paths.py, `test_first_taps_timed_with_merged_pdinv_1_slews_fail`, which runs `alstave check paths` with that copy of the script; the figures are from its run on commit 4d15b8f).
 
 | corner | rise, every tap and setting | fall, every tap and setting | tap[0], rise / fall (ps) | rise to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) | fall to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ Every path is judged: every tap of both edges, at every setting and corner, in m
 
 The table is from `alstave check paths --jobs 6` on commit ca5677b, whose Liberty files are those of commit 4041450 with dynlatch_1's constraints of commit 49c7e6d and their closed views. Min and max analysis give the same delay on every path. The falling edge's error is largest at tap[13] of setting 0 at every corner, and a little smaller at tap[15], whose stage drives its sampler alone. The error at tap[0] sets how far an STA capture margin can be trusted. The rising edge is fastest at tap[0] of setting 7 and slowest at tap[0] or tap[1] of setting 0. With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
 
-From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps, because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
+From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps (`alstave check paths --jobs 4` on commit a8781f9), because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
 
 | setting | pdinv_1 delay, ngspice / OpenSTA (ps) | its output slew, 20 to 80 %, ngspice / OpenSTA (ps) | next stage delay, ngspice / OpenSTA (ps) |
 |---|---|---|---|

@@ -174,7 +174,7 @@ Every path is judged: every tap of both edges, at every setting and corner, in m
 
 The table is from `alstave check paths --jobs 6` on commit ca5677b, whose Liberty files are those of commit 4041450 with dynlatch_1's constraints of commit 49c7e6d and their closed views. Min and max analysis give the same delay on every path. The falling edge's error is largest at tap[13] of setting 0 at every corner, and a little smaller at tap[15], whose stage drives its sampler alone. The error at tap[0] sets how far an STA capture margin can be trusted. The rising edge is fastest at tap[0] of setting 7 and slowest at tap[0] or tap[1] of setting 0. With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
 
-From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps (`alstave check paths --jobs 4` on commit a8781f9), because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
+From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps (the check with that copy of the script at tt, settings 0 and 7, on commit 4d15b8f: 0.6505 and 0.6671 ns to tap[15]), because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
 
 | setting | pdinv_1 delay, ngspice / OpenSTA (ps) | its output slew, 20 to 80 %, ngspice / OpenSTA (ps) | next stage delay, ngspice / OpenSTA (ps) |
 |---|---|---|---|

@@ -346,10 +346,10 @@ The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform
      - The chain stage is dlinv_2 (27.1 percent at tt, its worst corner).
      - ``python -m alstave.sizing --jobs 2`` on commit 7133e8a, and ``test_candidate_just_inside_15_percent_is_refused`` in tests/test_sizing.py.
    * - 14
-     - Read at the samplers' storage nodes, odd to even code widths of dlinv_2 are 0.584 to 1.183 across corners, while the sizing reads them at the taps (0.953 to 1.026). The transmission gate passes rising and falling taps with different delay, and the difference moves with the corner.
-     - medium
-     - Not fixed. The monitor bench's capture must show which reading the codes follow (``alstave:cells:capture_width``).
-     - The same sizing run, column store odd/even.
+     - Captured codes follow neither the tap nor the storage-node ratio (0.953 to 1.026, 0.584 to 1.183): odd widths fall far below even; bits stay between the rails.
+     - high
+     - Not fixed (``alstave:cells:capture_width``).
+     - Sizing run on 7133e8a; issue 38's capture run.
    * - 15
      - The mismatch term at tap 16 is 1.79 LSB at 3 sigma with the samplers, and the samplers carry most of it: stages of twice the area give 1.46 LSB, and a chain of 4 stages 1.22 LSB.
      - high

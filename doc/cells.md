@@ -61,7 +61,7 @@ The odd and even widths of both cells stay within 0.051 LSB of equal at every co
 
 ### Storage node reading
 
-The same runs also read the widths at the storage node of each sampler, behind its transmission gate. There the odd to even ratio of dlinv_2 is 0.856 at tt, 1.183 at ss_125C_1v62 and 0.584 to 0.586 at the ff corners, because the gate passes rising and falling taps with different delay, and that difference moves with the corner. The sampler stores the level of this node when GATE_N rises, so the code widths that the monitor bench will measure may lie between the two readings. The tap reading is the one the sizing uses, and the monitor bench judges the result (row dnl, pending). The gap is listed as `alstave:cells:capture_width`.
+The same runs also read the widths at the storage node of each sampler, behind its transmission gate. There the odd to even ratio of dlinv_2 is 0.856 at tt, 1.183 at ss_125C_1v62 and 0.584 to 0.586 at the ff corners, because the gate passes rising and falling taps with different delay, and that difference moves with the corner. The sampler stores the level of this node when GATE_N rises, and the captured codes follow neither reading. A capture run of the built line and samplers, filed with issue 38 and not committed here, already gives odd code widths far below the even ones, outside both readings, and bits left between the rails: a tap captured near the close keeps a level between them, because nothing in the sampler regenerates it. That run had netlist/delay_line.v with its dynlatch_1 samplers, GATE_N driven from CK through a sky130_fd_sc_hd__clkinv_4, `in` launched through a copy of that path, each Q_N on a sky130_fd_sc_hd__inv_1, and the word read 1.5 ns after CK fell. The tap reading is the one the sizing uses, so the sizing does not hold in capture, and rows lsb, lsb_slow, dnl and bubbles of signoff/pending are not met. The monitor bench that judges them is not built yet. The gap is listed as `alstave:cells:capture_width`.
 
 ## Chain stage
 

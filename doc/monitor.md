@@ -83,7 +83,7 @@ Where the long stage lands, code widths pair near 0 and 2 LSB, and one bisection
 | rule | cell | requirement | pending row |
 |---|---|---|---|
 | Chain stage | dlinv | t/2 at least 15 percent below the LSB bound at every corner, with a dynlatch_1 on every tap | met, dlinv_2 |
-| Joint sizing | dlinv, dynlatch_1 | stage and sampler front end sized together for equal odd and even code widths at the sampler's trip point | met at the taps; storage nodes open, alstave:cells:capture_width |
+| Joint sizing | dlinv, dynlatch_1 | stage and sampler front end sized together for equal odd and even code widths at the sampler's trip point | met at the taps, not met in capture, alstave:cells:capture_width |
 | Gate leakage | dynlatch_1 | transmission gate sized for leakage, with no added storage capacitance | met, Delay-line cells, section Tap sampler |
 | D capacitance | dynlatch_1 | D pin capacitance measured with GATE_N low | met, every corner's Liberty |
 
@@ -95,7 +95,7 @@ The chain stage is dlinv_2. In a chain whose every tap drives a real dynlatch_1 
 
 The stage pfet is sized in that chain for equal odd and even code widths at the sampler's own trip point, the D level at which a transparent dynlatch_1 switches (0.46 of the supply at tt). The output inverter of the sampler sets that trip point, and of five widths of its pfet the committed 0.42 um gives the least spread across corners. The odd to even ratio of dlinv_2 is 1.000 at tt, 1.026 at ss_125C_1v62, 0.953 at ff_n40C_1v98 and 0.973 at ff_n55C_1v98, which moves a code by at most 0.048 LSB (Delay-line cells, sections Sizing and Results).
 
-Read at the storage nodes behind the transmission gates, the same chain gives ratios of 0.584 to 1.183. The sampler decides on its storage node when GATE_N rises, so the monitor bench must show which reading its code widths follow (`alstave:cells:capture_width`).
+Read at the storage nodes behind the transmission gates, the same chain gives ratios of 0.584 to 1.183. The sampler decides on its storage node when GATE_N rises, and the captured codes follow neither reading (Delay-line cells, section Storage node reading, and `alstave:cells:capture_width`).
 
 ### Gate leakage
 

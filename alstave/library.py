@@ -146,6 +146,15 @@ KIT_CELLS = {
 }
 
 
+# LAUNCH COPY
+# The kit gates that launch `in` from CK in the path check, a copy of the sampler clock path:
+# a clkinv_4 carrying the GATE_N pins of one chain's samplers, then a clkinv_2 onto `in`.
+# They are not characterised, so they stay out of the kit reference sample.
+LAUNCH_CELLS = tuple(_kit(name, ("A",), {"Y": "(!A)"}, (Arc("A", "Y", "negative_unate"),), sites,
+                          built=False)
+                     for name, sites in (("clkinv_4", 7), ("clkinv_2", 4)))
+LAUNCH_LOAD = 17  # GATE_N pins on the copy: one sampler per tap and one after pdinv_1
+
 
 @dataclass(frozen=True)
 class Library:

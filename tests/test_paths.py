@@ -8,7 +8,7 @@ import pytest
 from alstave import AlstaveError, spice, waveform
 from alstave.checks import capacitance, paths, timing
 from alstave.corners import load_corners
-from alstave.library import INPUT_STAGE, get_cell, read_subckt
+from alstave.library import INPUT_STAGE, LAUNCH_CELLS, LAUNCH_LOAD, get_cell, read_subckt
 from alstave.spice import SpiceError
 from alstave.views.closed import closed_text
 
@@ -53,48 +53,67 @@ def test_limit_at_ten_percent(sta_ns, passed):
     assert bool(paths.judge([row])) is not passed
 
 
+EDGE, LAUNCH = paths.CHAIN_EDGE, paths.LAUNCH
+
+
 def timed(value=1.05):
-    """OpenSTA delays of two settings at tt, every edge, analysis and tap the same."""
-    return {TT: {setting: {(edge, analysis, index): value for edge in paths.EDGES
-                           for analysis in ("min", "max") for index in range(paths.STAGES)}
-                 for setting in (2, 3)}}
+    """OpenSTA delays of two settings at tt with both drivers, every edge, analysis and tap
+    the same."""
+    return {TT: {(driver, setting): {(edge, analysis, index): value for edge in paths.EDGES
+                                     for analysis in ("min", "max")
+                                     for index in range(paths.STAGES)}
+                 for driver in paths.DRIVERS for setting in (2, 3)}}
 
 
-SPICE = {(TT, setting, edge, index): 1.0 for setting in (2, 3) for edge in paths.EDGES
-         for index in range(paths.STAGES)}
+SPICE = {(TT, setting, driver, edge, index): 1.0 for setting in (2, 3)
+         for driver in paths.DRIVERS for edge in paths.EDGES for index in range(paths.STAGES)}
 
 
-def test_one_row_past_the_limit_fails_the_corner():
+@pytest.mark.parametrize("driver", paths.DRIVERS)
+def test_one_row_past_the_limit_fails_the_corner(driver):
     sta = timed()
-    sta[TT][3]["fall", "min", 6] = 1.1001
+    sta[TT][driver, 3]["fall", "min", 6] = 1.1001
     rows = paths.compare(sta, SPICE)
     failures = paths.judge(rows)
-    assert len(rows) == 2 * 2 * 2 * paths.STAGES
-    assert failures == [f"{TT} setting 3 fall min to tap[6]: OpenSTA 1.1001 ns against ngspice "
-                        f"1.0000 ns, +10.01 %, past 10 %"]
+    assert len(rows) == 2 * 2 * 2 * 2 * paths.STAGES
+    assert failures == [f"{TT} setting 3 fall min to tap[6] from {paths.LABELS[driver]}: "
+                        f"OpenSTA 1.1001 ns against ngspice 1.0000 ns, +10.01 %, past 10 %"]
 
 
-def test_every_tap_of_both_edges_is_judged_in_both_analyses():
+def test_every_tap_of_both_edges_is_judged_in_both_analyses_with_both_drivers():
     rows = paths.compare(timed(), SPICE)
-    judged = {(row.edge, row.analysis, row.tap) for row in rows if row.setting == 2}
-    assert judged == {(edge, analysis, index) for edge in paths.EDGES
-                      for analysis in ("min", "max") for index in range(paths.STAGES)}
+    judged = {(row.driver, row.edge, row.analysis, row.tap) for row in rows if row.setting == 2}
+    assert judged == {(driver, edge, analysis, index) for driver in paths.DRIVERS
+                      for edge in paths.EDGES for analysis in ("min", "max")
+                      for index in range(paths.STAGES)}
 
 
-@pytest.mark.parametrize("key", [("fall", "max", 6), ("rise", "min", 15), ("rise", "max", 0)])
-def test_a_first_tap_or_other_analysis_past_the_limit_fails(key):
+def test_ngspice_delay_of_the_other_driver_is_not_compared():
+    spice = {key: value for key, value in SPICE.items() if key[2] == EDGE}
+    rows = paths.compare(timed(), spice)
+    assert {row.driver for row in rows} == {EDGE}
+    assert paths.uncompared(rows, {TT: (2, 3)}) == [
+        f"{TT}: no comparison made from the launch copy at setting 2, 3"]
+
+
+@pytest.mark.parametrize("driver, key", [(EDGE, ("fall", "max", 6)), (LAUNCH, ("rise", "min", 15)),
+                                         (LAUNCH, ("rise", "max", 0)), (EDGE, ("fall", "min", 0))])
+def test_a_first_tap_or_other_analysis_past_the_limit_fails(driver, key):
     sta = timed()
-    sta[TT][3][key] = 1.5
+    sta[TT][driver, 3][key] = 1.5
     failures = paths.judge(paths.compare(sta, SPICE))
     assert len(failures) == 1
-    assert failures[0].startswith(f"{TT} setting 3 {key[0]} {key[1]} to tap[{key[2]}]: ")
+    assert failures[0].startswith(f"{TT} setting 3 {key[0]} {key[1]} to tap[{key[2]}] "
+                                  f"from {paths.LABELS[driver]}: ")
 
 
-@pytest.mark.parametrize("missing", [("rise", 15, "max"), ("rise", 0, "min"), ("fall", 9, "max")])
+@pytest.mark.parametrize("missing", [(EDGE, "rise", 15, "max"), (LAUNCH, "rise", 0, "min"),
+                                     (LAUNCH, "fall", 9, "max")])
 def test_setting_without_every_tap_fails(missing):
     rows = [row for row in paths.compare(timed(), SPICE)
-            if (row.setting, row.edge, row.tap, row.analysis) != (3,) + missing]
-    assert paths.uncompared(rows, {TT: (2, 3)}) == [f"{TT}: no comparison made at setting 3"]
+            if (row.setting, row.driver, row.edge, row.tap, row.analysis) != (3,) + missing]
+    assert paths.uncompared(rows, {TT: (2, 3)}) == [
+        f"{TT}: no comparison made from {paths.LABELS[missing[0]]} at setting 3"]
 
 
 def test_every_setting_at_every_corner():
@@ -160,6 +179,33 @@ def test_sta_times_the_synthetic_chain(tmp_path):
                                                                     abs=1e-6)
             assert delays["fall", analysis, index] == pytest.approx(0.12 + (index + 1) * 0.05,
                                                                     abs=1e-6)
+
+
+def test_sta_times_the_synthetic_chain_at_the_slew_it_is_given(tmp_path):
+    # pdinv_1 at setting 0 falls in 0.1 + 0.1 (slew - 0.01) ns, so 0.25 ns at `in` is 0.02 ns
+    # later at every tap than 0.05 ns; every later table is flat in the slew
+    views = {"rise": SYNTHETIC, "fall": SYNTHETIC_CLOSED}
+    given = paths.run_sta(SYNTHETIC, 0, tmp_path / "given")
+    driven = paths.run_driven(views, {(0, "rise"): 0.25, (0, "fall"): 0.05}, tmp_path / "driven")
+    assert set(driven) == {0}
+    for index in range(paths.STAGES):
+        for analysis in ("min", "max"):
+            assert driven[0]["rise", analysis, index] - given["rise", analysis, index] == (
+                pytest.approx(0.02, abs=1e-6))
+            assert driven[0]["fall", analysis, index] == pytest.approx(
+                given["fall", analysis, index], abs=1e-6)
+
+
+def test_each_launched_edge_is_timed_at_its_own_slew_and_view(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(paths, "run_sta", lambda liberty, setting, run_dir, edges, slew: (
+        calls.append((liberty, setting, edges, slew)) or {}))
+    views = {"rise": Path("open.lib"), "fall": Path("closed.lib")}
+    paths.run_driven(views, {(3, "fall"): 0.031, (3, "rise"): 0.037, (5, "rise"): 0.036},
+                     tmp_path)
+    assert sorted(calls) == sorted([(Path("closed.lib"), 3, ("fall",), 0.031),
+                                    (Path("open.lib"), 3, ("rise",), 0.037),
+                                    (Path("open.lib"), 5, ("rise",), 0.036)])
 
 
 def test_sta_follows_the_setting(tmp_path):
@@ -262,15 +308,56 @@ def test_sta_without_liberty_fails(tmp_path):
 
 # NGSPICE
 
-def test_spice_times_the_chain(tmp_path):
-    plan = paths.edge_plan(corner("tt_025C_1v80"), 4, 0.8, waveform.load())
-    delays = paths.run_spice("tt", [plan], tmp_path / "ngspice")
-    assert set(delays) == {(TT, 4, edge, index) for edge in paths.EDGES
+@pytest.mark.parametrize("driver", paths.DRIVERS)
+def test_spice_times_the_chain(tmp_path, driver):
+    paths.launch_netlists(tmp_path / "extract")
+    plan = paths.edge_plan(corner("tt_025C_1v80"), 4, 0.8, waveform.load(), driver)
+    delays, slews = paths.run_spice("tt", [plan], tmp_path / "ngspice")
+    assert set(delays) == {(TT, 4, driver, edge, index) for edge in paths.EDGES
                            for index in range(paths.STAGES)}
+    assert set(slews) == {(TT, 4, driver, edge) for edge in paths.EDGES}
     for edge in paths.EDGES:
-        arrivals = [delays[TT, 4, edge, index] for index in range(paths.STAGES)]
+        arrivals = [delays[TT, 4, driver, edge, index] for index in range(paths.STAGES)]
         assert 0.03 < arrivals[0] and arrivals[-1] < 5
         assert all(later > earlier for earlier, later in zip(arrivals, arrivals[1:]))
+        if driver == EDGE:
+            assert slews[TT, 4, driver, edge] == pytest.approx(timing.INPUT_SLEW_NS, rel=0.002)
+        else:
+            # the launch copy sharpens the 50 ps edge on CK
+            assert 0.015 < slews[TT, 4, driver, edge] < 0.045
+
+
+def test_spice_deck_launches_in_from_ck_through_the_copy(monkeypatch):
+    monkeypatch.setattr(paths.kit, "model_lines", lambda process: ["* models"])
+    tt = corner(TT)
+    plain = paths.render_deck("tt", [paths.edge_plan(tt, 4, 1.0, waveform.load())])
+    driven = paths.render_deck("tt", [paths.edge_plan(tt, 4, 1.0, waveform.load(), LAUNCH)])
+    assert re.search(r"^Vin in 0 ", plain, re.MULTILINE)
+    assert "clkinv" not in plain and "copy_load" not in plain
+    assert re.search(r"^Vin ck 0 ", driven, re.MULTILINE)
+    first, last = LAUNCH_CELLS
+    for name, cell, nets in (("launch0", first, ("ck", "ck_copy")),
+                             ("launch1", last, ("ck_copy", "in"))):
+        instance = re.findall(rf"^X{name} (.*) {cell.name}$", driven, re.MULTILINE)
+        assert len(instance) == 1
+        nodes = dict(zip(read_subckt(cell), instance[0].split()))
+        assert (nodes["A"], nodes["Y"]) == nets
+        assert f".include {cell.netlist().resolve()}" in driven
+    loads = re.findall(rf"^Xcopy_load\d+ (.*) {paths.SAMPLER}$", driven, re.MULTILINE)
+    assert len(loads) == LAUNCH_LOAD == paths.STAGES + 1
+    ports = read_subckt(get_cell(paths.SAMPLER))
+    assert {(dict(zip(ports, nodes.split()))["GATE_N"], dict(zip(ports, nodes.split()))["D"])
+            for nodes in loads} == {("ck_copy", "0")}
+
+
+def test_one_session_takes_one_driver(monkeypatch):
+    monkeypatch.setattr(paths.kit, "model_lines", lambda process: ["* models"])
+    tt = corner(TT)
+    plans = [paths.edge_plan(tt, 4, 1.0, waveform.load(), driver) for driver in paths.DRIVERS]
+    with pytest.raises(AlstaveError, match="one driver of in"):
+        paths.render_deck("tt", plans)
+    with pytest.raises(AlstaveError, match="unknown driver of in: nokit_buf"):
+        paths.render_deck("tt", [paths.edge_plan(tt, 4, 1.0, waveform.load(), "nokit_buf")])
 
 
 def test_spice_deck_holds_every_sampler_open_for_a_rise_and_closed_for_a_fall(monkeypatch):
@@ -302,10 +389,10 @@ def test_spice_deck_ties_the_selects_to_the_rails(monkeypatch, setting, levels):
 
 
 def test_sessions_split_the_sweep_over_the_workers():
-    groups = {"tt": list(range(8)), "ss": [3], "ff": [4, 4]}
+    groups = {("tt", EDGE): list(range(8)), ("ss", EDGE): [3], ("ff", LAUNCH): [4, 4]}
     assert {name: len(plans) for name, (_, plans) in paths.sessions(groups, 2).items()} == {
-        "tt_1": 6, "tt_2": 2, "ss": 1, "ff": 2}
-    assert list(paths.sessions(groups, 1)) == ["tt", "ss", "ff"]
+        "tt_1": 6, "tt_2": 2, "ss": 1, "ff_launch": 2}
+    assert list(paths.sessions(groups, 1)) == ["tt", "ss", "ff_launch"]
 
 
 def test_spice_chain_that_never_crosses_fails(tmp_path, monkeypatch):
@@ -321,24 +408,57 @@ def canned(monkeypatch):
     """run_spice() of the two ff corners on a stored log instead of an ngspice session."""
     monkeypatch.setattr(paths.kit, "model_lines", lambda process: ["* models"])
 
-    def use(name):
-        monkeypatch.setattr(spice, "run", lambda deck, run_dir: (CASES / name).read_text())
+    def use(name, edit=lambda text: text):
+        text = edit((CASES / name).read_text())
+        monkeypatch.setattr(spice, "run", lambda deck, run_dir: text)
         plans = [paths.edge_plan(corner(corner_name), 4, 0.6, waveform.load())
                  for corner_name in ("ff_n40C_1v98", "ff_n55C_1v98")]
         return paths.run_spice("ff", plans, Path("build/runs/paths/test"))
     return use
 
 
+FF_FALL_0, FF_FALL_15 = 0.0806257, 0.385519  # ns, ff_n55C_1v98, setting 4
+
+
 def test_ff_session_is_read(canned):
-    delays = canned("ff_good.log")
-    assert delays[("ff_n55C_1v98", 4, "fall", 15)] == pytest.approx(0.385519)
-    assert delays[("ff_n55C_1v98", 4, "fall", 0)] == pytest.approx(0.0806257)
+    delays, slews = canned("ff_good.log")
+    assert delays[("ff_n55C_1v98", 4, EDGE, "fall", 15)] == pytest.approx(FF_FALL_15)
+    assert delays[("ff_n55C_1v98", 4, EDGE, "fall", 0)] == pytest.approx(FF_FALL_0)
     assert len(delays) == 2 * 2 * paths.STAGES
+    assert slews[("ff_n40C_1v98", 4, EDGE, "rise")] == pytest.approx(timing.INPUT_SLEW_NS,
+                                                                      rel=0.002)
+    assert len(slews) == 2 * 2
+
+
+def later_lower_crossing(seconds):
+    """The ff log with the 20 percent crossing of the falling `in` at -40 C moved to seconds."""
+    return lambda text: text.replace("in_lower=1.70225E-10 in_upper=1.20225E-10",
+                                     f"in_lower={seconds} in_upper=1.20225E-10", 1)
+
+
+def test_chain_edge_just_past_its_slew_fails(canned):
+    # 50.6 ps at `in`, 1.2 percent over the 50 ps that OpenSTA is given
+    with pytest.raises(SpiceError, match="ff_n40C_1v98.s4.chain_edge.fall: the chain edge "
+                                         "reaches in with a slew of 0.0506 ns, OpenSTA is given "
+                                         "0.05 ns"):
+        canned("ff_good.log", later_lower_crossing("1.70825E-10"))
+
+
+def test_chain_edge_just_inside_its_slew_is_read(canned):
+    _, slews = canned("ff_good.log", later_lower_crossing("1.70625E-10"))
+    assert slews[("ff_n40C_1v98", 4, EDGE, "fall")] == pytest.approx(0.0504)
+
+
+def test_edge_without_a_slew_at_in_fails(canned):
+    with pytest.raises(SpiceError, match="in_upper"):
+        canned("ff_no_slew.log")
 
 
 @pytest.mark.parametrize("name, message", [
-    ("ff_wrong_temperature.log", "ff_n55C_1v98.s4.fall: analysis ran at -40 C, not -55 C"),
-    ("ff_no_temperature.log", "ff_n55C_1v98.s4.rise: ngspice reported no analysis temperature"),
+    ("ff_wrong_temperature.log",
+     "ff_n55C_1v98.s4.chain_edge.fall: analysis ran at -40 C, not -55 C"),
+    ("ff_no_temperature.log",
+     "ff_n55C_1v98.s4.chain_edge.rise: ngspice reported no analysis temperature"),
 ])
 def test_record_at_another_or_no_temperature_fails(canned, name, message):
     with pytest.raises(SpiceError, match=f"{message}.*run folder build/runs/paths/test"):
@@ -381,9 +501,12 @@ def test_missing_stage_cell_leaves_other_corners_checked(tmp_path, monkeypatch, 
     out, err = capsys.readouterr()
     assert "ss_125C_1v62: alstave_jm__dlinv_2 not in" in err
     for setting in (2, 5):
-        assert re.search(rf"^tt_025C_1v80 +{setting} rise  max   15 ", out, re.MULTILINE)
-        for index in range(paths.STAGES):
-            assert re.search(rf"^tt_025C_1v80 +{setting} fall  min +{index} ", out, re.MULTILINE)
+        for driver in paths.DRIVERS:
+            assert re.search(rf"^tt_025C_1v80 +{driver} +{setting} rise  max   15 ", out,
+                             re.MULTILINE)
+            for index in range(paths.STAGES):
+                assert re.search(rf"^tt_025C_1v80 +{driver} +{setting} fall  min +{index} ", out,
+                                 re.MULTILINE)
 
 
 @pytest.mark.parametrize("name, cell", LEFT_OUT)
@@ -446,18 +569,49 @@ def test_falling_edge_timed_with_open_samplers_fails(tmp_path, monkeypatch, caps
     code, output = falling_run(tmp_path, monkeypatch, capsys,
                                liberty[paths.SAMPLER].inputs["D"])
     assert code != 0
-    late = re.search(rf"{TT} setting 0 fall min to tap\[15\]: .* ([+-][\d.]+) %, past 10 %",
-                     output.err)
+    late = re.search(rf"{TT} setting 0 fall min to tap\[15\] from the chain edge: .* "
+                     rf"([+-][\d.]+) %, past 10 %", output.err)
     assert late and float(late[1]) > 20
     assert "rise" not in output.err
+
+
+def launched_errors(output):
+    """Errors in percent of the falling paths from the launch copy past 10 %, by (analysis,
+    tap index)."""
+    found = re.findall(rf"^paths: {TT} setting 0 fall (min|max) to tap\[(\d+)\] from the launch "
+                       rf"copy: .* ([+-][\d.]+) %, past 10 %$", output.err, re.MULTILINE)
+    return {(analysis, int(tap)): float(error) for analysis, tap, error in found}
+
+
+def compared_taps(output, edge, analysis, driver):
+    return re.findall(rf"^{TT} +{driver} +0 {edge:<5} {analysis} ", output.out, re.MULTILINE)
+
+
+def test_falling_edge_from_the_launch_copy_with_the_transparent_line_tables_fails(
+        tmp_path, monkeypatch, capsys):
+    # The committed closed view, whose stage tables were made with the transparent line's
+    # tap edge: the falling `in` from the launch copy runs more than 10 percent slow at
+    # tap[1] to tap[15].
+    code, output = falling_run(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    errors = launched_errors(output)
+    for analysis in ("min", "max"):
+        assert errors[analysis, 1] > 11, errors
+        assert {tap for tested, tap in errors if tested == analysis} == set(range(1, 16))
+        # every tap was timed and compared, so the failure is a miss and not a missing run
+        for driver in paths.DRIVERS:
+            for edge in paths.EDGES:
+                assert len(compared_taps(output, edge, analysis, driver)) == paths.STAGES
+    assert not re.search(r"rise .* from the launch copy: .* past 10 %", output.err)
+    assert "no comparison made" not in output.err
 
 
 def test_every_path_timed_with_closed_samplers_passes(tmp_path, monkeypatch, capsys):
     code, output = falling_run(tmp_path, monkeypatch, capsys)
     assert code == 0, output.err
-    for edge, analysis in (("rise", "min"), ("rise", "max"), ("fall", "min"), ("fall", "max")):
-        rows = re.findall(rf"^{TT} +0 {edge:<5} {analysis} ", output.out, re.MULTILINE)
-        assert len(rows) == paths.STAGES
+    for driver in paths.DRIVERS:
+        for edge, analysis in (("rise", "min"), ("rise", "max"), ("fall", "min"), ("fall", "max")):
+            assert len(compared_taps(output, edge, analysis, driver)) == paths.STAGES
 
 
 # PDINV_1 SLEWS MERGED OVER THE SETTINGS
@@ -481,7 +635,8 @@ def test_first_taps_timed_with_merged_pdinv_1_slews_fail(tmp_path, monkeypatch, 
     assert code != 0
     error = {}
     for setting, analysis in ((0, "max"), (7, "min")):
-        found = re.search(rf"{TT} setting {setting} rise {analysis} to tap\[0\]: .* "
+        found = re.search(rf"{TT} setting {setting} rise {analysis} to tap\[0\] from the chain "
+                          rf"edge: .* "
                           rf"([+-][\d.]+) %, past 10 %$", output.err, re.MULTILINE)
         assert found, output.err
         error[setting] = float(found[1])

@@ -24,7 +24,15 @@ V{{ node }} {{ node }} 0 0
 Vgate_n gate_n 0 0
 
 * INPUT EDGE
+{% if launch %}
+* on CK, which reaches `in` through a copy of the sampler clock path
+Vin ck 0 pwl(0 0 1n 0)
+{% for stage in launch %}
+X{{ stage.name }} {{ stage.nodes | join(" ") }} {{ stage.cell }}
+{% endfor %}
+{% else %}
 Vin in 0 pwl(0 0 1n 0)
+{% endif %}
 
 * CHAIN
 {% for stage in stages %}
@@ -56,10 +64,12 @@ if $crossed = 0
 end
 {% endfor %}
 if $crossed = 1
+  meas tran in_lower when v(in)={{ plan.lower | si }} {{ edge.name }}=1
+  meas tran in_upper when v(in)={{ plan.upper | si }} {{ edge.name }}=1
 {% for tap in taps %}
   meas tran delay{{ loop.index0 }} trig v(in) val={{ plan.middle | si }} cross=1 targ v({{ tap }}) val={{ plan.middle | si }} cross=1
 {% endfor %}
-  echo "ALSTAVE value crossed=1{% for tap in taps %} delay{{ loop.index0 }}=$&delay{{ loop.index0 }}{% endfor %}"
+  echo "ALSTAVE value crossed=1 in_lower=$&in_lower in_upper=$&in_upper{% for tap in taps %} delay{{ loop.index0 }}=$&delay{{ loop.index0 }}{% endfor %}"
 else
   echo "ALSTAVE value crossed=0"
 end

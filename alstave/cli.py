@@ -80,9 +80,10 @@ def build(library_name, cells, corners, sample, out, runs, jobs, limits):
 @click.option("--out", default="lib", show_default=True, help="Folder for the closed views.")
 @click.option("--jobs", type=int, help="ngspice sessions at once (default: one per core).")
 def closed(corners, lib_dir, out, jobs):
-    """Write LIBRARY__CORNER_closed.lib: each corner's Liberty with the D capacitance of
-    the sampler measured with GATE_N high, which times the edges that run while the
-    samplers are closed."""
+    """Write LIBRARY__CORNER_closed.lib, which times the edges that run while the samplers
+    are closed: each corner's Liberty with the D capacitance of the sampler measured with
+    GATE_N high, and the chain stage tabled again with the closed line's tap edge and its A
+    capacitance read inside that line."""
     from alstave.views import closed as closed_view
 
     sys.exit(closed_view.main(lib_dir=lib_dir, out=out, corners=list(corners) or None,

@@ -118,6 +118,22 @@ def cell_index(path, cell):
     return _first_table(path, cell, r"cell_(rise|fall)\s*\(\"?\w+\"?\)\s*\{", "delay table")
 
 
+def max_capacitance(path, cell, pin):
+    """max_capacitance of an output pin of a cell, in the library's capacitance unit."""
+    body = _group(_text(path), r'cell\s*\("' + re.escape(cell) + r'"\)\s*\{')
+    if body is None:
+        raise AlstaveError(f"{path}: no cell {cell}")
+    pin_body = _group(body, r'pin\s*\("' + re.escape(pin) + r'"\)\s*\{')
+    found = re.search(r"\bmax_capacitance\s*:\s*([^;]+);", pin_body or "")
+    if found is None:
+        raise AlstaveError(f"{path}: cell {cell} pin {pin} has no max_capacitance")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise AlstaveError(f"{path}: cell {cell} pin {pin} max_capacitance is "
+                           f"{found.group(1)!r}") from None
+
+
 def constraint_index(path, cell):
     """Related and constrained pin slews of a cell's first setup or hold table."""
     return _first_table(path, cell, r"(rise|fall)_constraint\s*\(\"?vio_\w+\"?\)\s*\{",

@@ -5,6 +5,7 @@ from pathlib import Path
 from alstave import AlstaveError
 
 CHAIN_EDGE = Path("lib/chain_edge.json")
+CLOSED_CHAIN_EDGE = Path("lib/chain_edge_closed.json")  # the same line with its samplers closed
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew thresholds and delay threshold, shares of the swing
 
 
@@ -119,4 +120,19 @@ def tap_slews(path=CHAIN_EDGE):
         raise AlstaveError(f"{path}: no tap slews ({error})") from None
     if not found or any(not 0 < slew < 1.5 for values in found.values() for slew in values.values()):
         raise AlstaveError(f"{path}: tap slews missing or outside 0 to 1.5 ns: {found}")
+    return found
+
+
+def input_capacitance(path=CLOSED_CHAIN_EDGE):
+    """Rise and fall capacitance in pF of the chain stage's A read inside the line, by corner."""
+    path = Path(path)
+    try:
+        values = json.loads(path.read_text())["input_capacitance"]
+        found = {corner: {edge: float(figures[edge]) for edge in ("rise", "fall")}
+                 for corner, figures in values.items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise AlstaveError(f"{path}: no input capacitance ({error})") from None
+    if not found or any(not 0 < value < 0.1 for figures in found.values()
+                        for value in figures.values()):
+        raise AlstaveError(f"{path}: input capacitance missing or outside 0 to 0.1 pF: {found}")
     return found

@@ -99,7 +99,7 @@ def test_typical_run_reproduces_committed_shape():
     committed = waveform.load()
     recorded = json.loads(waveform.CHAIN_EDGE.read_text())["deviation"]
     typical = [corner for corner in load_corners() if corner.name == "tt_025C_1v80"]
-    raw = chain_edge.simulate("tt", typical, RUN_DIR)["tt_025C_1v80"]
+    raw = chain_edge.simulate("tt", typical, RUN_DIR)[0]["tt_025C_1v80"]
     edges = {edge: chain_edge.scaled(times) for edge, times in raw.items()}
 
     # above 90 percent the corners part, so the tail is held to the recorded deviation instead
@@ -111,3 +111,95 @@ def test_typical_run_reproduces_committed_shape():
     for edge, found in edges.items():
         assert chain_edge.deviation(found, committed) == pytest.approx(
             recorded["tt_025C_1v80"][edge], abs=1e-5)
+
+
+# CLOSED LINE
+def test_committed_closed_line_loads_and_is_current():
+    shape = waveform.load(waveform.CLOSED_CHAIN_EDGE)
+    assert shape.name == "closed_chain_edge"
+    assert chain_edge.stale(waveform.CLOSED_CHAIN_EDGE) == []
+    assert set(waveform.tap_slews(waveform.CLOSED_CHAIN_EDGE)) == {
+        corner.name for corner in load_corners()}
+    # the closed line's taps are faster than the transparent line's at every corner
+    for name, slews in waveform.tap_slews(waveform.CLOSED_CHAIN_EDGE).items():
+        for edge, slew in slews.items():
+            assert slew < waveform.tap_slews()[name][edge], (name, edge)
+    # and its edge has less tail above 90 percent
+    opened = waveform.load()
+    assert shape.at(0.98) - shape.middle < opened.at(0.98) - opened.middle - 0.5
+
+
+def test_typical_closed_run_reproduces_committed_input_capacitance():
+    typical = [corner for corner in load_corners() if corner.name == "tt_025C_1v80"]
+    _, found = chain_edge.simulate("tt", typical, RUN_DIR / "closed", chain_edge.CLOSED)
+    committed = waveform.input_capacitance()["tt_025C_1v80"]
+    for edge in ("rise", "fall"):
+        assert found["tt_025C_1v80"][edge] == pytest.approx(committed[edge], rel=1e-6), edge
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data.pop("input_capacitance"), "no input capacitance"),
+    (lambda data: data["input_capacitance"]["tt_025C_1v80"].pop("fall"), "no input capacitance"),
+    (lambda data: data["input_capacitance"]["tt_025C_1v80"].update(rise="2.6e-3 pF"),
+     "no input capacitance"),
+    (lambda data: data["input_capacitance"]["tt_025C_1v80"].update(rise=-0.0026),
+     "outside 0 to 0.1 pF"),
+    (lambda data: data.update(input_capacitance={}), "missing or outside"),
+])
+def test_missing_or_garbled_input_capacitance_fails(tmp_path, edit, message):
+    data = json.loads(waveform.CLOSED_CHAIN_EDGE.read_text())
+    edit(data)
+    copy = tmp_path / "chain_edge_closed.json"
+    copy.write_text(json.dumps(data))
+    with pytest.raises(AlstaveError, match=message):
+        waveform.input_capacitance(copy)
+
+
+def test_open_file_has_no_input_capacitance():
+    with pytest.raises(AlstaveError, match="no input capacitance"):
+        waveform.input_capacitance(waveform.CHAIN_EDGE)
+
+
+# CHARGE UP TO A CROSSING
+TIMES = [0.0, 1.0, 2.0, 4.0]
+RAMP_CURRENT = [0.0, 2.0, 4.0, 8.0]  # 2 t, so the charge to t is t squared
+
+
+@pytest.mark.parametrize("until, charge", [(1.0, 1.0), (1.5, 2.25), (3.0, 9.0), (4.0, 16.0)])
+def test_charge_to_a_time_between_samples(until, charge):
+    assert chain_edge.charge_to(TIMES, RAMP_CURRENT, until) == pytest.approx(charge, rel=1e-12)
+
+
+@pytest.mark.parametrize("until", [0.0, 4.001, -1.0])
+def test_charge_to_a_time_outside_the_waveform_fails(until):
+    with pytest.raises(AlstaveError, match="outside the waveform"):
+        chain_edge.charge_to(TIMES, RAMP_CURRENT, until)
+
+
+def write_sensed(path, fall_sign=1, rise_sign=1):
+    """A closed-line file whose A currents are 1 uA steps, drawn into the rising A and
+    returned from the falling one, each sign turned over where asked."""
+    lines = ["time v(tap5) v(tap6) i(vsense5) i(vsense6)"]
+    for step in range(41):
+        time = step * 0.1e-9
+        current = 1e-6 if time < 1e-9 else 0.0
+        lines.append(f"{time:.6e} {VDD:.6e} 0 {-current * fall_sign:.6e} "
+                     f"{current * rise_sign:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_input_capacitance_is_the_charge_to_the_middle_over_half_the_swing(tmp_path):
+    write_sensed(tmp_path / "line.txt")
+    found = chain_edge.input_capacitance(tmp_path / "line.txt", VDD,
+                                         {"rise": 2e-9, "fall": 1.5e-9})
+    # 1 uA up to the sample at 0.9 ns, then down to 0 at 1 ns: 0.95 fC over 0.9 V
+    assert found == pytest.approx({"rise": 0.95e-15 / (VDD / 2) * 1e12,
+                                   "fall": 0.95e-15 / (VDD / 2) * 1e12}, rel=1e-9)
+
+
+@pytest.mark.parametrize("signs, message", [((-1, 1), r"tap 5 \(fall\)"),
+                                            ((1, -1), r"tap 6 \(rise\)")])
+def test_input_charge_of_the_wrong_sign_fails(tmp_path, signs, message):
+    write_sensed(tmp_path / "line.txt", *signs)
+    with pytest.raises(AlstaveError, match=f"{message} draws charge of the wrong sign"):
+        chain_edge.input_capacitance(tmp_path / "line.txt", VDD, {"rise": 2e-9, "fall": 2e-9})

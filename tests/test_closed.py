@@ -1,3 +1,4 @@
+import hashlib
 import re
 import shutil
 import string
@@ -8,11 +9,12 @@ import pytest
 
 from click.testing import CliRunner
 
-from alstave import AlstaveError, kit, spice, waveform
+from alstave import AlstaveError, kit, kitlib, spice, waveform
 from alstave.characterise import closed
+from alstave.characterise.engine import ArcTables, CellCorner
 from alstave.cli import main as cli
 from alstave.corners import load_corners
-from alstave.library import LIBRARY, SAMPLER, get_cell
+from alstave.library import CHAIN_STAGE, LIBRARY, SAMPLER, get_cell
 from alstave.spice import Record, SpiceError
 from alstave.views import closed as closed_view
 
@@ -24,6 +26,7 @@ ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 # unequal, and with a mean that fmt writes exactly
 FIGURES = {"rise": 0.00056497, "fall": 0.00056119}
 MEAN = 0.00056308
+PINS = {(SAMPLER, "D"): FIGURES}
 
 
 @pytest.fixture(autouse=True)
@@ -80,7 +83,7 @@ def edit_d_line(text, name, edit):
 @pytest.mark.parametrize("name", [TT, FF_N55])
 def test_closed_text_changes_only_the_header_the_name_and_d(name):
     text = liberty(name)
-    result = closed_view.closed_text(text, name, FIGURES, "alstave closed")
+    result = closed_view.closed_text(text, name, PINS, "alstave closed")
     old_header, old_body = split_header(text)
     new_header, new_body = split_header(result)
 
@@ -112,7 +115,7 @@ def test_d_pins_of_other_cells_are_untouched():
         start = text.index(f'cell ("{cell}")')
         start = text.index(f'pin ("{pin}")', start)
         text = text[:start] + 'pin ("D")' + text[start + len(f'pin ("{pin}")'):]
-    result = closed_view.closed_text(text, TT, FIGURES, "alstave closed")
+    result = closed_view.closed_text(text, TT, PINS, "alstave closed")
     for cell in ("alstave_jm__dlinv_1", "alstave_jm__pdinv_1"):
         for name in ATTRIBUTES:
             assert d_value(result, name, cell) == d_value(text, name, cell)
@@ -150,7 +153,85 @@ def no_sampler(text):
 ])
 def test_closed_text_fails(garble, figures, message):
     with pytest.raises(AlstaveError, match=message):
-        closed_view.closed_text(garble(liberty(TT)), TT, figures, "alstave closed")
+        closed_view.closed_text(garble(liberty(TT)), TT, {(SAMPLER, "D"): figures},
+                                "alstave closed")
+
+
+# CHAIN STAGE TABLED AGAIN
+
+def stage_result(name=TT, scale=1.25, misses=()):
+    """A CellCorner of the chain stage on the open view's axes, every entry of the open
+    view's delay scaled, so that the group written can be told from the open one."""
+    path = ROOT / "lib" / f"{LIBRARY}__{name}.lib"
+    slews, loads = kitlib.cell_index(path, CHAIN_STAGE)
+    values = [[scale * (0.01 + slew + 2 * load) for load in loads] for slew in slews]
+    arc = ArcTables("A", "Y", "negative_unate", "", slews, loads, values, values, values, values,
+                    values, values)
+    return CellCorner(CHAIN_STAGE, name, arcs=[arc], pin_capacitance={"A": (0.003, 0.003)},
+                      leakage=[("!A", 0.1), ("A", 0.2)],
+                      max_capacitance={"Y": kitlib.max_capacitance(path, CHAIN_STAGE, "Y")},
+                      misses=list(misses))
+
+
+def cell_group(text, cell):
+    start = text.index(f'    cell ("{cell}") {{')
+    return text[start:kitlib.block_end(text, text.index("{", start) + 1, cell)]
+
+
+STAGE_PINS = {(SAMPLER, "D"): FIGURES, (CHAIN_STAGE, "A"): {"rise": 0.0026622, "fall": 0.0025421}}
+
+
+def test_closed_text_puts_the_stage_tables_and_their_edge_in():
+    text = liberty(TT)
+    shape = waveform.load(waveform.CLOSED_CHAIN_EDGE)
+    result = closed_view.closed_text(text, TT, STAGE_PINS, "alstave closed", stage_result(), "tt",
+                                     shape, "from the test")
+    group = cell_group(result, CHAIN_STAGE)
+    assert group != cell_group(text, CHAIN_STAGE)
+    assert 'driver_waveform_rise : "closed_chain_edge";' in group
+    assert "rise_capacitance : 0.0026622000;" in group
+    assert "fall_capacitance : 0.0025421000;" in group
+    assert "capacitance : 0.0026021500;" in group
+    for cell in ("alstave_jm__dlinv_1", "alstave_jm__pdinv_1"):
+        assert cell_group(result, cell) == cell_group(text, cell)
+    names = re.findall(r'driver_waveform_name : "(\w+)";', result)
+    assert names == ["chain_edge", "closed_chain_edge"]
+    assert "from the test" in result.split("*/")[0]
+    assert d_value(result, "rise_capacitance") == FIGURES["rise"]
+
+
+def test_stage_that_misses_between_points_is_left_out():
+    text = liberty(TT)
+    shape = waveform.load(waveform.CLOSED_CHAIN_EDGE)
+    result = closed_view.closed_text(text, TT, STAGE_PINS, "alstave closed",
+                                     stage_result(misses=["cell_fall at slew 0.1 ns"]), "tt",
+                                     shape, "from the test")
+    assert f'cell ("{CHAIN_STAGE}")' not in result
+    assert f"{CHAIN_STAGE} left out" in result.split("*/")[0]
+    assert d_value(result, "rise_capacitance") == FIGURES["rise"]
+
+
+def test_a_second_driver_waveform_in_the_open_view_fails():
+    text = liberty(TT)
+    start = text.index('    normalized_driver_waveform ("driver_waveform_template") {')
+    end = kitlib.block_end(text, text.index("{", start) + 1, "waveform") + 1
+    doubled = text[:end] + text[start:end] + text[end:]
+    with pytest.raises(AlstaveError, match="2 driver waveforms"):
+        closed_view.closed_text(doubled, TT, STAGE_PINS, "alstave closed", stage_result(), "tt",
+                                waveform.load(waveform.CLOSED_CHAIN_EDGE), "")
+
+
+@pytest.mark.parametrize("name", [TT, SS, FF_N55])
+def test_committed_closed_view_names_the_closed_edge_it_was_made_with(name):
+    text = (ROOT / "lib" / f"{LIBRARY}__{name}_closed.lib").read_text()
+    digest = hashlib.sha256((ROOT / waveform.CLOSED_CHAIN_EDGE).read_bytes()).hexdigest()
+    header = text.split("*/")[0]
+    assert f"from {waveform.CLOSED_CHAIN_EDGE}\n   (sha256 {digest})" in header
+    assert 'driver_waveform_rise : "closed_chain_edge";' in cell_group(text, CHAIN_STAGE)
+    inside = waveform.input_capacitance()[name]
+    group = cell_group(text, CHAIN_STAGE)
+    assert f"rise_capacitance : {inside['rise']:.10f};" in group
+    assert f"fall_capacitance : {inside['fall']:.10f};" in group
 
 
 # CHARGE RECORDS
@@ -199,8 +280,8 @@ def charge_to_middle(path, vdd, rising):
 
 def test_second_simulation_agrees_with_measure(tmp_path):
     tt = corner(TT)
-    slews = waveform.tap_slews()[TT]
-    shape = waveform.load()
+    slews = waveform.tap_slews(waveform.CLOSED_CHAIN_EDGE)[TT]
+    shape = waveform.load(waveform.CLOSED_CHAIN_EDGE)
     stop = START_S + shape.span * max(slews.values()) * 1e-9 + 0.1e-9
     deck = string.Template((CASES / "d_charge.sp").read_text()).substitute(
         models="\n".join(kit.model_lines(tt.process)),
@@ -215,8 +296,8 @@ def test_second_simulation_agrees_with_measure(tmp_path):
 
     found = closed.measure([tt], tmp_path / "runs", jobs=1)
     assert set(found) == {TT}
-    # measured: rise 0.56497 fF here against 0.56507 fF in the deck of our own (-0.017 %),
-    # fall 0.56119 against 0.56134 fF (-0.027 %); rise and fall differ by 0.67 %, so 0.2 %
+    # measured: rise 0.56376 fF here against 0.56377 fF in the deck of our own (-0.002 %),
+    # fall 0.55970 against 0.55974 fF (-0.008 %); rise and fall differ by 0.72 %, so 0.2 %
     # catches them swapped, and a factor of 2 by far
     for edge in closed.EDGES:
         assert found[TT][edge] == pytest.approx(own[edge], rel=2e-3), edge
@@ -227,15 +308,16 @@ def test_second_simulation_agrees_with_measure(tmp_path):
 
 @pytest.fixture
 def runs(monkeypatch, tmp_path):
-    """Run folders of closed.measure, sent to tmp_path/runs whatever folder it is given."""
+    """Run folders of closed.figures, sent to tmp_path/runs whatever folder it is given. The
+    chain stage keeps its open tables, because the replays above judge the tabling."""
     made = []
-    measure = closed.measure
+    figures = closed.figures
 
-    def redirected(corners, run_root, jobs=None):
-        made.append(Path(run_root))
-        return measure(corners, tmp_path / "runs", jobs)
+    def redirected(corners, liberties, run_root, jobs=None, root=Path(".")):
+        made.append((Path(run_root), sorted(liberties)))
+        return figures(corners, {}, tmp_path / "runs", jobs, root)
 
-    monkeypatch.setattr(closed, "measure", redirected)
+    monkeypatch.setattr(closed, "figures", redirected)
     return made
 
 
@@ -251,8 +333,9 @@ def test_command_line_writes_the_closed_view(tmp_path, runs):
     assert f'library ("{LIBRARY}__{TT}_closed") {{' in text
     assert 0.00055 < d_value(text, "rise_capacitance") < 0.00058
     assert d_value(text, "fall_capacitance") < d_value(text, "rise_capacitance")
-    assert f"{SAMPLER} D closed, rise 0.56" in result.output
+    assert f"{SAMPLER} D rise 0.56" in result.output
     assert (tmp_path / "runs" / "tt" / "ngspice.log").is_file()
+    assert runs == [(closed_view.RUNS, [TT])]
 
 
 def test_command_line_without_the_liberty_fails(tmp_path, runs):
@@ -266,8 +349,154 @@ def test_command_line_without_the_liberty_fails(tmp_path, runs):
 def test_main_runs_in_the_folder_that_runs_names(tmp_path, monkeypatch):
     given = []
     monkeypatch.setattr(closed_view, "RUNS", tmp_path / "runs")
-    monkeypatch.setattr(closed, "measure", lambda corners, run_root, jobs=None: given.append(
-        Path(run_root)) or {TT: FIGURES})
+    monkeypatch.setattr(closed, "figures", lambda corners, liberties, run_root, jobs=None: (
+        given.append(Path(run_root)) or ({TT: FIGURES}, {})))
     shutil.copy(ROOT / "lib" / f"{LIBRARY}__{TT}.lib", tmp_path)
     assert closed_view.main(lib_dir=tmp_path, out=tmp_path / "out", corners=[TT]) == 0
     assert given == [tmp_path / "runs"]
+
+
+def crossing(time, volts, level, rising):
+    """First time at which a waveform passes a level in one direction, interpolated."""
+    after = numpy.flatnonzero(volts >= level if rising else volts <= level)[0]
+    (t0, t1), (v0, v1) = time[after - 1:after + 1], volts[after - 1:after + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def test_stage_input_capacitance_agrees_with_a_line_of_our_own(tmp_path):
+    tt = corner(TT)
+    deck = string.Template((CASES / "a_charge.sp").read_text()).substitute(
+        models="\n".join(kit.model_lines(tt.process)),
+        stage=get_cell(CHAIN_STAGE).netlist(ROOT).resolve(),
+        sampler=get_cell(SAMPLER).netlist(ROOT).resolve(), temp=f"{tt.temp:g}",
+        vdd=f"{tt.vdd:g}")
+    log = spice.run(deck, tmp_path / "line")
+    assert f"Doing analysis at TEMP = {tt.temp:f}" in log
+    own = {}
+    for edge, name in (("rise", "rise.txt"), ("fall", "fall.txt")):
+        time, volts, current = numpy.loadtxt(tmp_path / "line" / name, skiprows=1).T
+        cross = crossing(time, volts, tt.vdd / 2, edge == "rise")
+        inside = time < cross
+        times = numpy.concatenate([time[inside], [cross]])
+        charge = numpy.trapezoid(numpy.interp(times, time, current), times)
+        own[edge] = (charge if edge == "rise" else -charge) / (tt.vdd / 2) * 1e12
+
+    found = waveform.input_capacitance()[TT]
+    # measured: 2.6622 fF rising and 2.5421 fF falling in both; they differ by 4.7 %, so
+    # 0.2 % catches them swapped, and a factor of 2 by far
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(own[edge], rel=2e-3), edge
+    assert own["rise"] > own["fall"] * 1.03
+
+
+STAGE_POINT = (0, 3)  # slew and load index of the replayed entry, near a tap's own
+
+
+def stage_deck(tt, slews, loads, shape):
+    """The check deck of one dlinv_2 for a falling and a rising A, and its stop time."""
+    stop = START_S + shape.span * max(slews.values()) * 1e-9 + 0.4e-9
+    return string.Template((CASES / "stage_delay.sp").read_text()).substitute(
+        models="\n".join(kit.model_lines(tt.process)),
+        stage=get_cell(CHAIN_STAGE).netlist(ROOT).resolve(),
+        sampler=get_cell(SAMPLER).netlist(ROOT).resolve(), temp=f"{tt.temp:g}",
+        vdd=f"{tt.vdd:g}", fall=pwl("fall", tt.vdd, slews["fall"], shape),
+        rise=pwl("rise", tt.vdd, slews["rise"], shape), loads=loads, stop=f"{stop:.6g}")
+
+
+def stage_delays(folder, vdd):
+    """Delay in ps of the copy with a falling A (output rising) and a rising A."""
+    found = {}
+    for name, rising in (("down.txt", False), ("up.txt", True)):
+        time, a, y = numpy.loadtxt(folder / name, skiprows=1).T
+        found["cell_rise" if not rising else "cell_fall"] = (
+            crossing(time, y, vdd / 2, not rising) - crossing(time, a, vdd / 2, rising)) * 1e12
+    return found
+
+
+def table_value(text, cell, name, slew, load):
+    """A cell's delay table of one name at (slew, load), bilinear, in ps."""
+    group = cell_group(text, cell)
+    body = group[group.index(f"{name} ("):]
+    slews, loads = kitlib._index_pair(body[:body.index(");", body.index("index_2")) + 2], name)
+    rows = re.search(r"values\((.*?)\);", body, re.S)[1]
+    values = numpy.array([[float(number) for number in row.split(",")]
+                          for row in re.findall(r'"([^"]+)"', rows)])
+    i = numpy.searchsorted(slews, slew, side="right") - 1
+    j = numpy.searchsorted(loads, load, side="right") - 1
+    i, j = min(i, len(slews) - 2), min(j, len(loads) - 2)
+    fx = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    fy = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return 1000 * ((1 - fx) * (1 - fy) * values[i, j] + fx * (1 - fy) * values[i + 1, j]
+                   + (1 - fx) * fy * values[i, j + 1] + fx * fy * values[i + 1, j + 1])
+
+
+@pytest.mark.parametrize("name", [TT, SS, "ff_n40C_1v98", FF_N55])
+def test_closed_stage_table_entry_agrees_with_a_deck_of_our_own(tmp_path, name):
+    point = corner(name)
+    text = (ROOT / "lib" / f"{LIBRARY}__{name}_closed.lib").read_text()
+    slews, loads = kitlib.cell_index(ROOT / "lib" / f"{LIBRARY}__{name}_closed.lib", CHAIN_STAGE)
+    slew, load = slews[STAGE_POINT[0]], loads[STAGE_POINT[1]]
+    capacitors = f"Cdown ydown 0 {load * 1e-12:.6g}\nCup yup 0 {load * 1e-12:.6g}"
+    deck = stage_deck(point, {"rise": slew, "fall": slew},
+                      capacitors, waveform.load(waveform.CLOSED_CHAIN_EDGE))
+    log = spice.run(deck, tmp_path / "stage")
+    assert f"Doing analysis at TEMP = {point.temp:f}" in log
+    own = stage_delays(tmp_path / "stage", point.vdd)
+    opened = (ROOT / "lib" / f"{LIBRARY}__{name}.lib").read_text()
+    for table in ("cell_rise", "cell_fall"):
+        assert table_value(text, CHAIN_STAGE, table, slew, load) == pytest.approx(
+            own[table], rel=0.01), table
+    # measured: within 0.02 % at every corner. The open view's entry, made with the
+    # transparent chain's edge, is the planted fault that the 1 percent must catch: 2.2 to
+    # 3.2 percent slower at this point
+    for table in ("cell_rise", "cell_fall"):
+        assert table_value(opened, CHAIN_STAGE, table, slew, load) > own[table] * 1.015, table
+
+
+def test_closed_stage_into_a_real_tap_agrees_with_its_table_at_the_tap_load(tmp_path):
+    tt = corner(TT)
+    text = (ROOT / "lib" / f"{LIBRARY}__{TT}_closed.lib").read_text()
+    slews = waveform.tap_slews(waveform.CLOSED_CHAIN_EDGE)[TT]
+    taps = []
+    for side in ("down", "up"):
+        taps += [f"Xn1{side} y{side} 0 0 pwr pwr y2{side} {CHAIN_STAGE}",
+                 f"Xs1{side} y{side} pwr 0 0 pwr pwr q1{side} {SAMPLER}",
+                 f"Xn2{side} y2{side} 0 0 pwr pwr y3{side} {CHAIN_STAGE}",
+                 f"Xs2{side} y2{side} pwr 0 0 pwr pwr q2{side} {SAMPLER}"]
+    deck = stage_deck(tt, slews, "\n".join(taps), waveform.load(waveform.CLOSED_CHAIN_EDGE))
+    spice.run(deck, tmp_path / "tap")
+    own = stage_delays(tmp_path / "tap", tt.vdd)
+    inside = waveform.input_capacitance()[TT]
+    closed_d = {edge: d_value(text, f"{edge}_capacitance") for edge in ("rise", "fall")}
+    # A and D of the tap load as the closed view gives them stand for the real tap: the table
+    # lies 0.68 % (rising output) and 0.81 % (falling output) short of the stage into it.
+    # A rising output drives the next A and D with a rising edge.
+    for table, edge, slew in (("cell_rise", "rise", slews["fall"]),
+                              ("cell_fall", "fall", slews["rise"])):
+        load = inside[edge] + closed_d[edge]
+        assert table_value(text, CHAIN_STAGE, table, slew, load) == pytest.approx(
+            own[table], rel=0.02), table
+
+
+# AXES KEPT FROM THE OPEN VIEW
+
+def test_stage_axes_are_the_open_view_s_own():
+    path = ROOT / "lib" / f"{LIBRARY}__{TT}.lib"
+    slews, loads, largest = closed.stage_axes(path)
+    assert (slews, loads) == tuple(kitlib.cell_index(path, CHAIN_STAGE))
+    assert largest == pytest.approx(0.2815502368)
+    assert loads[-1] == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"max_capacitance : [^;]*;", "", text), "has no max_capacitance"),
+    (lambda text: re.sub(r"max_capacitance : [^;]*;", "max_capacitance : 0.28 pf;", text),
+     "max_capacitance is '0.28 pf'"),
+    (lambda text: text.replace(f'cell ("{CHAIN_STAGE}")', 'cell ("alstave_jm__nocell_1")'),
+     f"no cell {CHAIN_STAGE}"),
+])
+def test_missing_or_garbled_stage_axes_fail(tmp_path, edit, message):
+    copy = tmp_path / f"{LIBRARY}__{TT}.lib"
+    copy.write_text(edit(liberty(TT)))
+    with pytest.raises(AlstaveError, match=message):
+        closed.stage_axes(copy)

@@ -128,7 +128,7 @@ def test_every_check_is_a_module_of_checks():
     ("check_imports_check.patch",
      "alstave/checks/constraints.py:10: imports alstave.checks.paths, another check"),
     ("import_in_function.patch",
-     "alstave/waveform.py:100: imports alstave.checks.paths, above it in the layout"),
+     "alstave/waveform.py:101: imports alstave.checks.paths, above it in the layout"),
 ])
 def test_planted_wrong_import_fails(tmp_path, patch, message):
     problems = wrong_imports(copy_of_package(tmp_path, patch))

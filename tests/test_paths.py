@@ -546,15 +546,16 @@ def test_sta_failure_in_a_worker_fails_the_check(tmp_path, monkeypatch, capsys):
 # FALLING EDGE WITH THE SAMPLERS CLOSED
 
 def falling_run(tmp_path, monkeypatch, capsys, figures=None):
-    """The check at tt, setting 0, on the committed Liberty and its closed view, or on a
-    closed view whose D takes the figures given."""
+    """The check at tt, setting 0, on the committed Liberty and its closed view, or on the
+    open view with only its sampler's D given the figures, the closed view as it was before
+    the chain stage was tabled with the closed line's edge."""
     lib_dir = tmp_path / "lib"
     lib_dir.mkdir()
     text = paths.open_path(REPO / "lib", TT).read_text()
     paths.open_path(lib_dir, TT).write_text(text)
     closed = paths.closed_path(REPO / "lib", TT).read_text()
     if figures is not None:
-        closed = closed_text(text, TT, figures, "test")
+        closed = closed_text(text, TT, {(paths.SAMPLER, "D"): figures}, "test")
     paths.closed_path(lib_dir, TT).write_text(closed)
     monkeypatch.setattr(paths, "RUNS", tmp_path / "runs")
     monkeypatch.setattr(paths, "SETTINGS", (0,))
@@ -575,6 +576,15 @@ def test_falling_edge_timed_with_open_samplers_fails(tmp_path, monkeypatch, caps
     assert "rise" not in output.err
 
 
+def committed_closed_d():
+    """Rise and fall D capacitance of the sampler in the committed closed view at tt."""
+    text = paths.closed_path(REPO / "lib", TT).read_text()
+    group = text[text.index(f'cell ("{paths.SAMPLER}")'):]
+    pin = group[group.index('pin ("D")'):]
+    return {edge: float(re.search(rf"{edge}_capacitance : ([\d.]+);", pin)[1])
+            for edge in ("rise", "fall")}
+
+
 def launched_errors(output):
     """Errors in percent of the falling paths from the launch copy past 10 %, by (analysis,
     tap index)."""
@@ -589,10 +599,11 @@ def compared_taps(output, edge, analysis, driver):
 
 def test_falling_edge_from_the_launch_copy_with_the_transparent_line_tables_fails(
         tmp_path, monkeypatch, capsys):
-    # The committed closed view, whose stage tables were made with the transparent line's
-    # tap edge: the falling `in` from the launch copy runs more than 10 percent slow at
-    # tap[1] to tap[15].
-    code, output = falling_run(tmp_path, monkeypatch, capsys)
+    # The closed view before the chain stage was tabled with the closed line's edge and its
+    # A read inside that line: the falling `in` from the launch copy runs +10.20 to +11.40
+    # percent slow at tap[1] to tap[15] and +9.59 percent at tap[0], the fault that the
+    # launch copy was added to show.
+    code, output = falling_run(tmp_path, monkeypatch, capsys, committed_closed_d())
     assert code != 0
     errors = launched_errors(output)
     for analysis in ("min", "max"):

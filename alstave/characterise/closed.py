@@ -2,9 +2,10 @@ import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from alstave import AlstaveError, kit, spice, waveform
+from alstave import AlstaveError, kit, kitlib, spice, waveform
+from alstave.characterise.engine import Characteriser
 from alstave.corners import by_process
-from alstave.library import SAMPLER, get_cell, read_subckt
+from alstave.library import CHAIN_STAGE, SAMPLER, get_cell, read_subckt
 
 EDGES = ("rise", "fall")
 ENABLE = "GATE_N"
@@ -71,20 +72,55 @@ def run_session(process, points, run_dir):
     return found
 
 
-def measure(corners, run_root, jobs=None, root=Path(".")):
-    """Closed-latch capacitance of D at each corner, by corner and edge, one session a process."""
-    slews = waveform.tap_slews(Path(root) / waveform.CHAIN_EDGE)
-    shape = waveform.load(Path(root) / waveform.CHAIN_EDGE)
+def stage_axes(liberty, cell=CHAIN_STAGE):
+    """Slews, loads and max_capacitance of a cell in a Liberty file, which the closed tables
+    keep."""
+    slews, loads = kitlib.cell_index(liberty, cell)
+    output = next(iter(get_cell(cell).outputs))
+    return slews, loads, kitlib.max_capacitance(liberty, cell, output)
+
+
+def retable(process, corners, axes, run_dir, root=Path(".")):
+    """The chain stage's tables at the corners of one process with the closed line's tap edge
+    at its input, on the axes of the open view, by corner."""
+    shape = waveform.load(Path(root) / waveform.CLOSED_CHAIN_EDGE)
+    characteriser = Characteriser(CHAIN_STAGE, corners, run_dir, root, shape=shape)
+    return characteriser.retable({corner.name: axes[corner.name] for corner in corners})
+
+
+def _sessions(corners, root):
+    path = Path(root) / waveform.CLOSED_CHAIN_EDGE
+    slews = waveform.tap_slews(path)
+    shape = waveform.load(path)
     missing = [corner.name for corner in corners if corner.name not in slews]
     if missing:
-        raise AlstaveError(f"{waveform.CHAIN_EDGE}: no tap slews at {', '.join(missing)}")
-    groups = {process: [point(corner, slews[corner.name], shape) for corner in group]
-              for process, group in by_process(corners).items()}
-    found = {}
+        raise AlstaveError(f"{waveform.CLOSED_CHAIN_EDGE}: no tap slews at {', '.join(missing)}")
+    return {process: [point(corner, slews[corner.name], shape) for corner in group]
+            for process, group in by_process(corners).items()}
+
+
+def measure(corners, run_root, jobs=None, root=Path(".")):
+    """Closed-latch capacitance of D at each corner, by corner and edge, one session a process."""
+    return figures(corners, {}, run_root, jobs, root)[0]
+
+
+def figures(corners, liberties, run_root, jobs=None, root=Path(".")):
+    """The closed D capacitance by corner and edge, and the chain stage tabled again with the
+    closed line's edge, as a CellCorner by corner, for each corner whose open view liberties
+    names. One pool runs both."""
+    groups = _sessions(corners, root)
+    axes = {name: stage_axes(liberty) for name, liberty in liberties.items()}
+    tabled = [corner for corner in corners if corner.name in axes]
+    found, tables = {}, {}
     with ProcessPoolExecutor(max_workers=max(1, jobs or os.cpu_count() or 1)) as pool:
+        # the tables take the longest, so they start first
+        stage_jobs = [pool.submit(retable, process, group, axes,
+                                  Path(run_root) / CHAIN_STAGE / process, root)
+                      for process, group in by_process(tabled).items()]
         submitted = [pool.submit(run_session, process, points, Path(run_root) / process)
                      for process, points in groups.items()]
         for job in submitted:
             found.update(job.result())
-    return found
-
+        for job in stage_jobs:
+            tables.update(job.result())
+    return found, tables

@@ -112,7 +112,7 @@ def signoff_misses(misses):
 class Characteriser:
     """Characterises one cell at the corners of one process, one ngspice session at a time."""
 
-    def __init__(self, cell_name, corners, run_root, root=Path(".")):
+    def __init__(self, cell_name, corners, run_root, root=Path("."), shape=None):
         self.cell = get_cell(cell_name)
         self.corners = {corner.name: corner for corner in corners}
         processes = {corner.process for corner in corners}
@@ -122,7 +122,9 @@ class Characteriser:
         self.root = Path(root)
         self.ports = read_subckt(self.cell, self.root)
         # the kit reference keeps the kit's ramp, because its tables are compared with the kit's
-        self.shape = waveform.RAMP if self.cell.kit else waveform.load(self.root / waveform.CHAIN_EDGE)
+        if shape is None and not self.cell.kit:
+            shape = waveform.load(self.root / waveform.CHAIN_EDGE)
+        self.shape = shape or waveform.RAMP
         self.tap_slews = waveform.tap_slews(self.root / waveform.CHAIN_EDGE) if self.cell.shielded else {}
         self.run_root = Path(run_root)
         self.sessions = 0
@@ -530,6 +532,36 @@ class Characteriser:
             if self.cell.name == INPUT_STAGE:
                 # a setting whose delay does not grow would make two settings alike
                 result.misses += settings.falling_steps(result.arcs)
+        return results
+
+    def retable(self, axes):
+        """Tables on fixed axes, with the grid and one round of between-point probes and no
+        refinement, for each corner.
+
+        axes maps a corner to its slews, loads and max_capacitance. The load search still
+        runs, because its transition model sets the stop times, but its load is not used.
+        """
+        slews = {corner: list(axes[corner][0]) for corner in self.corners}
+        loads = {corner: list(axes[corner][1]) for corner in self.corners}
+        self.find_max_loads(slews, loads)
+        self.choose_side_states(slews, loads)
+        results = self.static_figures(slews, loads)
+        requests, probes = [], {}
+        for corner in sorted(self.corners):
+            requests += self.grid_requests(corner, slews[corner], loads[corner])
+            probes[corner] = [(x, y) for _, _, x, y in grid.probe_points(slews[corner],
+                                                                       loads[corner])]
+            requests += self.grid_requests(corner, slews[corner], loads[corner], probes[corner])
+        self.simulate("grid", requests)
+        for corner, result in results.items():
+            errors = self._between_errors(corner, slews[corner], loads[corner], probes[corner])
+            result.arcs = [self._arc_tables(corner, arc, slews[corner], loads[corner])
+                           for arc in self.cell.arcs]
+            result.max_capacitance = {pin: axes[corner][2] for pin in self.cell.outputs}
+            result.table_entries = len(slews[corner]) * len(loads[corner]) * len(self.cell.arcs) * 2
+            error, allowed, name, _, _, x, y = errors[0]
+            result.worst_between = (error, allowed, name, x, y)
+            result.misses = signoff_misses(grid.misses(errors))
         return results
 
     def _between_errors(self, corner, index_1, index_2, probes):

@@ -44,6 +44,19 @@ def driver_waveform(process, shape=waveform.RAMP):
     return slews, shares, rows
 
 
+def driver_waveform_lines(process, shape):
+    """The normalized_driver_waveform group of an input edge, named after it."""
+    slews, voltages, rows = driver_waveform(process, shape)
+    return [
+        '    normalized_driver_waveform ("driver_waveform_template") {',
+        f"        index_1({_index(slews)});",
+        f"        index_2({_index(voltages)});",
+        f'        driver_waveform_name : "{shape.name}";',
+        "        values(" + ", \\\n            ".join(f'"{_row(row)}"' for row in rows) + ");",
+        "    }",
+    ]
+
+
 def _table(lines, indent, name, template, index_1, index_2, values):
     pad = " " * indent
     lines.append(f'{pad}{name} ("{template}") {{')
@@ -131,8 +144,6 @@ def header(corner, sizes, command, library=LIBRARY, constraint_sizes=(), input_s
                 f'        index_1("{_placeholders(rows)}");',
                 "    }",
             ]
-    shape = library_shape(library)
-    slews, voltages, rows = driver_waveform(corner.process, shape)
     lines += [
         '    lu_table_template ("driver_waveform_template") {',
         '        variable_1 : "input_net_transition";',
@@ -140,12 +151,9 @@ def header(corner, sizes, command, library=LIBRARY, constraint_sizes=(), input_s
         '        index_1("1, 2");',
         '        index_2("1, 2");',
         "    }",
-        '    normalized_driver_waveform ("driver_waveform_template") {',
-        f"        index_1({_index(slews)});",
-        f"        index_2({_index(voltages)});",
-        f'        driver_waveform_name : "{shape.name}";',
-        "        values(" + ", \\\n            ".join(f'"{_row(row)}"' for row in rows) + ");",
-        "    }",
+    ]
+    lines += driver_waveform_lines(corner.process, library_shape(library))
+    lines += [
         '    voltage_map("VGND", 0.0000000000);',
         '    voltage_map("VNB", 0.0000000000);',
         f'    voltage_map("VPB", {vdd});',

@@ -516,6 +516,13 @@ def main(lib_dir="lib", corners=None, jobs=None):
                 print(f"worst from {LABELS[driver]}: {row.corner} setting {row.setting} "
                       f"{row.edge} {row.analysis} to {TAPS[row.tap]} {row.error_pct:+.2f} % "
                       f"(limit {LIMIT_PCT:g} %)")
+        for name in sorted({row.corner for row in rows}):
+            for edge in EDGES:
+                found = [slew * 1000 for (corner, _, driver, tested), slew in slews.items()
+                         if (corner, driver, tested) == (name, LAUNCH, edge)]
+                if found:
+                    print(f"{name} {edge} from the launch copy: slew at in {min(found):.1f} to "
+                          f"{max(found):.1f} ps over the settings")
         for (corner, driver, edge), (error, setting, tap, delay) in sorted(
                 stage_errors(rows).items()):
             first = [row.sta_ns - row.spice_ns for row in rows if row.tap == 0

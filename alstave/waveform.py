@@ -109,30 +109,27 @@ def load(path=CHAIN_EDGE):
     return Shape(data.get("name", "chain_edge"), points)
 
 
-def tap_slews(path=CHAIN_EDGE):
-    """20 to 80 percent times in ns of the rising and falling tap edges, by corner."""
+def _edge_figures(path, key, what, limit, unit):
+    """Rise and fall figures of one key of a chain-edge file, by corner, each above 0 and
+    below limit."""
     path = Path(path)
     try:
-        slews = json.loads(path.read_text())["slews"]
-        found = {corner: {edge: float(values[edge]) for edge in ("rise", "fall")}
-                 for corner, values in slews.items()}
+        values = json.loads(path.read_text())[key]
+        found = {corner: {edge: float(figures[edge]) for edge in ("rise", "fall")}
+                 for corner, figures in values.items()}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise AlstaveError(f"{path}: no tap slews ({error})") from None
-    if not found or any(not 0 < slew < 1.5 for values in found.values() for slew in values.values()):
-        raise AlstaveError(f"{path}: tap slews missing or outside 0 to 1.5 ns: {found}")
+        raise AlstaveError(f"{path}: no {what} ({error})") from None
+    if not found or any(not 0 < value < limit for figures in found.values()
+                        for value in figures.values()):
+        raise AlstaveError(f"{path}: {what} missing or outside 0 to {limit:g} {unit}: {found}")
     return found
+
+
+def tap_slews(path=CHAIN_EDGE):
+    """20 to 80 percent times in ns of the rising and falling tap edges, by corner."""
+    return _edge_figures(path, "slews", "tap slews", 1.5, "ns")
 
 
 def input_capacitance(path=CLOSED_CHAIN_EDGE):
     """Rise and fall capacitance in pF of the chain stage's A read inside the line, by corner."""
-    path = Path(path)
-    try:
-        values = json.loads(path.read_text())["input_capacitance"]
-        found = {corner: {edge: float(figures[edge]) for edge in ("rise", "fall")}
-                 for corner, figures in values.items()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise AlstaveError(f"{path}: no input capacitance ({error})") from None
-    if not found or any(not 0 < value < 0.1 for figures in found.values()
-                        for value in figures.values()):
-        raise AlstaveError(f"{path}: input capacitance missing or outside 0 to 0.1 pF: {found}")
-    return found
+    return _edge_figures(path, "input_capacitance", "input capacitance", 0.1, "pF")

@@ -415,6 +415,11 @@ The chain stage, its joint sizing with dynlatch_1, the chain-edge input waveform
      - high
      - A second view per corner, with D taken at GATE_N high.
      - ``alstave check paths``, and ``test_falling_edge_timed_with_open_samplers_fails``.
+   * - 28
+     - The closed view kept the transparent line's tables and A until settled. From the launch copy, tap[1] read 11.4 percent slow.
+     - high
+     - dlinv_2 tabled with the closed line's edge, A read inside it.
+     - ``test_falling_edge_from_the_launch_copy_with_the_transparent_line_tables_fails``
 
 Input stage build
 -----------------

@@ -17,7 +17,7 @@ make test
 |---|---|
 | unit | pytest |
 | sample | `alstave build --sample` and `alstave build --library kit_reference --sample`, into build/sample/, and `alstave closed --out build/closed` |
-| paths | `alstave check paths`, the delay line in OpenSTA against ngspice, a rising `in` with the samplers open and a falling `in` with them closed |
+| paths | `alstave check paths`, the delay line in OpenSTA against ngspice, a rising `in` with the samplers open and a falling `in` with them closed, each driven by the chain edge and by a copy of the sampler clock path from CK |
 | mapped | `alstave check mapped`, which prints a kit corner with no Liberty as not timed when signoff/pending holds exactly its row with the measured median |
 | clocked | `alstave check clocked`, the worst register-to-register path of rtl/therm_readout.v on dfxtp_1, OpenSTA's clock to Q, logic and setup against the least period that ngspice captures, with the same rule for a kit corner with no Liberty |
 | capacitance | `alstave check capacitance`, every input pin capacitance of the Liberty at every corner against a series ammeter in ngspice |
@@ -36,8 +36,9 @@ The project needs signoff, the sign-off tool of the machine (`signoff help`). si
 | view | path | status |
 |---|---|---|
 | Liberty, one file per corner | lib/alstave_jm__CORNER.lib | built by `make` |
-| Liberty with the samplers closed (GATE_N high), one file per corner | lib/alstave_jm__CORNER_closed.lib | written by `alstave closed` from lib/alstave_jm__CORNER.lib, the last step of `make`; written again into build/closed/ by `make test` |
+| Liberty with the samplers closed (GATE_N high), one file per corner | lib/alstave_jm__CORNER_closed.lib | written by `alstave closed` from lib/alstave_jm__CORNER.lib and lib/chain_edge_closed.json, the last step of `make`; written again into build/closed/ by `make test` |
 | Input edge of the alstave_jm tables, a tap edge of the dlinv_2 chain | lib/chain_edge.json | built by `.venv/bin/python -m alstave.characterise.chain_edge`, before `make` when a chain cell changes |
+| Tap edge, tap slews and A capacitance of dlinv_2 in the same chain with its samplers closed | lib/chain_edge_closed.json | built by the same command |
 | CI sample, dlinv_1 at every corner and dynlatch_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
 | Kit reference Liberty, one file per kit corner | lib/kit_reference__CORNER.lib | built by `make` |
 | CI sample of the kit reference, inv_1 and nand2_1 at tt_025C_1v80 | lib/sample/ (committed), build/sample/ (rebuilt) | built by `make test` |
@@ -58,7 +59,7 @@ The package has one folder for each stage of the flow. Imports run one way, down
 | alstave/checks/ | the path, mapped, clocked, capacitance, load and constraint checks, with the gate-level design, path timing, Yosys mapping and Liberty constraint tables that they share | monitor/, views/, characterise/, alstave/ |
 | alstave/monitor/ | sizing, the chain B offset, retention and mismatch figures | views/, characterise/, alstave/ |
 | alstave/views/ | the Liberty writer and the view with the samplers closed | characterise/, alstave/ |
-| alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules, the chain edge and the D capacitance of the closed sampler | alstave/ |
+| alstave/characterise/ | the combinational engine, the latch and flip-flop characterisers, grids, the select-setting rules, the chain edges of both sampler states, and the D capacitance and chain-stage tables of the closed view | alstave/ |
 | alstave/ | corners, kit paths, the cell registry, the pending list, the ngspice runner and readers, the Liberty reader, waveforms and logic | alstave/ only |
 | alstave/decks/ | Jinja2 deck templates | |
 

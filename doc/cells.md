@@ -103,6 +103,8 @@ A setting step is 4.80 ps at tt_025C_1v80, 5.58 ps at ss and 4.13 ps at ff, at 1
 
 The Liberty gives one A to Y arc for each setting, with `when` and `sdf_cond`. OpenSTA's delay calculation merges the output slews of the arcs that case analysis on S2 S1 S0 disables, so a script that fixes the setting that way must disable those arcs too, as sta/delay_line.tcl does (Characterisation, section Timed path). S0, S1 and S2 have a capacitance, taken with A low and the other selects low, and no arc. The build refuses the cell at a corner where any delay table entry is not longer at the next setting than at the one before (alstave/settings.py). The cell is marked `dont_use : true`, so that synthesis can't place it as a plain inverter with open selects. The delay line and the monitor place it by name.
 
+Its tables take the chain edge at A, as signoff's arcs check replays them, while the monitor drives A from kit clock cells. Their edge has less tail, and the stage's nfet turns off sooner. From the launch copy of the path check (Characterisation, section Timed path) the falling path to tap[0] is 2.8 to 10.2 ps slower in OpenSTA than in ngspice over the corners, and the rising one up to 6.7 ps. From the launch copy at tt, setting 0, OpenSTA times pdinv_1's output 8.4 percent slow in the closed line, and a pdinv_1 tabled with the closed line's tap edge instead brought that to 6.4 percent (a scratch build and run on commit 719503a, 1,170 CPU s). The gap stands in signoff/pending as `alstave:cells:pdinv_1_launch_edge`.
+
 ## Tap sampler (dynlatch_1)
 
 alstave_jm__dynlatch_1 samples one tap of the delay line. D reaches a storage node through a transmission gate, and an output inverter drives Q_N from the storage node. An inverter on GATE_N makes the second clock phase (net `gate`) for the nfet of the transmission gate. The latch is transparent while GATE_N is low (Q_N = !D) and holds from the rising edge of GATE_N. Nothing else loads the storage node (net `store`), so its capacitance is the drain diffusion of the two gate devices and the gate of the output inverter.
@@ -181,7 +183,7 @@ A unit test (tests/test_retention.py) runs the testbench at tt_025C_1v80 and a s
 
 ### Characterised figures
 
-The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falling_edge` arc, setup and hold of D against GATE_N rising, the shortest GATE_N low pulse, the capacitance of both inputs, GATE_N's internal energy and the leakage of all six states (Characterisation, section Latch). Setup and hold are given at the middle point of both slew axes (0.5 ns, and 0.755 ns at ss where the axis is capped at 1.5 ns), for D rising and D falling. The D capacitance is the charge to the 50 percent point of a chain tap edge, over half the swing (Characterisation, section Pin capacitance), and the whole charge of section D capacitance is 2.83 to 3.04 fF. With GATE_N high the gate's devices are off, and D's load falls to 0.50 to 0.63 fF. That figure is in a second Liberty view of each corner, lib/alstave_jm__CORNER_closed.lib, which times the edges that run while the samplers are closed (Characterisation, section D with the samplers closed). The cell is marked `dont_use : true`, because a latch that holds its state for 310.9 ns at ff and 125 C must not be picked by synthesis, and the samplers are placed by name.
+The Liberty files of dynlatch_1 carry the D to Q_N arc, the GATE_N to Q_N `falling_edge` arc, setup and hold of D against GATE_N rising, the shortest GATE_N low pulse, the capacitance of both inputs, GATE_N's internal energy and the leakage of all six states (Characterisation, section Latch). Setup and hold are given at the middle point of both slew axes (0.5 ns, and 0.755 ns at ss where the axis is capped at 1.5 ns), for D rising and D falling. The D capacitance is the charge to the 50 percent point of a chain tap edge, over half the swing (Characterisation, section Pin capacitance), and the whole charge of section D capacitance is 2.83 to 3.04 fF. With GATE_N high the gate's devices are off, and D's load falls to 0.50 to 0.63 fF. That figure is in a second Liberty view of each corner, lib/alstave_jm__CORNER_closed.lib, with dlinv_2 tabled again for the line with its samplers closed, which times the edges that run in that state (Characterisation, section Samplers closed). The cell is marked `dont_use : true`, because a latch that holds its state for 310.9 ns at ff and 125 C must not be picked by synthesis, and the samplers are placed by name.
 
 | corner | D cap. rise / fall (fF) | GATE_N cap. (fF) | setup rise / fall (ps) | hold rise / fall (ps) | min_pulse_width at 0.01 ns (ps) |
 |---|---|---|---|---|---|

@@ -7,7 +7,7 @@
 A cell at one process (tt, ss or ff) is characterised in a handful of sessions, one per step below. Each session loops over every supply and temperature point of its process with `alterparam`, `reset` and `option temp`, so ff_n40C_1v98 and ff_n55C_1v98 share the ff sessions. Every analysis must report the corner's own temperature in its log, or the build stops.
 
 1. The load at which the slower output edge reaches max_transition (1.5 ns) is found by secant steps on the load, at the smallest slew, to within 1 percent. It becomes the last load point and, except for Q_N of dynlatch_1 (section Latch), `max_capacitance`.
-2. Leakage is taken from an operating point with the inputs held, for every input state, as the power of all sources. Pin capacitance is the charge drawn from the ideal input source from the start of the input edge until the output has settled (the transient's stop time), divided by VDD, at the third slew and second load point. Stopping at the end of a ramp would miss the Miller charge that flows while the output is still moving. D of dynlatch_1 is the exception of section Pin capacitance.
+2. Leakage is taken from an operating point with the inputs held, for every input state, as the power of all sources. Pin capacitance is the charge drawn from the ideal input source from the start of the input edge until the output has settled (the transient's stop time), divided by VDD, at the third slew and second load point. Stopping at the end of a ramp would miss the Miller charge that flows while the output is still moving. D of dynlatch_1 is the exception of section Pin capacitance, and the view with the samplers closed has its own D and A of dlinv_2 (section Samplers closed).
 3. The grid starts from the kit's index points for the kit cell of the same drive (sky130_fd_sc_hd inv_1 for dlinv_1, inv_2 for dlinv_2) at the matching kit corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95). Slews stop at 1.5 ns and loads at the max_transition load.
 4. Every edge midpoint and rectangle centre of the grid is simulated and compared with the bilinear interpolation that OpenSTA does. Where a delay or transition misses by more than 2.5 percent or 1 ps, whichever is larger (half of signoff's bound), a midpoint is added to that interval. At most three rounds are run. A cell that still misses signoff's bound of 5 percent or 2 ps afterwards is left out of that corner's Liberty and listed by name with its error.
 
@@ -117,7 +117,7 @@ alstave_jm is therefore characterised with an edge taken from the chain. `python
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | time (20-80 units) | 0 | 0.030 | 0.132 | 0.233 | 0.405 | 0.871 | 1.405 | 1.864 | 2.469 | 3.224 | 3.833 | 4.441 |
 
-One shape serves every corner, both edges and every input pin, because signoff takes one list and mirrors it for falling edges. The edges differ from it mostly above 90 percent. Over all shares the largest difference is 0.11 (fall) and 0.37 (rise) at tt_025C_1v80, 0.23 and 0.54 at ss_125C_1v62 and 0.56 to 0.60 (fall) and 0.08 (rise) at the ff corners, in units of the 20 to 80 percent time. Below 90 percent every edge is within 0.13. GATE_N of dynlatch_1 is driven by kit clock cells in the monitor, not by a chain tap, and gets the same shape. The shape comes from `.venv/bin/python -m alstave.chain_edge --jobs 2` on the sources of commit 7133e8a (three ngspice sessions, 8 s).
+One shape serves every corner, both edges and every input pin, because signoff takes one list and mirrors it for falling edges. The edges differ from it mostly above 90 percent. Over all shares the largest difference is 0.11 (fall) and 0.37 (rise) at tt_025C_1v80, 0.23 and 0.54 at ss_125C_1v62 and 0.56 to 0.60 (fall) and 0.08 (rise) at the ff corners, in units of the 20 to 80 percent time. Below 90 percent every edge is within 0.13. GATE_N of dynlatch_1 is driven by kit clock cells in the monitor, not by a chain tap, and gets the same shape. With its samplers closed the line has a tap edge of its own, which only the closed view's dlinv_2 takes (section Samplers closed). The shape comes from `.venv/bin/python -m alstave.chain_edge --jobs 2` on the sources of commit 7133e8a (three ngspice sessions, 8 s).
 
 ### Pin capacitance
 
@@ -144,35 +144,64 @@ signoff compares pin capacitance as the charge over the swing within a factor of
 
 The table is from `alstave check capacitance --jobs 2` on commit 6ef7785. The whole D charge until settled, over the full swing, was 2.9257 fF rising and 2.9255 fF falling in the same run.
 
-#### D with the samplers closed
+### Samplers closed
 
-Once GATE_N has risen, both devices of the transmission gate are off and D loads its tap with their junction and overlap charge alone. In the monitor the falling CK edge runs down the line in this state, so each corner has a second Liberty view, lib/alstave_jm__CORNER_closed.lib (library alstave_jm__CORNER_closed). It is the corner's Liberty with the rise, fall and mean D capacitance of dynlatch_1 taken with GATE_N high, by the same definition as above. `alstave closed` writes it from the corner's Liberty with one ngspice session per process (alstave/decks/closed_input.sp.j2). GATE_N is low at first, so the store takes D's starting level, rises at 0.5 ns and stays high, and D makes its tap edge 1 ns later.
+Once GATE_N has risen, both devices of every transmission gate are off. In the monitor the falling CK edge runs down the line in this state, and the line is then another load with another tap edge. Each corner therefore has a second Liberty view, lib/alstave_jm__CORNER_closed.lib (library alstave_jm__CORNER_closed), which `alstave closed` writes from the corner's Liberty. It differs in the chain stage and the sampler:
 
-| corner | closed D rise / fall (fF) | open D rise / fall (fF) |
-|---|---|---|
-| tt_025C_1v80 | 0.5650 / 0.5612 | 2.0429 / 1.3165 |
-| ss_125C_1v62 | 0.6295 / 0.6218 | see lib/alstave_jm__ss_125C_1v62.lib |
-| ff_n40C_1v98 | 0.5019 / 0.5031 | see lib/alstave_jm__ff_n40C_1v98.lib |
-| ff_n55C_1v98 | 0.5002 / 0.5012 | see lib/alstave_jm__ff_n55C_1v98.lib |
+- `python -m alstave.characterise.chain_edge` runs its 9-stage chain a second time with every GATE_N high and writes lib/chain_edge_closed.json, averaged as in section Driver waveform. Without the transparent samplers' charge the taps are faster and their edge has less tail. From its 50 percent point it reaches 98 percent in 1.69 units of its 20 to 80 percent time, against 2.35 with the samplers transparent.
+- dlinv_2's delay, transition and energy tables are made again with that edge at A, on the axes and `max_capacitance` of the corner's Liberty, with the grid and one round of between-point probes. A table past signoff's bound between points leaves dlinv_2 out of the closed view, and the path check then fails at that corner. The header gains a second `normalized_driver_waveform`, named closed_chain_edge, which dlinv_2's `driver_waveform_rise` and `driver_waveform_fall` name, and the sha256 of the file it came from.
+- A of dlinv_2 is the charge drawn into it inside the closed line from the start of the transient up to its own 50 percent point, over half the swing. The chain run reads it through a 0 V source in front of the stages after taps 5 and 6. This is the load that the driving tap sees up to its delay threshold. The charge until the next stage's output has settled (the corner's Liberty) adds the Miller charge that flows after that threshold, and with the samplers closed A is most of a tap's load.
+- D of dynlatch_1 is taken by the definition of section Pin capacitance with GATE_N high (alstave/decks/closed_input.sp.j2), at the closed line's tap slews and with its edge. GATE_N is low at first, so the store takes D's starting level, rises at 0.5 ns and stays high, and D makes its edge 1 ns later.
 
-The closed figures are from `alstave closed --jobs 4` on the Liberty files of commit 4041450. With the store at the level opposite D's start, as in a sampler that closed before the rising edge reached its tap, a scratch run of the same deck gave figures within 0.6 percent of these (ss fall, 0.6256 fF). tests/test_closed.py holds the tt figures to a deck of its own (tests/cases/closed/d_charge.sp), which reads the drive source's current and integrates it with NumPy. The two agree within 0.03 percent and the test allows 0.2 percent, so a doubled value or swapped edges (0.7 percent apart at tt) fail. CI writes the closed views again into build/closed/, and a `[[rebuilt]]` entry of signoff/jm_cells.toml holds the committed ones to them. signoff's other checks read only the open views, and `alstave check paths` is the only reader of the closed ones.
+pdinv_1, dlinv_1 and dynlatch_1 keep the tables and figures of the corner's Liberty, because no tap of the closed line drives them. The view's pin capacitances are loads up to the delay threshold, so power is read from the corner's Liberty, as the header says.
+
+| corner | tap slews, rise / fall (ps) | A of dlinv_2, rise / fall (fF) | A until settled (fF) | D, rise / fall (fF) | worst dlinv_2 table between points |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 27.0 / 19.0 | 2.6622 / 2.5421 | 3.0086 / 3.0080 | 0.5638 / 0.5597 | cell_fall 1.32 ps at 88 ps and 6.5 fF |
+| ss_125C_1v62 | 35.7 / 28.9 | 2.6272 / 2.5049 | 2.9960 / 2.9957 | 0.6282 / 0.6205 | cell_rise 1.06 ps at 54 ps and 1.1 fF |
+| ff_n40C_1v98 | 22.4 / 14.0 | 2.7395 / 2.6563 | 3.0657 / 3.0654 | 0.5007 / 0.5014 | cell_fall 0.97 ps at 88 ps and 6.0 fF |
+| ff_n55C_1v98 | 22.3 / 13.8 | 2.7315 / 2.6352 | 3.0476 / 3.0474 | 0.4990 / 0.4995 | cell_fall 0.97 ps at 88 ps and 6.0 fF |
+
+The slews and A figures come from `.venv/bin/python -m alstave.characterise.chain_edge --jobs 3` and the D figures and tables from `alstave closed --jobs 6`, both on the sources of commit f5e5b11 with the Liberty files of section Results (82 s wall on 6 cores for the four closed views). The open chain edge came out byte for byte the same. Every worst error between points lies within signoff's bound of 5 percent or 2 ps. At ss_125C_1v62 it is past the refinement bound of 1.00 ps that a full build would refine on.
+
+A of dlinv_2 is the load term and no more. One dlinv_2 driven at the closed line's 19.0 ps by the transparent line's edge (a scratch deck at tt on commit 719503a) took 33.36 ps into a plain 3.5659 fF, the load of the earlier closed view, and 32.02 ps into a real tap whose next stage drives a real tap. The open table at 2.68 fF of A and the closed D gives 31.81 ps. With the closed line's edge the same stage takes 31.15 ps, and inside the line 29.64 ps.
+
+tests/test_closed.py holds these figures to runs of its own:
+
+- the tt D figures to a deck (tests/cases/closed/d_charge.sp) that integrates the drive source's current with NumPy, within 0.2 percent (measured 0.008 percent). Rise and fall lie 0.72 percent apart, so swapped edges fail;
+- the tt A figures to a closed line of its own (tests/cases/closed/a_charge.sp) with the charge integrated by NumPy up to its own crossing, within 0.2 percent. Rise and fall lie 4.7 percent apart;
+- one dlinv_2 table entry (10 ps, the fourth load) at every corner to a deck of its own driving the closed line's edge, within 1 percent (measured within 0.02 percent). The open view's entry, made with the transparent line's edge, is 2.2 to 3.2 percent slower there and must fail;
+- one dlinv_2 at tt driven by the closed line's edge into a real tap against the closed table at the closed A and D, within 2 percent (measured -0.68 percent on a rising output and -0.81 percent on a falling one).
+
+CI writes the closed views again into build/closed/, and a `[[rebuilt]]` entry of signoff/jm_cells.toml holds the committed ones to them. signoff's other checks read only the open views, and `alstave check paths` is the only reader of the closed ones.
 
 The open view times the rising CK edge and everything else that happens while GATE_N is low. The closed view times the falling CK edge, and with it the capture margin. OpenSTA must read the two views in separate sessions, or in one session with `define_corners` and `read_liberty -corner`. A plain `read_liberty` of both files reports the cells under the first library and times them with the last one, without a warning.
 
 ## Timed path
 
-netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1. In the monitor the rising CK edge runs down the line while GATE_N is low and every sampler is transparent, and the falling edge runs after GATE_N has risen and every sampler is closed. `alstave check paths` times each edge of `in` with OpenSTA (sta/delay_line.tcl) from the view of the state it meets, the open view for a rise and the closed view for a fall (section Pin capacitance), and runs the same chain with the same samplers in ngspice. There GATE_N is held low through a rising transient and high from before a falling `in` enters, and `in` is driven by the chain edge at the 50 ps input slew that OpenSTA is given. Every setting of pdinv_1 is run at every corner.
+netlist/delay_line.v is a pdinv_1 followed by a chain of 16 dlinv_2, and every stage's output drives the D pin of a dynlatch_1. In the monitor the rising CK edge runs down the line while GATE_N is low and every sampler is transparent, and the falling edge runs after GATE_N has risen and every sampler is closed. `alstave check paths` times each edge of `in` with OpenSTA (sta/delay_line.tcl) from the view of the state it meets, the open view for a rise and the closed view for a fall (section Samplers closed), and runs the same chain with the same samplers in ngspice. There GATE_N is held low through a rising transient and high from before a falling `in` enters. Every corner and setting is run with two drivers of `in`:
 
-Every path is judged: every tap of both edges, at every setting and corner, in min and in max analysis, and each must agree within 10 percent. Each A to Y arc of pdinv_1 has a `when` condition on S2 S1 S0, and sta/delay_line.tcl fixes the setting by case analysis on s[2:0]. The constants disable the other seven arcs for OpenSTA's arrival search, but its delay calculation still merges their output slews at pdinv_1's Y, the largest (setting 7's) in max analysis and the smallest (setting 0's) in min analysis, and times the next stage with that slew. The Liberty can't prevent that, because the delay calculation skips only an arc whose from pin is constant, whose function has no sense, or which set_disable_timing disables; a `when` or `mode` made false by the constants does not count. So the script then disables every edge that the constants disable, and it stops unless exactly one pdinv_1 arc from A to Y is left. A flow that fixes the setting by case analysis needs the same lines. With case analysis alone, the path to tap[0] of a rising `in` at tt is 20.8 percent slow at setting 0 in max analysis and 15.0 percent fast at setting 7 in min analysis (tests/test_paths.py, `test_first_taps_timed_with_merged_pdinv_1_slews_fail`, which runs `alstave check paths` with that copy of the script; the figures are from its run on commit 4d15b8f).
+- the chain edge at the 50 ps input slew that OpenSTA is given, the input edge of pdinv_1's tables. The check fails if it reaches `in` more than 1 percent off that slew;
+- the launch copy. CK takes the chain edge at 50 ps and reaches `in` through a sky130_fd_sc_hd__clkinv_4 carrying 17 dynlatch_1 GATE_N pins, then a sky130_fd_sc_hd__clkinv_2, both from the layouts that `signoff extract` writes. ngspice measures the 20 to 80 percent slew at `in` for each corner, setting and edge, and OpenSTA times that path with `set_input_transition` at the measured slew. The monitor's own clock path, with its 32 sampler gates and the dlclkp of the readout gate, is not built yet, and this copy stands in for it.
 
-| corner | rise, every tap and setting | fall, every tap and setting | tap[0], rise / fall (ps) | rise to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) | fall to tap[15], setting 0 to 7, OpenSTA / ngspice (ps) |
+Every path is judged: every tap of both edges, at every setting and corner, from both drivers, in min and in max analysis, and each must agree within 10 percent. Each A to Y arc of pdinv_1 has a `when` condition on S2 S1 S0, and sta/delay_line.tcl fixes the setting by case analysis on s[2:0]. The constants disable the other seven arcs for OpenSTA's arrival search, but its delay calculation still merges their output slews at pdinv_1's Y, the largest (setting 7's) in max analysis and the smallest (setting 0's) in min analysis, and times the next stage with that slew. The Liberty can't prevent that, because the delay calculation skips only an arc whose from pin is constant, whose function has no sense, or which set_disable_timing disables; a `when` or `mode` made false by the constants does not count. So the script then disables every edge that the constants disable, and it stops unless exactly one pdinv_1 arc from A to Y is left. A flow that fixes the setting by case analysis needs the same lines. With case analysis alone, the path to tap[0] of a rising `in` at tt is 20.8 percent slow at setting 0 in max analysis and 15.0 percent fast at setting 7 in min analysis (tests/test_paths.py, `test_first_taps_timed_with_merged_pdinv_1_slews_fail`, which runs `alstave check paths` with that copy of the script; the figures are from its run on commit 4d15b8f).
+
+| corner | driver | slew at `in`, rise / fall (ps) | rise, every tap and setting | fall, every tap and setting | tap[0], rise / fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | -3.72 to +4.58 % | +2.72 to +9.43 % | -4.3 to +3.3 / +2.3 to +4.0 | 32.8 / 38.9 | 46.7 / 44.7 |
-| ss_125C_1v62 | -2.51 to +3.23 % | +1.95 to +8.85 % | -3.9 to +3.0 / +2.3 to +5.2 | 47.7 / 53.5 | 58.5 / 56.7 |
-| ff_n40C_1v98 | -4.41 to +4.52 % | +1.73 to +8.75 % | -3.9 to +2.6 / +1.2 to +1.7 | 24.6 / 30.1 | 39.2 / 37.8 |
-| ff_n55C_1v98 | -4.43 to +4.71 % | +1.78 to +8.96 % | -3.9 to +2.7 / +1.1 to +1.7 | 24.2 / 29.8 | 39.2 / 37.7 |
+| tt_025C_1v80 | chain edge | 50 / 50 | -3.72 to +4.58 % | -0.96 to +1.78 % | -4.3 to +3.3 / -0.8 to +1.2 |
+| tt_025C_1v80 | launch copy | 33.5 to 33.8 / 35.3 to 35.4 | -0.85 to +6.40 % | +0.41 to +7.82 % | -0.9 to +4.6 / +3.6 to +8.3 |
+| ss_125C_1v62 | chain edge | 50 / 50 | -2.51 to +3.23 % | -2.40 to +0.38 % | -3.9 to +3.0 / -2.6 to +0.6 |
+| ss_125C_1v62 | launch copy | 49.2 to 49.5 / 53.7 to 54.0 | +1.66 to +6.44 % | -0.93 to +6.77 % | +2.5 to +6.7 / +3.1 to +10.2 |
+| ff_n40C_1v98 | chain edge | 50 / 50 | -4.41 to +4.52 % | -1.42 to +1.52 % | -3.9 to +2.7 / -0.9 to -0.2 |
+| ff_n40C_1v98 | launch copy | 27.4 to 27.9 / 28.2 to 28.3 | -2.04 to +5.92 % | +1.45 to +7.59 % | -1.6 to +3.1 / +2.8 to +5.7 |
+| ff_n55C_1v98 | chain edge | 50 / 50 | -4.43 to +4.71 % | -1.41 to +1.67 % | -3.9 to +2.8 / -0.8 to -0.2 |
+| ff_n55C_1v98 | launch copy | 27.1 to 27.5 / 27.9 to 28.0 | -2.08 to +6.02 % | +1.71 to +8.01 % | -1.6 to +3.2 / +3.0 to +5.9 |
 
-The table is from `alstave check paths --jobs 6` on commit ca5677b, whose Liberty files are those of commit 4041450 with dynlatch_1's constraints of commit 49c7e6d and their closed views. Min and max analysis give the same delay on every path. The falling edge's error is largest at tap[13] of setting 0 at every corner, and a little smaller at tap[15], whose stage drives its sampler alone. The error at tap[0] sets how far an STA capture margin can be trusted. The rising edge is fastest at tap[0] of setting 7 and slowest at tap[0] or tap[1] of setting 0. With the open D figures in place of the closed ones, the same check puts the falling edge 25 to 31 percent slow at tap[15] (tests/test_paths.py, `test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
+The table is from `alstave check paths --jobs 6` on commit d3e3757, with the Liberty files of section Results and the closed views of section Samplers closed. Min and max analysis give the same delay on every path, so the tap[0] errors hold for both. A positive tap[0] error is OpenSTA slow, which an STA capture margin of the falling edge would count as margin that the line does not have. The rising edge is fastest at tap[0] of setting 7 and slowest at tap[0] or tap[1] of setting 0. The falling edge from the launch copy is slowest at tap[0] at every corner, and that error is pdinv_1's: its tables take the chain edge at A, and the edge of a kit gate has less tail (Delay-line cells, section Input stage). It stands in signoff/pending as `alstave:cells:pdinv_1_launch_edge`, beside the 5 ps that capture_margin_ps needs.
+
+The check also prints, for each corner, driver and edge, the largest error of one stage inside the line, the step between two taps in OpenSTA against ngspice. It does not judge it, because the bound is on whole paths. The largest is +2.80 ps on a stage of 54.24 ps (ss_125C_1v62, rising `in` from the launch copy, setting 6, tap[0] to tap[1]). Over all corners, settings and drivers, 14 steps of the rising edge and 3 of the falling edge miss 5 percent or 2 ps, each the stage from tap[0] to tap[1] at a setting of 2 or more. They stand as `alstave:cells:stage_in_line`.
+
+The closed view before the chain stage was tabled with the closed line's edge (the corner's Liberty with the closed D alone) times the falling `in` from the launch copy 10.20 to 11.40 percent slow at tap[1] to tap[15] at tt, setting 0, and 9.59 percent at tap[0] (tests/test_paths.py, `test_falling_edge_from_the_launch_copy_with_the_transparent_line_tables_fails`, on commit f5e5b11). With the open D figures in place of the closed ones, the check puts the falling edge from the chain edge 25 to 31 percent slow at tap[15] (`test_falling_edge_timed_with_open_samplers_fails`, at tt and setting 0).
 
 From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and by 38.9 ps in ngspice at tt. With case analysis alone OpenSTA's step was 16.6 ps (the check with that copy of the script at tt, settings 0 and 7, on commit 4d15b8f: 0.6505 and 0.6671 ns to tap[15]), because every setting took setting 7's slew at pdinv_1's output in max analysis, so the slower next stage of a higher setting was lost. The difference that is left comes from the stage after pdinv_1. A scratch run of the paths deck at tt with the node between the two measured as well (not committed), against OpenSTA's report_checks with the script of commit ca5677b, gave for a rising `in`:
 
@@ -181,7 +210,7 @@ From setting 0 to 7 the rising path to tap[15] grows by 32.8 ps in OpenSTA and b
 | 0 | 38.0 / 38.6 | 29.2 / 28.4 | 40.5 / 43.2 |
 | 7 | 55.2 / 55.2 | 70.5 / 66.8 | 60.5 / 56.3 |
 
-From setting 0 to 7 pdinv_1's own arc grows by 17.2 ps in ngspice and 16.6 ps in OpenSTA, and the next stage by 20.0 ps and 13.1 ps. At setting 7 OpenSTA gives that stage a slew 3.7 ps short and times it 4.2 ps fast, where at setting 0 it times it 2.7 ps slow. The run does not separate the part that comes from the shorter slew from the part that comes from the shape of the edge. The falling path's step is 1.4 to 2.0 ps larger in OpenSTA than in ngspice at every corner. The offset of chain B is taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
+From setting 0 to 7 pdinv_1's own arc grows by 17.2 ps in ngspice and 16.6 ps in OpenSTA, and the next stage by 20.0 ps and 13.1 ps. At setting 7 OpenSTA gives that stage a slew 3.7 ps short and times it 4.2 ps fast, where at setting 0 it times it 2.7 ps slow. The run does not separate the part that comes from the shorter slew from the part that comes from the shape of the edge. The falling path's step from the chain edge is 1.6 to 2.6 ps larger in OpenSTA than in ngspice at every corner (47.3 against 44.7 ps at tt), and from the launch copy 3.9 to 6.4 ps larger. The offset of chain B is taken from ngspice (Monitor, section Chain B setting), not from OpenSTA or the SDF.
 
 The D figure of section Pin capacitance was chosen on the whole path of the delay line, both edges with GATE_N low, before pdinv_1 was added:
 

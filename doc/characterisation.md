@@ -173,6 +173,8 @@ tests/test_closed.py holds these figures to runs of its own:
 - one dlinv_2 table entry (10 ps, the fourth load) at every corner to a deck of its own driving the closed line's edge, within 1 percent (measured within 0.02 percent). The open view's entry, made with the transparent line's edge, is 2.2 to 3.2 percent slower there and must fail;
 - one dlinv_2 at tt driven by the closed line's edge into a real tap against the closed table at the closed A and D, within 2 percent (measured -0.68 percent on a rising output and -0.81 percent on a falling one).
 
+The measured figures come from these decks run on the sources of commit f5e5b11.
+
 CI writes the closed views again into build/closed/, and a `[[rebuilt]]` entry of signoff/jm_cells.toml holds the committed ones to them. signoff's other checks read only the open views, and `alstave check paths` is the only reader of the closed ones.
 
 The open view times the rising CK edge and everything else that happens while GATE_N is low. The closed view times the falling CK edge, and with it the capture margin. OpenSTA must read the two views in separate sessions, or in one session with `define_corners` and `read_liberty -corner`. A plain `read_liberty` of both files reports the cells under the first library and times them with the last one, without a warning.

@@ -10,7 +10,7 @@ import pytest
 from click.testing import CliRunner
 
 from alstave import AlstaveError, kit, kitlib, spice, waveform
-from alstave.characterise import closed
+from alstave.characterise import closed, grid
 from alstave.characterise.engine import ArcTables, CellCorner
 from alstave.cli import main as cli
 from alstave.corners import load_corners
@@ -414,20 +414,15 @@ def stage_delays(folder, vdd):
 
 
 def table_value(text, cell, name, slew, load):
-    """A cell's delay table of one name at (slew, load), bilinear, in ps."""
+    """A cell's delay table of one name at (slew, load) in ps, interpolated as the build
+    judges its tables."""
     group = cell_group(text, cell)
     body = group[group.index(f"{name} ("):]
     slews, loads = kitlib._index_pair(body[:body.index(");", body.index("index_2")) + 2], name)
     rows = re.search(r"values\((.*?)\);", body, re.S)[1]
-    values = numpy.array([[float(number) for number in row.split(",")]
-                          for row in re.findall(r'"([^"]+)"', rows)])
-    i = numpy.searchsorted(slews, slew, side="right") - 1
-    j = numpy.searchsorted(loads, load, side="right") - 1
-    i, j = min(i, len(slews) - 2), min(j, len(loads) - 2)
-    fx = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    fy = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return 1000 * ((1 - fx) * (1 - fy) * values[i, j] + fx * (1 - fy) * values[i + 1, j]
-                   + (1 - fx) * fy * values[i, j + 1] + fx * fy * values[i + 1, j + 1])
+    values = [[float(number) for number in row.split(",")]
+              for row in re.findall(r'"([^"]+)"', rows)]
+    return 1000 * grid.interpolate(slews, loads, values, slew, load)
 
 
 @pytest.mark.parametrize("name", [TT, SS, "ff_n40C_1v98", FF_N55])
